@@ -1,0 +1,17 @@
+.include coil.sp
+.include gailna_core.sp
+.include lna_bias.sp
+.include lna_buf.sp
+
+.subckt gailna rfin rfout pad band test vdd vss
+xcore rfin lg_out g s d rfout vbias vcas band_lo band_hi ibias_det det_p det_n vdd vss gailna_core
+
+* COILS
+xlg lg_out g coil l=7.7n                      $ LG + LS at 9 nH holds S11 over the MIM corners
+xls s vss coil l=1.3n                         $ sets the real part with the band-stepped current
+xld vdd d coil l=10n                          $ resonates with the drain parasitics near 2 GHz
+
+* BIAS AND TEST READ
+xbias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd vss lna_bias
+xbuf det_p det_n pad pad ibias_buf test_on vdd vss lna_buf
+.ends gailna

@@ -1,0 +1,9 @@
+.include lna_input.sp
+.include lna_tank.sp
+.include lna_det.sp
+
+.subckt gailna_core rfin lg_out g s d rfout vbias vcas band_lo band_hi ibias_det det_p det_n vdd vss
+xin rfin lg_out g s d vbias vcas band_lo band_hi vdd vss lna_input
+xtank d rfout band_lo band_hi vdd vss lna_tank
+xdet rfout ibias_det det_p det_n vdd vss lna_det
+.ends gailna_core

@@ -1,0 +1,577 @@
+package require tcltest 2.5
+package require math::complexnumbers
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root meas meas.tcl]
+
+tcltest::configure -verbose {pass body error}
+
+# SCRATCH FOLDER
+
+set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set scratch [file join $temporary gailna_meas_[pid]_[clock clicks]]
+file mkdir $scratch
+set channel [open [file join $scratch .spiceinit] w]
+puts $channel "set num_threads=1"
+close $channel
+
+# HELPERS
+
+proc case {name} {
+    file join $::cases $name
+}
+
+proc scratch {name} {
+    file join $::scratch $name
+}
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Run a deck from tests/cases in the scratch folder and check that it wrote its outputs.
+proc spice {deck outputs} {
+    foreach output $outputs {
+        file delete [scratch $output]
+    }
+    set here [pwd]
+    cd $::scratch
+    try {
+        set status [catch {exec ngspice -b [case $deck] 2>@1} log]
+    } finally {
+        cd $here
+    }
+    if {$status} {
+        error "ngspice failed on $deck: $log"
+    }
+    if {[regexp -nocase -line {^.*error.*$} $log line]} {
+        error "ngspice reported on $deck: $line"
+    }
+    foreach output $outputs {
+        if {![file isfile [scratch $output]]} {
+            error "ngspice wrote no $output from $deck"
+        }
+    }
+}
+
+proc rc_table {} {
+    if {![info exists ::rc_done]} {
+        spice rc_sp.sp rc_sp.out
+        set ::rc_done 1
+    }
+    scratch rc_sp.out
+}
+
+# Run a command script, giving its exit code, its output and its error text.
+proc command {script args} {
+    set output [scratch stdout.txt]
+    set errors [scratch stderr.txt]
+    set code 0
+    if {[catch {exec [info nameofexecutable] [file join $::root meas $script] {*}$args > $output 2> $errors} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "$script did not run: $message"
+        }
+        set code [lindex $status 2]
+    }
+    list $code [string trim [read_file $output]] [string trim [read_file $errors]]
+}
+
+proc figures_of {text} {
+    set figures {}
+    foreach line [split [string trim $text] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "unparsed output line \"$line\""
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc miss {what value expected tolerance} {
+    if {![string is double -strict $value] || abs($value - $expected) > $tolerance} {
+        return [list "$what reads $value, expected $expected within $tolerance"]
+    }
+    return {}
+}
+
+proc fails {script} {
+    set code [catch {uplevel 1 $script} message]
+    if {$code != 1} {
+        return "no failure, result \"$message\""
+    }
+    if {$message eq ""} {
+        return "failure without a message"
+    }
+    return failed
+}
+
+# RC CLOSED FORM
+
+namespace eval closed {
+    namespace import ::math::complexnumbers::*
+
+    variable r1 100.0
+    variable c1 1e-12
+    variable r2 10.0
+    variable z0 50.0
+
+    # Series r1, shunt c1, series r2 as a cascade of ABCD matrices.
+    proc parameters {f} {
+        variable r1
+        variable c1
+        variable r2
+        variable z0
+        set y [complex 0.0 [expr {2.0 * acos(-1.0) * $f * $c1}]]
+        set one [complex 1.0 0.0]
+        set a [+ $one [* [complex $r1 0] $y]]
+        set b [+ [complex [expr {$r1 + $r2}] 0] [* [complex [expr {$r1 * $r2}] 0] $y]]
+        set c $y
+        set d [+ $one [* [complex $r2 0] $y]]
+        set b_z0 [/ $b [complex $z0 0]]
+        set c_z0 [* $c [complex $z0 0]]
+        set delta [+ [+ $a $b_z0] [+ $c_z0 $d]]
+        set s11 [/ [- [+ $a $b_z0] [+ $c_z0 $d]] $delta]
+        set s21 [/ [complex 2.0 0] $delta]
+        set s12 [/ [* [complex 2.0 0] [- [* $a $d] [* $b $c]]] $delta]
+        set s22 [/ [- [+ $b_z0 $d] [+ $a $c_z0]] $delta]
+        set zin [+ [complex $r1 0] [/ $one [+ $y [/ $one [complex [expr {$r2 + $z0}] 0]]]]]
+        dict create s11 $s11 s21 $s21 s12 $s12 s22 $s22 zin $zin
+    }
+
+    proc db {f name} {
+        expr {20.0 * log10([mod [dict get [parameters $f] $name]])}
+    }
+
+    proc zin {f part} {
+        $part [dict get [parameters $f] zin]
+    }
+
+    proc mu {f} {
+        set p [parameters $f]
+        dict with p {}
+        set delta [- [* $s11 $s22] [* $s12 $s21]]
+        set denominator [expr {[mod [- $s22 [* [conj $s11] $delta]]] + [mod [* $s12 $s21]]}]
+        expr {(1.0 - [mod $s11] ** 2) / $denominator}
+    }
+}
+
+set check_frequencies {0.5e9 1e9 2e9 3e9}
+set sweep {}
+for {set i 0} {$i < 26} {incr i} {
+    lappend sweep [expr {0.5e9 + 0.1e9 * $i}]
+}
+
+# S-PARAMETERS
+
+tcltest::test sp-1 {RC network against its closed form at single frequencies} -body {
+    set misses {}
+    foreach f $check_frequencies {
+        set figures [meas::sp_figures [rc_table] $f $f $f]
+        lappend misses {*}[miss "S21 at $f" [dict get $figures s21_min_db] [closed::db $f s21] 0.01]
+        lappend misses {*}[miss "S21 centre at $f" [dict get $figures s21_centre_db] [closed::db $f s21] 0.01]
+        lappend misses {*}[miss "S11 at $f" [dict get $figures s11_max_db] [closed::db $f s11] 0.01]
+        lappend misses {*}[miss "S22 at $f" [dict get $figures s22_max_db] [closed::db $f s22] 0.01]
+        lappend misses {*}[miss "Re Zin at $f" [dict get $figures zin_re_ohm] [closed::zin $f real] 0.1]
+        lappend misses {*}[miss "Im Zin at $f" [dict get $figures zin_im_ohm] [closed::zin $f imag] 0.1]
+    }
+    set misses
+} -result {}
+
+tcltest::test sp-2 {Rollett mu over the sweep against its formula} -body {
+    set lowest {}
+    foreach f $sweep {
+        set mu [closed::mu $f]
+        if {$lowest eq "" || $mu < $lowest} {
+            set lowest $mu
+        }
+    }
+    set figures [meas::sp_figures [rc_table] 1e9 2e9 1.5e9]
+    miss mu_min [dict get $figures mu_min] $lowest [expr {1e-4 * $lowest}]
+} -result {}
+
+# Closed-form extreme over the sweep rows from first to last.
+proc closed_extreme {pick name first last} {
+    set extreme {}
+    foreach f $::sweep {
+        if {$f >= $first * (1 - 1e-9) && $f <= $last * (1 + 1e-9)} {
+            set level [closed::db $f $name]
+            if {$extreme eq "" || ($pick eq "min" ? $level < $extreme : $level > $extreme)} {
+                set extreme $level
+            }
+        }
+    }
+    return $extreme
+}
+
+# Edges just inside a row keep that row, edges between rows drop the outer ones.
+tcltest::test sp-3 {band extremes and edge tolerance} -body {
+    set misses {}
+    foreach {flo fhi first last} [list \
+        [expr {1e9 * (1 + 5e-7)}] [expr {2e9 * (1 - 5e-7)}] 1e9 2e9 \
+        1.01e9 1.99e9 1.1e9 1.9e9 \
+        0.5e9 3e9 0.5e9 3e9] {
+        set figures [meas::sp_figures [rc_table] $flo $fhi 1.5e9]
+        lappend misses {*}[miss "S21 minimum $flo to $fhi" [dict get $figures s21_min_db] \
+            [closed_extreme min s21 $first $last] 0.01]
+        lappend misses {*}[miss "S11 maximum $flo to $fhi" [dict get $figures s11_max_db] \
+            [closed_extreme max s11 $first $last] 0.01]
+        lappend misses {*}[miss "S22 maximum $flo to $fhi" [dict get $figures s22_max_db] \
+            [closed_extreme max s22 $first $last] 0.01]
+    }
+    set misses
+} -result {}
+
+tcltest::test sp-4 {centre between rows is interpolated} -body {
+    set figures [meas::sp_figures [rc_table] 1e9 2e9 1.05e9]
+    set s21 [expr {0.5 * ([closed::db 1e9 s21] + [closed::db 1.1e9 s21])}]
+    set zin [expr {0.5 * ([closed::zin 1e9 real] + [closed::zin 1.1e9 real])}]
+    concat [miss "S21 centre" [dict get $figures s21_centre_db] $s21 0.01] \
+        [miss "Re Zin" [dict get $figures zin_re_ohm] $zin 0.1]
+} -result {}
+
+tcltest::test sp-5 {an S11 and S21 swap is caught} -body {
+    set misses {}
+    foreach f $check_frequencies {
+        set gap [expr {abs([closed::db $f s11] - [closed::db $f s21])}]
+        if {$gap < 0.5} {
+            lappend misses "closed-form S11 and S21 only $gap dB apart at $f"
+        }
+    }
+
+    set swapped {}
+    foreach row [meas::read_table [rc_table]] {
+        lappend swapped [join [concat [lrange $row 3 5] [lrange $row 0 2] [lrange $row 6 end]]]
+    }
+    write_file [scratch rc_sp_swapped.out] [join $swapped \n]\n
+    set caught 0
+    foreach f $check_frequencies {
+        set figures [meas::sp_figures [scratch rc_sp_swapped.out] $f $f $f]
+        if {[miss S21 [dict get $figures s21_min_db] [closed::db $f s21] 0.01] ne ""} {
+            incr caught
+        }
+    }
+    if {$caught != [llength $check_frequencies]} {
+        lappend misses "swap caught at $caught of [llength $check_frequencies] frequencies"
+    }
+    set misses
+} -result {}
+
+tcltest::test sp-6 {centre outside the sweep fails} -body {
+    meas::sp_figures [rc_table] 1e9 2e9 3.5e9
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+tcltest::test sp-7 {band without rows fails} -body {
+    meas::sp_figures [rc_table] 1.01e9 1.09e9 1.05e9
+} -returnCodes error -match glob -result {*no row lies in the band*}
+
+# NOISE FIGURE
+
+tcltest::test nf-1 {matched 3 dB pad at 85 C reads 3.49 dB} -body {
+    spice pad3db.sp {pad3db_noise.out pad3db_ac.out}
+    set nf [meas::nf_db [scratch pad3db_noise.out] [scratch pad3db_ac.out] 50]
+    concat [miss "NF" $nf 3.49 0.005] \
+        [miss "NF against 1 + T/290" $nf [expr {10 * log10(1 + 358.15 / 290)}] 0.005]
+} -result {}
+
+tcltest::test nf-2 {matched 3 dB pad at 27 C reads 3.08 dB at each frequency} -body {
+    spice pad3db_27c.sp {pad3db_27c_noise.out pad3db_27c_ac.out}
+    set misses {}
+    foreach f {0.5e9 1e9 1.5e9} {
+        set nf [meas::nf_db [scratch pad3db_27c_noise.out] [scratch pad3db_27c_ac.out] 50 $f]
+        lappend misses {*}[miss "NF at $f" $nf [expr {10 * log10(1 + 300.15 / 290)}] 0.005]
+    }
+    set misses
+} -result {}
+
+tcltest::test nf-3 {stored 27 C pad copies read 3.08 dB} -body {
+    miss NF [meas::nf_db [case pad3db_27c_noise.txt] [case pad3db_27c_ac.txt] 50 1e9] 3.0856 0.005
+} -result {}
+
+tcltest::test nf-4 {several rows without a frequency fail} -body {
+    meas::nf_db [case pad3db_27c_noise.txt] [case pad3db_27c_ac.txt] 50
+} -returnCodes error -match glob -result {*3 rows where one is expected*}
+
+tcltest::test nf-5 {a frequency missing from the files fails} -body {
+    meas::nf_db [case pad3db_27c_noise.txt] [case pad3db_27c_ac.txt] 50 2e9
+} -returnCodes error -match glob -result {*pad3db_27c_noise.txt: no row at * Hz}
+
+tcltest::test nf-6 {single rows at different frequencies fail} -body {
+    write_file [scratch noise_1g.out] " 1.00000000e+09  3.21870181e-10 \n"
+    write_file [scratch ac_2g.out] " 2.00000000e+09  3.53553391e-01  0.00000000e+00 \n"
+    meas::nf_db [scratch noise_1g.out] [scratch ac_2g.out] 50
+} -returnCodes error -match glob -result {*noise_1g.out is at 1000000000.0 Hz but*}
+
+# TONE AND MEAN
+
+proc write_tone_file {path} {
+    set pi [expr {acos(-1.0)}]
+    set rows {}
+    set t 0.0
+    set n 0
+    while {$t <= 25e-9} {
+        set v [expr {0.03 * sin(2 * $pi * 2e9 * $t) + 0.01 * cos(2 * $pi * 0.95e9 * $t) + 0.2}]
+        lappend rows [format " %.8e  %.8e " $t $v]
+        set t [expr {$t + 10e-12 * (1.0 + 0.6 * sin(0.37 * $n))}]
+        incr n
+    }
+    write_file $path [join $rows \n]\n
+}
+
+# 20 ns holds 40 periods at 2 GHz and 19 at 0.95 GHz, and neither end falls on a sample.
+set window_start 2.3037e-9
+set window_end [expr {$window_start + 20e-9}]
+
+tcltest::test tone-1 {2 GHz component reads 0.03} -setup {
+    write_tone_file [scratch tone.out]
+} -body {
+    miss "2 GHz amplitude" [meas::tone [scratch tone.out] $window_start $window_end 2e9] 0.03 0.0003
+} -result {}
+
+tcltest::test tone-2 {0.95 GHz component reads 0.01} -body {
+    miss "0.95 GHz amplitude" [meas::tone [scratch tone.out] $window_start $window_end 0.95e9] 0.01 0.0001
+} -result {}
+
+tcltest::test tone-3 {mean reads 0.2} -body {
+    miss mean [meas::mean [scratch tone.out] $window_start $window_end] 0.2 0.0001
+} -result {}
+
+tcltest::test tone-4 {window outside the data fails} -body {
+    meas::tone [scratch tone.out] 10e-9 30e-9 2e9
+} -returnCodes error -match glob -result {*lies outside the data*}
+
+tcltest::test tone-5 {mean over a window outside the data fails} -body {
+    meas::mean [scratch tone.out] -1e-9 5e-9
+} -returnCodes error -match glob -result {*lies outside the data*}
+
+tcltest::test tone-6 {fewer than 8 samples per period fails} -body {
+    meas::tone [scratch tone.out] $window_start $window_end 20e9
+} -returnCodes error -match glob -result {*longer than 1/8 of the period*}
+
+# SLOPE FIT
+
+proc detector_points {slope} {
+    set points {}
+    foreach vdd {1.08 1.32} {
+        foreach power {0.0 2e-5 5e-5 1e-4} {
+            lappend points [list $vdd $power [expr {0.17 * $vdd + $slope * $power}]]
+        }
+    }
+    return $points
+}
+
+tcltest::test slope-1 {fit returns S 900 and k 0.17} -body {
+    set fit [meas::slope_fit [detector_points 900.0]]
+    concat [miss S [dict get $fit S] 900.0 1e-6] [miss k [dict get $fit k] 0.17 1e-9] \
+        [miss rms [dict get $fit rms] 0.0 1e-9]
+} -result {}
+
+tcltest::test slope-2 {negative slope fails} -body {
+    meas::slope_fit [detector_points -900.0]
+} -returnCodes error -match glob -result {*must rise with power*}
+
+tcltest::test slope-3 {two points fail} -body {
+    meas::slope_fit [lrange [detector_points 900.0] 0 1]
+} -returnCodes error -match glob -result {*at least 3 points*}
+
+tcltest::test slope-4 {equal powers fail} -body {
+    meas::slope_fit {{1.08 5e-5 0.2286} {1.2 5e-5 0.249} {1.32 5e-5 0.2694}}
+} -returnCodes error -match glob -result {*singular*}
+
+# WORST BAND
+
+tcltest::test worst-1 {high band lowest, both orders} -body {
+    list [meas::worst_band {lo 12.0 hi 9.5}] [meas::worst_band {hi 9.5 lo 12.0}]
+} -result {{hi 9.5} {hi 9.5}}
+
+tcltest::test worst-2 {low band lowest, both orders} -body {
+    list [meas::worst_band {lo 9.0 hi 11.0}] [meas::worst_band {hi 11.0 lo 9.0}]
+} -result {{lo 9.0} {lo 9.0}}
+
+tcltest::test worst-3 {empty dict fails} -body {
+    meas::worst_band {}
+} -returnCodes error -match glob -result {*at least one band*}
+
+tcltest::test worst-4 {non-numeric gain fails} -body {
+    meas::worst_band {lo 9.0 hi abc}
+} -returnCodes error -match glob -result {*not a number*}
+
+# LINEARITY
+
+tcltest::test iip3-1 {-30 dBm with 40 dB between the tones reads -10 dBm} -body {
+    miss IIP3 [meas::iip3_dbm -30 0.1 0.001] -10.0 1e-9
+} -result {}
+
+tcltest::test iip3-2 {-30 dBm with 80 dB between the tones reads +10 dBm} -body {
+    miss IIP3 [meas::iip3_dbm -30 0.1 1e-5] 10.0 1e-9
+} -result {}
+
+tcltest::test iip3-3 {third-order product above the fundamental fails} -body {
+    meas::iip3_dbm -30 0.001 0.1
+} -returnCodes error -match glob -result {*fundamental above*}
+
+tcltest::test iip3-4 {zero third-order product fails} -body {
+    meas::iip3_dbm -30 0.1 0
+} -returnCodes error -match glob -result {*fundamental above*}
+
+# MISSING AND GARBLED FILES
+
+tcltest::test bad-1 {read_table fails on missing, garbled, short, empty and nan} -body {
+    set results {}
+    foreach name {missing.txt rc_sp_abc.txt rc_sp_short.txt empty.txt rc_sp_nan.txt} {
+        catch {meas::read_table [case $name]} message
+        lappend results $message
+    }
+    join $results \n
+} -match glob -result [join [list \
+    "*missing.txt: no such file" \
+    "*rc_sp_abc.txt: line 5: \"abc\" is not a number" \
+    "*rc_sp_short.txt: line 10: 11 columns where line 1 has 12" \
+    "*empty.txt: empty file" \
+    "*rc_sp_nan.txt: line 3: \"nan\" is not a number"] \n]
+
+tcltest::test bad-2 {sp_figures fails on missing, garbled and short files} -body {
+    lmap name {missing.txt rc_sp_abc.txt rc_sp_short.txt} {
+        fails {meas::sp_figures [case $name] 1e9 2e9 1.5e9}
+    }
+} -result {failed failed failed}
+
+tcltest::test bad-3 {nf_db fails on missing, garbled and short files} -body {
+    list \
+        [fails {meas::nf_db [case missing.txt] [case pad3db_27c_ac.txt] 50 1e9}] \
+        [fails {meas::nf_db [case pad3db_27c_noise_abc.txt] [case pad3db_27c_ac.txt] 50 1e9}] \
+        [fails {meas::nf_db [case pad3db_27c_noise.txt] [case pad3db_27c_ac_short.txt] 50 1e9}]
+} -result {failed failed failed}
+
+# COMMAND SCRIPTS
+
+tcltest::test command-1 {sp.tcl prints the figures of sp_figures} -body {
+    lassign [command sp.tcl [case rc_sp.txt] 0.85e9 1.05e9 0.95e9] code output errors
+    set printed [figures_of $output]
+    set expected [meas::sp_figures [case rc_sp.txt] 0.85e9 1.05e9 0.95e9]
+    set misses [list $code $errors [dict keys $printed]]
+    dict for {name value} $expected {
+        lappend misses {*}[miss $name [dict get $printed $name] $value [expr {1e-5 * abs($value)}]]
+    }
+    set misses
+} -result {0 {} {s21_min_db s11_max_db s22_max_db s21_centre_db zin_re_ohm zin_im_ohm mu_min}}
+
+tcltest::test command-2 {nf.tcl prints nf_db} -body {
+    lassign [command nf.tcl [case pad3db_27c_noise.txt] [case pad3db_27c_ac.txt] 50 1e9] code output errors
+    set printed [figures_of $output]
+    concat $code [list $errors] [dict keys $printed] [miss nf_db [dict get $printed nf_db] 3.0856 0.005]
+} -result {0 {} nf_db}
+
+tcltest::test command-3 {slope.tcl writes the include and prints the fit} -body {
+    file delete [scratch det_slope.inc]
+    lassign [command slope.tcl [case slope_points.txt] [scratch det_slope.inc]] code output errors
+    set printed [figures_of $output]
+    set include [split [string trim [read_file [scratch det_slope.inc]]] \n]
+    concat $code [list $errors] [dict keys $printed] \
+        [miss det_slope [dict get $printed det_slope] 900 1e-3] \
+        [miss det_k [dict get $printed det_k] 0.17 1e-6] \
+        [miss fit_rms_mv [dict get $printed fit_rms_mv] 0 1e-6] \
+        [list [lindex $include 0]] [list [lindex $include 1]]
+} -result {0 {} det_slope det_k fit_rms_mv {* generated by meas/slope.tcl from make slope, do not edit} {.param det_slope=900 det_k=0.17}}
+
+tcltest::test command-4 {sp.tcl exits 1 on missing, garbled and short files} -body {
+    lmap name {missing.txt rc_sp_abc.txt rc_sp_short.txt} {
+        lassign [command sp.tcl [case $name] 1e9 2e9 1.5e9] code output errors
+        list $code [expr {$errors ne ""}] $output
+    }
+} -result {{1 1 {}} {1 1 {}} {1 1 {}}}
+
+tcltest::test command-5 {nf.tcl exits 1 on missing, garbled and short files} -body {
+    set results {}
+    foreach pair {
+        {missing.txt pad3db_27c_ac.txt}
+        {pad3db_27c_noise_abc.txt pad3db_27c_ac.txt}
+        {pad3db_27c_noise.txt pad3db_27c_ac_short.txt}
+    } {
+        lassign $pair noise ac
+        lassign [command nf.tcl [case $noise] [case $ac] 50 1e9] code output errors
+        lappend results [list $code [expr {$errors ne ""}] $output]
+    }
+    set results
+} -result {{1 1 {}} {1 1 {}} {1 1 {}}}
+
+tcltest::test command-6 {slope.tcl exits 1 and writes nothing on bad points} -body {
+    lmap name {missing.txt slope_points_negative.txt slope_points_two.txt rc_sp_abc.txt} {
+        file delete [scratch det_slope.inc]
+        lassign [command slope.tcl [case $name] [scratch det_slope.inc]] code output errors
+        list $code [expr {$errors ne ""}] $output [file exists [scratch det_slope.inc]]
+    }
+} -result {{1 1 {} 0} {1 1 {} 0} {1 1 {} 0} {1 1 {} 0}}
+
+# TEST READ
+
+# A pad 50 mV above a 0.204 V pedestal with S = 1000 V/W reads 50 uW, which from -25 dBm is 12.0 dB.
+tcltest::test read-1 {gain read at the pad against a hand value} -body {
+    format %.3f [meas::read_gain_db 0.254 1.2 1000.0 0.17 -25]
+} -result 11.990
+
+tcltest::test read-2 {a reading at or below the pedestal fails, and so does a negative slope} -body {
+    list [catch {meas::read_gain_db 0.20 1.2 1000.0 0.17 -25}] \
+        [catch {meas::read_gain_db 0.254 1.2 -1000.0 0.17 -25}]
+} -result {1 1}
+
+# A 0.1 V tone from a -25 dBm source (35.6 mV EMF) is a transducer gain of exactly 15 dB.
+tcltest::test read-3 {tone gain against a hand value} -body {
+    format %.2f [meas::tone_gain_db 0.1 -25]
+} -result 15.00
+
+tcltest::test read-4 {AC gain doubles the output over a 1 V EMF} -body {
+    write_file [scratch ac_gain.txt] " 9.50000000e+08  3.00000000e-01 -4.00000000e-01 \n"
+    list [format %.4f [meas::ac_gain_db [scratch ac_gain.txt] 0.95e9]] \
+        [catch {meas::ac_gain_db [scratch ac_gain.txt] 2.0e9}]
+} -result {0.0000 1}
+
+tcltest::test read-5 {published slope file, and a file without the line} -body {
+    write_file [scratch slope_good.inc] "* generated\n.param det_slope=950.5 det_k=0.171\n"
+    write_file [scratch slope_bad.inc] "* generated\n.param det_k=0.171\n"
+    list [meas::read_slope [scratch slope_good.inc]] [catch {meas::read_slope [scratch slope_bad.inc]}] \
+        [catch {meas::read_slope [scratch no_such.inc]}]
+} -result {{S 950.5 k 0.171} 1 1}
+
+# IIP3 SIDES
+
+# The lower side is taken whichever tone carries the larger product.
+proc write_two_tone {path low high} {
+    set channel [open $path w]
+    for {set i 0} {$i <= 20000} {incr i} {
+        set t [expr {$i * 5e-12}]
+        set v [expr {0.1 * sin(2 * acos(-1) * 1.99e9 * $t) + 0.1 * sin(2 * acos(-1) * 2.01e9 * $t)
+                     + $low * sin(2 * acos(-1) * 1.97e9 * $t) + $high * sin(2 * acos(-1) * 2.03e9 * $t)}]
+        puts $channel "$t $v"
+    }
+    close $channel
+}
+
+tcltest::test iip3-5 {iip3.tcl takes the worse side in both orders} -body {
+    set results {}
+    foreach {low high} {0.001 0.0001 0.0001 0.001} {
+        write_two_tone [scratch two_tone.txt] $low $high
+        lassign [command iip3.tcl [scratch two_tone.txt] -30 0 50e-9 1.99e9 2.01e9] code output errors
+        lappend results $code [format %.1f [dict get [figures_of $output] iip3_dbm]]
+    }
+    set results
+} -result {0 -10.0 0 -10.0}
+
+# SUMMARY
+
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+tcltest::cleanupTests
+file delete -force $scratch
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

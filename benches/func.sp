@@ -6,7 +6,7 @@
 .param vdd=1.2 pin_dbm=-30
 .param emf='sqrt(8*50*1e-3*pow(10, pin_dbm/10))'
 .param hi_on=4u hi_off='hi_on+60n' lo_on=7u lo_off='lo_on+60n'
-.options method=gear
+.options method=gear trtol=1
 
 * SUPPLY AND STATIC PINS
 * Powers up in the high band and moves to the low band at 4.1 us.
@@ -17,6 +17,7 @@ vtest test_drive 0 0
 rtest test_drive test 1k
 
 * TWO TONES IN EACH WINDOW
+* trtol=1 keeps the time step near 1/30 of a 2 GHz period while a tone is on, and costs nothing outside.
 * Each burst is a sine and its own negative delayed by whole periods, so it stops exactly.
 vhi1 emf t1 dc 0 sin(0 {emf} 2.0e9 {hi_on})
 vhi2 t1 t2 dc 0 sin(0 {-emf} 2.0e9 {hi_off})

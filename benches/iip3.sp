@@ -5,7 +5,7 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2 pin_dbm=-30
 .param emf='sqrt(8*50*1e-3*pow(10, pin_dbm/10))'
-.options method=gear
+.options method=gear trtol=1
 
 * SUPPLY AND STATIC PINS
 vsup vdd 0 pwl(0 0 1u {vdd})

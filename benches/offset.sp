@@ -22,8 +22,9 @@ cpad pad 0 10p
 
 .tran 10n 10u uic
 .meas tran pad_v avg v(pad) from=9u to=10u
-.meas tran det_v avg v(xdut.det_p,xdut.det_n) from=9u to=10u
+.meas tran detp_v avg v(xdut.det_p) from=9u to=10u
+.meas tran detn_v avg v(xdut.det_n) from=9u to=10u
 .meas tran pad_mv param='1000*(pad_v-det_k*vdd)'
-.meas tran det_mv param='1000*det_v'
+.meas tran det_mv param='1000*(detp_v-detn_v)'
 .save v(pad) v(xdut.det_p) v(xdut.det_n)
 .end

@@ -21,7 +21,8 @@ cpad pad 0 10p
 
 .control
 op
-let core = (v(vdd) - v(xdut.xld.mid))/4.047 + (v(vdd) - v(xdut.d))/1853
+* LD is 9.5 nH, so its series loss is 3.845 ohm and its parallel loss 1761 ohm.
+let core = (v(vdd) - v(xdut.xld.mid))/3.845 + (v(vdd) - v(xdut.d))/1761
 let core_ma = core*1000
 print core_ma
 sp lin 251 0.5e9 3e9

@@ -20,13 +20,20 @@ xdut rfin rfout pad band test vdd 0 gailna
 cpad pad 0 10p
 
 * CORE CURRENT
-* LD is 10 nH, so its series loss is 4.047 ohm and its parallel loss 1853 ohm.
+* LD is 9.5 nH, so its series loss is 3.845 ohm and its parallel loss 1761 ohm.
 .tran 10n 20u uic
-.meas tran drop_10 find v(vdd,xdut.xld.mid) at=10u
-.meas tran drop_20 find v(vdd,xdut.xld.mid) at=20u
-.meas tran coil_20 find v(vdd,xdut.d) at=20u
-.meas tran coil_10 find v(vdd,xdut.d) at=10u
-.meas tran core_ma param='1000*(drop_20/4.047 + coil_20/1853)'
-.meas tran settle_ratio param='(drop_10/4.047 + coil_10/1853)/(drop_20/4.047 + coil_20/1853)'
-.save v(vdd) v(xdut.xld.mid) v(xdut.d)
+.meas tran vdd_10 find v(vdd) at=10u
+.meas tran vdd_20 find v(vdd) at=20u
+.meas tran mid_10 find v(xdut.xld.mid) at=10u
+.meas tran mid_20 find v(xdut.xld.mid) at=20u
+.meas tran d_10 find v(xdut.d) at=10u
+.meas tran d_20 find v(xdut.d) at=20u
+.meas tran core_ma param='1000*((vdd_20-mid_20)/3.845 + (vdd_20-d_20)/1761)'
+.meas tran settle_ratio param='((vdd_10-mid_10)/3.845 + (vdd_10-d_10)/1761)/((vdd_20-mid_20)/3.845 + (vdd_20-d_20)/1761)'
+
+* START-UP BRANCH
+* Every start-up current returns to vss through the 10 kohm rppd from su_src, so its drop reads that current.
+.meas tran kick_v find v(xdut.xbias.su_src) at=20u
+.meas tran kick_ua param='abs(kick_v)/9.83e3*1e6'
+.save v(vdd) v(xdut.xld.mid) v(xdut.d) v(xdut.xbias.su_src)
 .end

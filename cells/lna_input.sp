@@ -16,7 +16,7 @@ xm1 dm1 g s vss sg13_lv_nmos w=440u l=0.13u ng=88  $ Cgg about 0.5 pF of the 0.7
 xm2 d vcas dm1 vss sg13_lv_nmos w=200u l=0.13u ng=40 $ smaller drops M1 into triode at 10 mA
 
 * GATE-SOURCE BANK
-xcex1 g s cap_cmim w=7.4u l=7.4u               $ 80 fF, trims the high-band resonance
+xcex1 g s cap_cmim w=5.5u l=5.5u               $ 45 fF, trims the high-band resonance
 xcex2 g cex2_b cap_cmim w=45u l=45u            $ 3.0 pF, low-band resonance with LG + LS
 xsw0 cex2_b sw0_g s vss sg13_lv_nmos w=130u l=0.13u ng=26 $ about 5.5 ohm on, 85 fF off
 xrsw0 band_lo sw0_g vss rppd w=0.5u l=19u      $ 10 kohm gate feed

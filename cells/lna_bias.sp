@@ -1,0 +1,89 @@
+.subckt lna_bias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd vss
+
+* BAND AND TEST DECODING
+xbandn_p band_hi band vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the nmos width for a mid-rail threshold
+xbandn_n band_hi band vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ loads are 10 kohm switch gate resistors and two internal gates
+xbandl_p band_lo band_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ second stage gives band_lo a full swing
+xbandl_n band_lo band_hi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small, drives only 10 kohm gate resistors
+xtestn_p test_n test vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the band inverter
+xtestn_n test_n test vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as the band inverter
+xteston_p test_on test_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the band inverter
+xteston_n test_on test_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as the band inverter
+
+* CONSTANT GM LOOP
+xgmp1 gm_gate gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ pmos unit, l=3u for supply rejection, W/L 16 keeps vgp high enough for xgmc2
+xgmp2 gm_pgate gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ diode of every pmos unit in the block
+xgmc1 gm_gate gm_cas gm_d1 vss sg13_lv_nmos w=5u l=0.5u ng=1 $ holds xgmn1 near M1's drain voltage
+xgmn1 gm_d1 gm_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ gm device, 1/44 of M1 at M1's high-band current density
+xgmc2 gm_pgate gm_cas gm_d2 vss sg13_lv_nmos w=10u l=1u ng=2 $ long, so the supply-following vgp barely moves gm_d2
+xgmn2 gm_d2 gm_gate gm_src vss sg13_lv_nmos w=40u l=0.13u ng=8 $ four gm devices, loop ratio 4
+xgmr gm_src vss vss rppd w=2u l=23.2u $ 3.0 kohm sets the unit current near 18 uA, M1 at 0.8 mA in the high band
+xgcp gm_cas gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ one unit into the loop cascode bias
+xgcn gm_cas gm_cas gm_casr vss sg13_lv_nmos w=5u l=0.5u ng=1 $ copy of xgmc1, so gm_d1 follows gm_casr
+xgcr1 gm_casr gm_cr1 vss rppd w=2u l=23.2u $ xgmr units, 4.2 of them put gm_casr near 0.22 V
+xgcr2 gm_cr1 gm_cr2 vss rppd w=2u l=23.2u $ xgmr unit
+xgcr3 gm_cr2 gm_cr3 vss rppd w=2u l=23.2u $ xgmr unit
+xgcr4 gm_cr3 gm_cr4 vss rppd w=2u l=23.2u $ xgmr unit
+xgcr5 gm_cr4 vss vss rppd w=2u l=4.6u $ fifth of a unit
+
+* START-UP
+* The kick sense mirrors the loop pmos, so it reads zero current even when gm_gate has floated up with the loop cascodes off.
+xsup su_sense gm_pgate vdd vdd sg13_lv_pmos w=6u l=3u ng=1 $ 1/8 unit, pulls su_sense high once the loop runs
+xsupd1 su_sense vdd su_pd1 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack of eight sinks about 0.3 uA, under 1 uA at every corner
+xsupd2 su_pd1 vdd su_pd2 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ pull-down stack
+xsupd3 su_pd2 vdd su_pd3 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ pull-down stack
+xsupd4 su_pd3 vdd su_pd4 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ pull-down stack
+xsupd5 su_pd4 vdd su_pd5 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ pull-down stack
+xsupd6 su_pd5 vdd su_pd6 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ pull-down stack
+xsupd7 su_pd6 vdd su_pd7 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ pull-down stack
+xsupd8 su_pd7 vdd su_src vss sg13_lv_nmos w=0.15u l=10u ng=1 $ pull-down stack
+xsukp su_kick su_sense vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ minimum inverter, no static current
+xsukn su_kick su_sense su_src vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum inverter
+xsui gm_pgate su_kick su_src vss sg13_lv_nmos w=1u l=1u ng=1 $ injector, long to soften the kick
+xsur su_src vss vss rppd w=0.5u l=19u $ 10 kohm, all start-up current reads as v(su_src) and limits the kick to tens of uA
+* Both caps slow the kick edges. Without them the kit's models stop with a too-small time step on gm_pgate during the ramp.
+xsucap su_sense vss cap_cmim w=8u l=8u $ 96 fF
+xsukcap su_kick vss cap_cmim w=8u l=8u $ 96 fF
+xsucas vcas su_sense vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds vcas at vdd until the loop runs
+
+* BAND-STEPPED MIRROR
+xmirp0 vbias gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit always on, high band 1/44 of 0.8 mA
+xmirp1 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ thirteen switched units, 14 in all for the low band
+xmirp2 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp3 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp4 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp5 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp6 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp7 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp8 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp9 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp10 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp11 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp12 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+xmirp13 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
+* Fourteen units for a 12.5 step, because the source loss of LS and M2's lower drain resistance move M1 apart from xmirn in the two bands.
+xmirsw vbias band_hi mir_lo vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ drops about 75 mV at 240 uA, mir_lo goes to vdd when off
+xmirc vbias vcas mir_d vss sg13_lv_nmos w=5u l=0.13u ng=1 $ replica of M2, 1/40
+xmirn mir_d vbias vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror device, copy of M1, 1/44
+xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbias
+
+* CASCODE GATE REGULATOR
+* vcas sits within 0.15 V of vdd in the low band at ss and 1.08 V, so it is held by a shunt regulator on mir_d. xcasu runs in triode there.
+xcast cas_tail gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit tail
+xcasa vss mir_d cas_tail cas_tail sg13_lv_pmos w=8u l=0.5u ng=1 $ pmos pair for inputs near 0.25 V
+xcasb cas_ref cas_target cas_tail cas_tail sg13_lv_pmos w=8u l=0.5u ng=1 $ matched to xcasa
+xcasd cas_ref cas_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 $ diode load keeps cas_ref a low-impedance pole
+xcass vcas cas_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 $ shunt, 1:1 with xcasd
+xcasu vcas gm_pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 $ quarter unit, half the tail, balances the pair
+xcascap vcas vss cap_cmim w=36u l=36u $ 1.9 pF, dominant pole of the regulator and RF ground for M2's gate
+xtgtp cas_target gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit into the target divider
+xtgtr1 cas_target cas_tmid vss rppd w=0.5u l=47.6u $ 24 kohm, high-band target near 0.22 V
+xtgtr2 cas_tmid vss vss rppd w=0.5u l=18.6u $ 9.4 kohm more, low-band target near 0.31 V
+xtgtsw cas_tmid band_hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ shorts xtgtr2 in the high band
+
+* DETECTOR AND BUFFER BIAS
+xdetp ibias_det gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit, about 10 uA
+xbufp buf_src gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit, about 10 uA, buf_src goes to vdd when off
+xbufsw ibias_buf test_n buf_src vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ on in test mode
+xbufpd ibias_buf test_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds ibias_buf low with test at 0
+.ends lna_bias

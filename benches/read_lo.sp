@@ -5,7 +5,8 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2 ftone=0.95e9 pin_dbm=-25
 .param emf='sqrt(8*50*1e-3*pow(10, pin_dbm/10))'
-.options method=gear
+* Trapezoidal integration, which does not damp the tone as gear does.
+.options method=trap reltol=3e-4
 
 * SUPPLY AND STATIC PINS
 * Test is raised with the part powered, as on the tester. The DC values serve the S21 run at test 0.
@@ -16,23 +17,32 @@ vtest test_drive 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rtest test_drive test 1k
 
 * TONE AT -25 DBM, ON ONCE THE BUFFER HAS SETTLED
-* The pad settles about 1 us after the tone starts. It is read over 5.2 to 5.3 us.
+* The pad settles within 1.3 us of the tone's start. It is read over 5.3 to 5.5 us.
 vtone emf 0 dc 0 ac 1 sin(0 {emf} {ftone} 4u)
 rsrc emf rfin 50
 rload rfout 0 50
 xdut rfin rfout pad band test vdd 0 gailna
-
-* TIME GRID FOR THE TONE WINDOW
-* A repeating PWL puts a time point every 20 ps over the last 25 ns, where the tone at rfout is read.
-vgrid grid 0 pwl(0 0 20p 1m 40p 0) td=5.275u r=0
-rgrid grid 0 1k
 cpad pad 0 10p
+
+* STEP CONTROL
+* Two pace sources in quadrature at 0.55 of the tone hold a near-uniform step of about a tenth
+* of its period without locking to its phase, which would bias the detector average. The fine
+* source shortens the step over the last 20 ns, where the tone at rfout is read.
+vpace pace 0 dc 0 sin(0 1 {0.55*ftone} 4u)
+rpace pace pace_load 1
+cpace pace_load 0 1p
+vpaceq paceq 0 dc 0 sin(0 1 {0.55*ftone} 4u 0 90)
+rpaceq paceq paceq_load 1
+cpaceq paceq_load 0 1p
+vfine fine 0 dc 0 sin(0 1 {8*ftone} 5.48u)
+rfine fine fine_load 1
+cfine fine_load 0 1p
 
 .control
 op
 ac lin 1 0.95e9 0.95e9
 wrdata ac.txt v(rfout)
-tran 10n 5.3u 0 uic
+tran 5.37n 5.5u 0 uic
 wrdata pad.txt v(pad)
 wrdata rfout.txt v(rfout)
 .endc

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). Each row gives the failing case, its severity, the fix and the run that covers it. Results are schematic figures from ``signoff run signoff/gailna.toml`` unless a row names another run, and the README's table gives the full set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - DR1
+     - A 50 ohm load on the drain caps high-band S21 near 8 dB (25 mS from the source EMF with LS 1 nH).
+     - serious
+     - The output network presents about 1 kohm at the drain in the high band (LD 9.5 nH, C_OUT 0.38 pF, R1 13 kohm) and a low load in the low band.
+     - sp_hi, row s21_hi: met at every corner, lowest 8.02 dB at ss_cold.
+   * - DR2
+     - A detector on the drain sees a band-dependent multiple of the port voltage, so one slope leaves about 2.3 dB between bands.
+     - serious
+     - lna_det senses rfout through its own coupling capacitor.
+     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt.
+   * - DR3
+     - A 1.5 to 3 mA high-band current puts Re(Zin) at 60 to 110 ohm and S11 near -7.5 dB at ff_cold.
+     - serious
+     - The band pin steps M1's current about twelvefold (10 mA and 0.8 mA at tt) in repeated mirror units; the mirror device is a 1/44 copy of M1 behind a copy of the cascode.
+     - sp_lo and sp_hi, project rows zin_re_lo and zin_re_hi: 32.4 to 39.6 ohm and 42.0 to 46.3 ohm over the four corners.
+   * - DR4
+     - LG + LS of 11 to 13 nH lets S11 pass -8 dB at 2.15 GHz once the capacitance moves 10%.
+     - serious
+     - LG + LS is 9.0 nH (7.7 and 1.3 nH).
+     - sp_hi at ss_hot and ff_cold, row s11_hi: worst -12.8 dB at ss_hot.
+   * - DR5
+     - ngspice does not hold an instance-temperature source resistor at 290 K, so a 4.75 dB NF would read 4.50 dB.
+     - serious
+     - Source and load resistors are noiseless, and F = 1 + N_out / (4 k 290 K Rs abs(H)^2) in meas/nf.tcl.
+     - make test, nf-1: a matched 3 dB pad at 85 C reads 3.49 dB. Passes.
+   * - DR6
+     - A 50 to 750 mV reading needs a gain of 15 to 50 from the detector, so the pad offset sigma is 13 to 43 mV.
+     - serious
+     - The buffer gain from the detector is at most 3, and the offset is budgeted by contributor.
+     - offset, 30 samples at tt, row offset.
+   * - DR7
+     - A zero-input level of 10 to 30 mV puts the buffer's pull-down in triode, so low readings compress and the offset reads low.
+     - serious
+     - V_0 = k vdd with k near 0.17 from a matched rppd ratio, published with S.
+     - read_lo at ss_hot (row read_lo); the buffer's own DC sweep at ss_hot and ss_cold was run outside CI.
+   * - DR8
+     - At -25 dBm the LNA's own compression moves the reading by 0.3 dB or more in one band.
+     - serious by the budget sum
+     - A budget line of 0.3 dB at tt and 0.4 dB at the corners.
+     - read_hi prints gain_tran_db beside s21_db.
+   * - DR9
+     - The start-up row passes a loop parked at a fraction of its current or a branch that never releases, and the high band and test 0 are never powered from zero.
+     - minor
+     - startup prints the 10 us over 20 us ratio and the start-up branch current, and runs in the high band and with test 0; func powers up in the high band.
+     - startup, project rows startup_settle, startup_branch, startup_hi, startup_hi_settle, startup_test0, startup_test0_settle: met at every corner.
+   * - DR10
+     - A func run that keeps a 2 GHz tone on through start-up and the band switch takes 7 to 15 minutes a corner.
+     - minor
+     - Tones are on only in two 60 ns bursts after the bias has settled, and the detector slope comes from a detector-only run.
+     - Bench CPU times in the design notes.
+   * - DR11
+     - LG loss at Q 10 costs about 0.9 dB of NF at 2.0 GHz, not 0.6 dB.
+     - minor
+     - Budget corrected.
+     - nf_hi, row nf_hi: worst 2.93 dB at ss_hot.
+   * - R1
+     - A fixed C_OUT cannot give the planned drain loads in both bands, so low-band gain falls short.
+     - serious, s21_lo
+     - C_OUT2 (4.0 pF) is switched in parallel with C_OUT in the low band, its switch on the rfout side.
+     - The case held: with the switch held off, low-band S21 read 0.3 dB at 0.85 GHz (design sweep, tt). sp_lo, rows s21_lo and s21_lo_centre: met at every corner.
+   * - R2
+     - The binding rows are judged on a schematic core, so routing capacitance from gate to source could miss s11_hi with every row green.
+     - serious, not built yet
+     - Once the core is drawn, a configuration of kind analog for gailna_core runs the bench of every binding row on the full circuit with the extracted core, at the same corners and limits, and the schematic keeps its estimated wire loads.
+     - Not built yet; listed in signoff/pending.

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A detector on the drain sees a band-dependent multiple of the port voltage, so one slope leaves about 2.3 dB between bands.
      - serious
      - lna_det senses rfout through its own coupling capacitor.
-     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt.
+     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.24 dB and 0.04 dB.
    * - DR3
      - A 1.5 to 3 mA high-band current puts Re(Zin) at 60 to 110 ohm and S11 near -7.5 dB at ff_cold.
      - serious
@@ -41,17 +41,17 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A 50 to 750 mV reading needs a gain of 15 to 50 from the detector, so the pad offset sigma is 13 to 43 mV.
      - serious
      - The buffer gain from the detector is at most 3, and the offset is budgeted by contributor.
-     - offset, 30 samples at tt, row offset.
+     - offset, 30 samples at tt, row offset: sigma 2.17 mV. The buffer gain from the detector is 2.8.
    * - DR7
      - A zero-input level of 10 to 30 mV puts the buffer's pull-down in triode, so low readings compress and the offset reads low.
      - serious
      - V_0 = k vdd with k near 0.17 from a matched rppd ratio, published with S.
-     - read_lo at ss_hot (row read_lo); the buffer's own DC sweep at ss_hot and ss_cold was run outside CI.
+     - read_lo at ss_hot, row read_lo: 0.93 dB. The pad sits at 0.2035 V there with a -25 dBm tone. The DC sweep of the buffer's incremental gain was not run.
    * - DR8
      - At -25 dBm the LNA's own compression moves the reading by 0.3 dB or more in one band.
      - serious by the budget sum
      - A budget line of 0.3 dB at tt and 0.4 dB at the corners.
-     - read_hi prints gain_tran_db beside s21_db.
+     - read_hi prints gain_tran_db beside s21_db: 10.16 against 10.17 dB at tt, 9.39 against 9.44 dB at ss_cold.
    * - DR9
      - The start-up row passes a loop parked at a fraction of its current or a branch that never releases, and the high band and test 0 are never powered from zero.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A func run that keeps a 2 GHz tone on through start-up and the band switch takes 7 to 15 minutes a corner.
      - minor
      - Tones are on only in two 60 ns bursts after the bias has settled, and the detector slope comes from a detector-only run.
-     - Bench CPU times in the design notes.
+     - Bench CPU times at tt are in the design notes. func takes 32 s and the slowest bench, read_hi, 104 s.
    * - DR11
      - LG loss at Q 10 costs about 0.9 dB of NF at 2.0 GHz, not 0.6 dB.
      - minor

@@ -1,4 +1,3 @@
-# Runs the detector transfer at typical in both bands and fits the published slope.
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas meas.tcl]
 
 if {[llength $argv] != 2} {

@@ -9,3 +9,52 @@ Each entry is a design failure met while the first cut was built, with its cause
 - **Low-band real part of 24 to 31 ohm at 10 mA with vcas at 0.85 V.** The cascode left M1's drain near 0.2 V, at the edge of triode, which costs gm and output resistance. A smaller cascode made it worse. Fix: vcas near 0.95 V at 10 mA and M2 kept at 200 um (design sweep, tt: 35.8 ohm).
 - **Real part out of balance between bands with a ninefold current step.** With 10 mA and 0.9 mA the high band sat at 46 to 48 ohm and the low band at 32 to 34 ohm, because M1's gm/Id rises at low current and the low-band gate capacitance is five times the high band's, not 4.4. Fix: LS 1.3 nH, LG 7.7 nH, M1 440 um, and a step of about 12 (10 mA and 0.8 mA). The design sweep over the four corners with the current held at its nominal value gave 32.7 to 39.3 ohm in the low band and 43.2 to 45.9 ohm in the high band.
 - **Fixed C_OUT in the low band.** With C_OUT alone the low-band drain load is too high and too narrow: S21 read 0.3 dB at 0.85 GHz and 6.6 dB at 1.05 GHz (design sweep with the SW3 gate held low, tt). Fix: C_OUT2 of 4.0 pF is switched in parallel with C_OUT in the low band, its switch SW3 on the rfout side where the swing is smallest (12.3 dB lowest, 13.3 dB at 0.95 GHz).
+
+## Bias block
+
+These come from lna_bias runs at the four corners with copies of M1 and M2 as its load (start-up, headroom and band-switch decks outside the repository).
+
+- **No headroom for a diode-stack vcas.** vcas must sit near 1.0 V at ss and 1.08 V in the low band. Fix: a shunt regulator holds the replica drain (mir_d) at an I R target, stepped with the band.
+- **Start-up deadlock with the loop cascodes on vcas.** vcas stayed low, gm_gate floated to vdd and a sense on gm_gate released the kick. Fix: the loop cascodes have their own bias (gm_cas), and the kick senses a PMOS copy of the loop current.
+- **vcas held low during the supply ramp.** The regulator pair split its tail with both inputs near 0 V. Fix: xsucas holds vcas at vdd until the loop runs.
+- **Start-up branch at 1.1 to 1.7 uA.** A 0.3/10 um PMOS pull-up drew too much. Fix: a stack of eight long NMOS, 0.16 to 0.52 uA.
+- **Current step short of its target.** Nine switched units gave 8.2 where 9 was planned, because the LS loss and M2 move M1 away from the mirror device. Fix: unit count raised, and later set to 14 for the step of about 12.5 that the input match needs.
+- **Core current moved 5.6 to 6.3% over the supply range.** Fix: PMOS units at l = 3 um and the loop cascodes at 0.5 and 1 um (3.6% and 4.3%).
+- **Timestep too small on gm_pgate during the ramp.** Fix: a 1 um long injector and 96 fF on su_sense and su_kick.
+- **Headroom misses of 13 to 50 mV on xgmc2, xmirn and xgmc1.** Fixed by wider loop PMOS units, a higher low-band regulator target and a shorter gm_cas divider. The vcas pull-up xcasu still runs in triode in the low band at ss (listed in signoff/pending).
+
+## Detector and buffer
+
+These come from lna_det and lna_buf runs with the bias block (decks outside the repository) and from benches/pm.sp and benches/slope.sp.
+
+- **Buffer phase margin of 20 degrees.** The mirror and input-pair capacitances put poles near 2 MHz. Fix: a wider pair in weak inversion, 0.5 pF across the feedback resistance and a larger Miller capacitor (pm bench at tt: 60.8 degrees).
+- **Systematic pad offset of 5 mV.** The load mirror's drains sat at 0.36 and 0.25 V. Fix: a 35 kohm rppd level shift in the diode branch.
+- **Load mirror adding 0.47 mV of input sigma.** Its gm was close to the pair's. Fix: 20 um of length as two stacked 10 um devices.
+- **Squaring pair compressing 9% at 100 mV and -20 C.** Fix: the partner device is 1.25 times the RF device, which cancels the next term.
+- **Slope bench biased by its own time steps.** Steps chosen by truncation error alone read the detector average 4% low, and a 1 ns step sampled the 2 GHz tone only at its zero crossings. Fix: two quadrature pace sources at 0.55 of the tone, a fine source over the read window and trapezoidal integration. The read benches use the same step control, so the slope and the reading are taken alike.
+
+## Benches
+
+- **Read bench at 9.5 minutes of CPU.** A 20 ps maximum step over the whole 9 us run cost 450,000 steps. Fix: the tone starts at 4 us, the pad settles by 5.3 us, and pace sources hold the step only while the tone is on.
+- **S21 of -70 dB in the read bench.** The operating point took the supply's PWL value at time zero. Fix: the supply and band sources carry their DC values for the S21 run.
+- **func tone windows under eight samples a period.** Truncation-error steps left 66 ps gaps at 2 GHz, which meas/tone.tcl refuses. Fix: trtol = 1 in func and iip3, which shortens steps only while a tone is on.
+
+## Open
+
+- **High-band S21 at the centre is 9.44 dB at ss_cold** against the project's 9.5 dB floor (signoff run of signoff/gailna.toml, schematic). The constant-gm loop drops the high-band current to 0.6 mA there. Attempt 1: R1 raised from 13 to 26 kohm gave 9.50 dB at the centre but narrowed the band, so s21_hi fell to 7.91 dB at ss_cold. R1 stays at 13 kohm, and the row stays open.
+
+## Bench CPU time
+
+CPU seconds of one ngspice run at tt on one thread, taken by rerunning the decks that `signoff run signoff/gailna.toml` wrote. The whole sign-off run took 111 s of wall time and 13 minutes of CPU on 8 cores.
+
+| Bench | CPU s | Bench | CPU s |
+|---|---|---|---|
+| sp_lo | 1.1 | offset (one sample) | 2.2 |
+| sp_hi | 1.0 | startup | 4.3 |
+| nf_lo | 0.9 | func | 32 |
+| nf_hi | 1.6 | read_lo | 43 |
+| power | 2.3 | read_hi | 104 |
+| pm | 1.2 | iip3 | 45 |
+
+make slope runs ten detector-only points in 346 s.
+- **The reading above V_0 spans 18.5 to 72.7 mV at tt** for 53 to 106 mV at rfout, short of the 25 to 100 mV that the offset budget assumed (slope runs of benches/slope.sp at tt). The buffer gain is already 2.8 against its ceiling of 3, and the detector gives about 2.3 V per V squared at rfout. The read rows are met, and the weakest reading carries more mismatch error than planned.

@@ -14,4 +14,11 @@ xld vdd d coil l=9.5n                         $ resonates with the drain parasit
 * BIAS AND TEST READ
 xbias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd vss lna_bias
 xbuf det_p det_n pad pad ibias_buf test_on vdd vss lna_buf
+
+* WIRE LOADS BETWEEN BLOCKS
+xwvbias vbias vss cparasitic c=60f            $ bias block to the core, about 300 um
+xwvcas vcas vss cparasitic c=60f
+xwdetp det_p vss cparasitic c=40f             $ core to buffer
+xwdetn det_n vss cparasitic c=40f
+xwpad pad vss cparasitic c=80f                $ buffer to the pad ring
 .ends gailna

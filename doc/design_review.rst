@@ -16,17 +16,17 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A 50 ohm load on the drain caps high-band S21 near 8 dB (25 mS from the source EMF with LS 1 nH).
      - serious
      - The output network presents about 1 kohm at the drain in the high band (LD 9.5 nH, C_OUT 0.38 pF, R1 13 kohm) and a low load in the low band.
-     - sp_hi, row s21_hi: met at every corner, lowest 8.02 dB at ss_cold.
+     - sp_hi, row s21_hi: met at every corner, lowest 8.04 dB at ss_cold.
    * - DR2
      - A detector on the drain sees a band-dependent multiple of the port voltage, so one slope leaves about 2.3 dB between bands.
      - serious
      - lna_det senses rfout through its own coupling capacitor.
-     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.24 dB and 0.04 dB.
+     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.25 dB and 0.04 dB.
    * - DR3
      - A 1.5 to 3 mA high-band current puts Re(Zin) at 60 to 110 ohm and S11 near -7.5 dB at ff_cold.
      - serious
      - The band pin steps M1's current about twelvefold (10 mA and 0.8 mA at tt) in repeated mirror units; the mirror device is a 1/44 copy of M1 behind a copy of the cascode.
-     - sp_lo and sp_hi, project rows zin_re_lo and zin_re_hi: 32.4 to 39.6 ohm and 42.0 to 46.3 ohm over the four corners.
+     - sp_lo and sp_hi, project rows zin_re_lo and zin_re_hi: 32.4 to 39.7 ohm and 42.0 to 46.3 ohm over the four corners.
    * - DR4
      - LG + LS of 11 to 13 nH lets S11 pass -8 dB at 2.15 GHz once the capacitance moves 10%.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - At -25 dBm the LNA's own compression moves the reading by 0.3 dB or more in one band.
      - serious by the budget sum
      - A budget line of 0.3 dB at tt and 0.4 dB at the corners.
-     - read_hi prints gain_tran_db beside s21_db: 10.16 against 10.17 dB at tt, 9.39 against 9.44 dB at ss_cold.
+     - read_hi prints gain_tran_db beside s21_db: 10.18 against 10.19 dB at tt, 9.41 against 9.46 dB at ss_cold.
    * - DR9
      - The start-up row passes a loop parked at a fraction of its current or a branch that never releases, and the high band and test 0 are never powered from zero.
      - minor

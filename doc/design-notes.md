@@ -41,7 +41,7 @@ These come from lna_det and lna_buf runs with the bias block (decks outside the 
 
 ## Open
 
-- **High-band S21 at the centre is 9.44 dB at ss_cold** against the project's 9.5 dB floor (signoff run of signoff/gailna.toml, schematic). The constant-gm loop drops the high-band current to 0.6 mA there. Attempt 1: R1 raised from 13 to 26 kohm gave 9.50 dB at the centre but narrowed the band, so s21_hi fell to 7.91 dB at ss_cold. R1 stays at 13 kohm, and the row stays open.
+- **High-band S21 at the centre is 9.46 dB at ss_cold** against the project's 9.5 dB floor (signoff run of signoff/gailna.toml, schematic). The constant-gm loop drops the high-band current to 0.6 mA there. Attempt 1: R1 raised from 13 to 26 kohm gave 9.50 dB at the centre (before the top-level wire loads were added) but narrowed the band, so s21_hi fell to 7.91 dB at ss_cold. R1 stays at 13 kohm, and the row stays open.
 
 ## Bench CPU time
 

@@ -32,8 +32,10 @@ cpad pad 0 10p
 .meas tran settle_ratio param='((vdd_10-mid_10)/3.845 + (vdd_10-d_10)/1761)/((vdd_20-mid_20)/3.845 + (vdd_20-d_20)/1761)'
 
 * START-UP BRANCH
-* Every start-up current returns to vss through the 10 kohm rppd from su_src, so its drop reads that current.
+* Every start-up current returns to vss through the 0.5/19 um rppd from su_src, so its drop reads that current.
+* The resistance follows the corner's sheet resistance, plus 70 ohm at each contact. Its temperature
+* coefficient is left out, which moves the reading by under 1.2%.
 .meas tran kick_v find v(xdut.xbias.su_src) at=20u
-.meas tran kick_ua param='abs(kick_v)/9.83e3*1e6'
+.meas tran kick_ua param='abs(kick_v)/(rsh_rppd*19/0.506 + 140)*1e6'
 .save v(vdd) v(xdut.xld.mid) v(xdut.d) v(xdut.xbias.su_src)
 .end

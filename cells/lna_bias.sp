@@ -47,7 +47,8 @@ xsukcap su_kick vss cap_cmim w=8u l=8u $ 96 fF
 xsucas vcas su_sense vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds vcas at vdd until the loop runs
 
 * BAND-STEPPED MIRROR
-xmirp0 vbias gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit always on, high band 1/44 of 0.8 mA
+xmirp0 vbias gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit always on
+xmirp0h vbias gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit, 1.5 units put M1 at 1.3 mA in the high band for gain
 xmirp1 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ thirteen switched units, 14 in all for the low band
 xmirp2 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp3 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit

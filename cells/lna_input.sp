@@ -22,8 +22,10 @@ xsw0 cex2_b sw0_g s vss sg13_lv_nmos w=130u l=0.13u ng=26 $ about 5.5 ohm on, 85
 xrsw0 band_lo sw0_g vss rppd w=0.5u l=19u      $ 10 kohm gate feed
 xrcex2 band_hi cex2_b vss rppd w=0.5u l=38u    $ lifts the off switch's drain, no current when on
 
-* WIRE LOADS
-xwg g vss cparasitic c=30f
+* WIRE AND PLATE LOADS
+xwg g vss cparasitic c=30f                     $ gate routing
 xwdm1 dm1 vss cparasitic c=20f
-xwd d vss cparasitic c=30f
+xwd d vss cparasitic c=30f                     $ drain routing to the tank
+xwcex2 cex2_b vss cparasitic c=14f             $ Cex2 bottom plate, 2025 um2 at 7 aF/um2
+xwcin lg_out vss cparasitic c=190f             $ C_IN bottom plates, 26600 um2 at 7 aF/um2
 .ends lna_input

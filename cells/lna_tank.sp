@@ -1,7 +1,7 @@
 .subckt lna_tank d rfout band_lo band_hi vdd vss
 
 * TANK CAPACITORS
-xcd1 d vss cap_cmim w=5.2u l=5.2u              $ 40 fF, drain parasitics already tune LD near 2 GHz
+xcd1 d vss cap_cmim w=4.6u l=4.6u              $ 32 fF, trims the high-band tank, room to shrink if the layout adds drain capacitance
 xcd2 d cd2_b cap_cmim w=25.8u l=25.8u          $ 1.0 pF, low-band tank
 xsw2 cd2_b sw2_g vss vss sg13_lv_nmos w=100u l=0.13u ng=20 $ 7 ohm, branch Q well above 5
 xrsw2 band_lo sw2_g vss rppd w=0.5u l=19u              $ 10 kohm gate feed
@@ -20,6 +20,9 @@ xrsw3 band_lo sw3_g vss rppd w=0.5u l=19u              $ 10 kohm gate feed
 xrcout2 band_hi cout2_b vss rppd w=0.5u l=38u         $ 20 kohm, lifts the off switch drain, no current when on
 xrout rfout vss vss rppd w=0.5u l=38u          $ 20 kohm, DC-defines rfout without a load
 
-* WIRE LOADS
+* WIRE AND PLATE LOADS
 xwrf rfout vss cparasitic c=30f
+xwcd2 cd2_b vss cparasitic c=5f                $ CD2 bottom plate
+xwcout2 cout2_b vss cparasitic c=19f           $ C_OUT2 bottom plate, 2660 um2 at 7 aF/um2
+xwcout rfout vss cparasitic c=2f               $ C_OUT bottom plate
 .ends lna_tank

@@ -40,9 +40,24 @@ These come from lna_det and lna_buf runs with the bias block (decks outside the 
 - **Start-up branch current read with the tt resistance.** The sense resistor's value was fixed at 9.83 kohm, which read 12% low at ff_cold. Fix: the deck takes the corner's rppd sheet resistance (startup at ff_cold: 0.51 uA, under the 1 uA row).
 - **func tone windows under eight samples a period.** Truncation-error steps left 66 ps gaps at 2 GHz, which meas/tone.tcl refuses. Fix: trtol = 1 in func and iip3, which shortens steps only while a tone is on.
 
-## Open
+## High-band gain margin
 
-- **High-band S21 at the centre is 9.46 dB at ss_cold** against the project's 9.5 dB floor (signoff run of signoff/gailna.toml, schematic). The constant-gm loop drops the high-band current to 0.6 mA there. Attempt 1: R1 raised from 13 to 26 kohm gave 9.50 dB at the centre (before the top-level wire loads were added) but narrowed the band, so s21_hi fell to 7.91 dB at ss_cold. R1 stays at 13 kohm, and the row stays open.
+We put the plate and routing estimates into the schematic first: 30 fF of routing on g and d, the Cex2 plate (14 fF) on its switch node, the CD2, C_OUT2 and C_OUT plates (5, 19 and 2 fF) on their own nodes, and the C_IN plates (190 fF) on lg_out. With them the first cut read 7.62 dB of s21_hi at ss_cold and 7.82 dB at ss_hot. The figures in this section come from a design sweep, which runs sp_hi and sp_lo at the four locked corners on the schematic, with the same decks and meas/sp.tcl as signoff, on copies of the cells.
+
+What limits the high band:
+
+- Gm at match. At the input resonance the stage gives Gm = R_gm / (w LS (Rs + Re(Zin))), where R_gm = gm LS / C is the part of Re(Zin) that comes from M1. With LS at 1.3 nH and about 30 of the 44 ohm from gm, Gm is near 20 mS at 2.0 GHz. The rest of Re(Zin) is the loss of LG and LS (11.3 ohm for 9 nH at Q 10), which sits in the denominator and costs gain as well as noise. The input Q is only about 1.2, so the gate voltage falls by 1.5 dB from 1.85 to 2.15 GHz.
+- The drain load is set by the coil. LD's parallel loss at Q 10 is about 1.2 kohm for 9.5 nH at 2 GHz, and R1, the two 20 kohm lift resistors and the port seen through C_OUT sit across it. A probe deck with a sense source at M2's drain read a peak load of 410 to 430 ohm, with the tank resonating at 2.2 GHz (tt) to 2.1 GHz (ss_cold). The tank sits above the band on purpose to balance the falling input, so the product peaks near 10.2 dB at tt and the band edges sit 1.2 to 1.5 dB lower.
+- The cascode node. At 0.8 mA M2 has gm of 14 mS against about 0.45 pF at M1's drain, so a few tenths of a dB are lost there at 2 GHz, and M2's drain capacitance is a large part of the tank capacitance.
+
+Attempts, with the lowest s21_hi over the four corners:
+
+1. Less damping. The lift resistors of CD2 and C_OUT2 at 100 kohm gave 7.51 dB, and R1 at 130 kohm gave 5.60 dB, because the band narrowed faster than the peak rose. Not kept.
+2. More current in the high band. Gm at match grows with gm while Re(Zin) stays inside its window, since M1's gate capacitance also grows in moderate inversion. With 1.25, 1.5 and 1.75 times the mirror unit the lowest s21_hi was 8.60, 9.21 and 9.37 dB, with Re(Zin) up to 46.6, 48.0 and 48.7 ohm. We kept 1.5 units (a half unit added beside xmirp0): 9.43 dB, Re(Zin) 46.3 to 48.5 ohm, M1 at 1.22 mA at tt and 0.88 mA at ss_cold. The low band gains 3.6% of current, and the power bench reads 13.24 mW at tt.
+3. Smaller band switches. SW2 and SW3 at half width took about 50 fF off the drain but cost the low band 0.6 dB through their on-resistance (s21_lo 10.12 dB), and the high band gained nothing once retuned. Not kept.
+4. Tank retune. A grid of LD (8.5 to 10 nH) against CD1 (24 to 100 fF) found the best balance of the four corners at LD 9.25 nH with CD1 at 32 fF: s21_hi 9.79 dB at ss_cold, 9.96 at ss_hot, 10.03 at ff_cold and 10.86 at tt, Re(Zin) 44.7 to 47.4 ohm. More CD1 with a smaller LD costs gain, because the coil's parallel loss falls with its inductance.
+
+The design as kept holds 1.79 dB of margin on s21_hi on the schematic with the estimates. `signoff sim` of sp_hi and sp_lo gives s21_hi_centre 11.23 to 11.79 dB, so that project row is met now, and nf_hi at 1.82 to 2.54 dB.
 
 ## Bench CPU time
 

@@ -6,7 +6,6 @@ xrg1 bias gate_rf vss rppd w=0.5u l=96u                     $ 50 kohm, high-pass
 xrg2 bias gate_ref vss rppd w=0.5u l=96u                    $ as xrg1, keeps the four gates alike
 xrg3 bias gate_rep1 vss rppd w=0.5u l=96u                   $ as xrg1
 xrg4 bias gate_rep2 vss rppd w=0.5u l=96u                   $ as xrg1
-xwg gate_rf vss cparasitic c=10f
 
 * SQUARING AND REPLICA PAIRS
 * One row, common-centroid for both pairs: dummy, 1a 3a 2a 4a 4b 2b 3b 1b, dummy.

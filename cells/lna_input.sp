@@ -23,7 +23,4 @@ xrsw0 band_lo sw0_g vss rppd w=0.5u l=19u      $ 10 kohm gate feed
 xrcex2 band_hi cex2_b vss rppd w=0.5u l=38u    $ lifts the off switch's drain, no current when on
 
 * WIRE LOADS
-xwg g vss cparasitic c=30f
-xwdm1 dm1 vss cparasitic c=20f
-xwd d vss cparasitic c=30f
 .ends lna_input

@@ -21,5 +21,4 @@ xrcout2 band_hi cout2_b vss rppd w=0.5u l=38u         $ 20 kohm, lifts the off s
 xrout rfout vss vss rppd w=0.5u l=38u          $ 20 kohm, DC-defines rfout without a load
 
 * WIRE LOADS
-xwrf rfout vss cparasitic c=30f
 .ends lna_tank

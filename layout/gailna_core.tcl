@@ -3,8 +3,8 @@
 set table {
     cin     cap_cmim     {w 57.7 l 57.7}
     rgb     rppd         {w 0.5 l 19}
-    m1      sg13_lv_nmos {w 440 l 0.13 nf 88 guard 1}
-    m2      sg13_lv_nmos {w 200 l 0.13 nf 40 guard 1}
+    m1      sg13_lv_nmos {w 440 l 0.13 nf 88 topc 0}
+    m2      sg13_lv_nmos {w 200 l 0.13 nf 40 botc 0}
     cex1    cap_cmim     {w 5.5 l 5.5}
     cex2    cap_cmim     {w 45 l 45}
     sw0     sg13_lv_nmos {w 130 l 0.13 nf 26 guard 1}
@@ -90,14 +90,28 @@ foreach {key gen par} $table {
     set PAR($key) $par
 }
 
-# The generator runs Via1 nearly the full finger on long devices, which leaves less than the Metal2
-# space to the gate bar drawn by conn_gates, so the strip is shortened there.
-proc via1cover {l} {expr {$l >= 0.42 ? 90 : 100}}
+# Via1 and Metal2 cover only the half of each strip under its own band, source strips the upper half
+# and drain strips the lower, which keeps Metal2 of d off dm1 along every finger. On long devices the
+# generator runs Via1 nearly the full finger and leaves less than the Metal2 space to the gate bar
+# drawn by conn_gates, so there both strips are shortened to 90 % instead.
+proc halfstrips {l} {expr {$l < 0.42}}
+proc cutlen {w l} {expr {$w - 0.15 - ($l < 0.42 ? 0.22 : 0)}}
+proc cover {w l} {
+    set c [cutlen $w $l]
+    if {![halfstrips $l]} {return 90}
+    expr {int(100 * (($c - 0.19) / 2 - 0.1) / $c)}
+}
 
-# Metal2 half-length of a diffusion strip as the generator draws it
-proc stripend {w l} {
-    set cut [expr {$w - 0.15 - ($l < 0.42 ? 0.22 : 0)}]
-    expr {[via1cover $l] / 100.0 * $cut / 2.0 + 0.045}
+# Metal2 extent {lo hi} of a source strip above the finger centre, as the generator draws it
+proc stripspan {w l} {
+    set c [cutlen $w $l]
+    set k [expr {[cover $w $l] / 100.0}]
+    if {![halfstrips $l]} {
+        set e [expr {$k * $c / 2 + 0.045}]
+        return [list [expr {-$e}] $e]
+    }
+    set top [expr {($c - 0.19) / 2}]
+    list [expr {$top - $k * $c - 0.045}] [expr {$top + 0.045}]
 }
 
 proc cellof {key} {
@@ -120,8 +134,14 @@ proc cellof {key} {
         sg13_* {
             dict set p w [expr {[dict get $p w] / double([dict get $p nf])}]
             dict set p conn_gates 1
-            dict set p viasrc [via1cover [dict get $p l]]
-            dict set p viadrn [via1cover [dict get $p l]]
+            set cov [cover [dict get $p w] [dict get $p l]]
+            if {[halfstrips [dict get $p l]]} {
+                dict set p viasrc -$cov
+                dict set p viadrn +$cov
+            } else {
+                dict set p viasrc $cov
+                dict set p viadrn $cov
+            }
         }
     }
     box values 0 0 0 0
@@ -180,40 +200,52 @@ proc par {inst name} {dict get $::PAR($::KEY($inst)) $name}
 # MOS STRAPS
 # Odd diffusion strips join the upper Metal3 band and even strips the lower band; gate straps lie over
 # the Metal2 gate bars drawn by conn_gates. Each band is stored as {x1 y1 x2 y2}.
-proc mos {inst {gates {top}}} {
+proc mos {inst {gates {top}} {span 0}} {
     global UP LO GT GB
     set nf [par $inst nf]
+    set l [par $inst l]
     set w [expr {[par $inst w] / double($nf)}]
-    set p [expr {[par $inst l] + 0.38}]
+    set p [expr {$l + 0.38}]
     set cx [X $inst]
     set cy [Y $inst]
     set hw [expr {$w / 2.0}]
-    set e [stripend $w [par $inst l]]
+    lassign [stripspan $w $l] lo hi
+    set v0 [expr {max($lo + 0.06, 0.2)}]
+    set v1 [expr {$hi - 0.06}]
     set x0 [expr {$cx - $nf * $p / 2.0}]
     set xn [expr {$cx + $nf * $p / 2.0}]
-    set UP($inst) [list [expr {$x0 - 0.1}] [expr {$cy + 0.15}] [expr {$xn + 0.1}] [expr {$cy + $e}]]
-    set LO($inst) [list [expr {$x0 - 0.1}] [expr {$cy - $e}] [expr {$xn + 0.1}] [expr {$cy - 0.15}]]
+    set UP($inst) [list [expr {$x0 - 0.1}] [expr {$cy + 0.15}] [expr {$xn + 0.1}] [expr {$cy + $hi}]]
+    set LO($inst) [list [expr {$x0 - 0.1}] [expr {$cy - $hi}] [expr {$xn + 0.1}] [expr {$cy - 0.15}]]
     rect m3 {*}$UP($inst)
     rect m3 {*}$LO($inst)
     for {set i 0} {$i <= $nf} {incr i} {
         set x [expr {$x0 + $i * $p}]
         if {$i % 2} {
-            rect via2 [expr {$x - 0.1}] [expr {$cy + 0.2}] [expr {$x + 0.1}] [expr {$cy + $e - 0.05}]
+            rect via2 [expr {$x - 0.1}] [expr {$cy + $v0}] [expr {$x + 0.1}] [expr {$cy + $v1}]
         } else {
-            rect via2 [expr {$x - 0.1}] [expr {$cy - $e + 0.05}] [expr {$x + 0.1}] [expr {$cy - 0.2}]
+            rect via2 [expr {$x - 0.1}] [expr {$cy - $v1}] [expr {$x + 0.1}] [expr {$cy - $v0}]
         }
     }
-    set gx0 [expr {$x0 + 0.1}]
-    set gx1 [expr {$xn - 0.1}]
+    # A short strap (span) only taps the gate bar in the middle. Metal2 is widened to the via pads along the
+    # whole bar, which leaves no notch beside the pads.
+    if {$span > 0} {
+        set gx0 [expr {$cx - $span / 2.0}]
+        set gx1 [expr {$cx + $span / 2.0}]
+    } else {
+        set gx0 [expr {$x0 + 0.1}]
+        set gx1 [expr {$xn - 0.1}]
+    }
     if {"top" in $gates} {
-        set GT($inst) [list [expr {$x0 - 0.1}] [expr {$cy + $hw + 0.155}] [expr {$xn + 0.1}] [expr {$cy + $hw + 0.8}]]
+        set GT($inst) [list [expr {$gx0 - 0.2}] [expr {$cy + $hw + 0.115}] [expr {$gx1 + 0.2}] [expr {$cy + $hw + 0.8}]]
         rect m3 {*}$GT($inst)
-        rect via2 $gx0 [expr {$cy + $hw + 0.16}] $gx1 [expr {$cy + $hw + 0.36}]
+        rect m2 $x0 [expr {$cy + $hw + 0.075}] $xn [expr {$cy + $hw + 0.365}]
+        rect via2 $gx0 [expr {$cy + $hw + 0.12}] $gx1 [expr {$cy + $hw + 0.32}]
     }
     if {"bottom" in $gates} {
-        set GB($inst) [list [expr {$x0 - 0.1}] [expr {$cy - $hw - 0.8}] [expr {$xn + 0.1}] [expr {$cy - $hw - 0.155}]]
+        set GB($inst) [list [expr {$gx0 - 0.2}] [expr {$cy - $hw - 0.8}] [expr {$gx1 + 0.2}] [expr {$cy - $hw - 0.115}]]
         rect m3 {*}$GB($inst)
-        rect via2 $gx0 [expr {$cy - $hw - 0.36}] $gx1 [expr {$cy - $hw - 0.16}]
+        rect m2 $x0 [expr {$cy - $hw - 0.365}] $xn [expr {$cy - $hw - 0.075}]
+        rect via2 $gx0 [expr {$cy - $hw - 0.32}] $gx1 [expr {$cy - $hw - 0.12}]
     }
 }
 
@@ -294,19 +326,42 @@ pin lg_out m5 0.3 [expr {$s}]
 set x0 [expr {2 * $s + 6}]
 set xvss [expr {$x0 + 0.6}]
 set yrow 62.0
-set hrow [H m1]
 set ybus 1.0
 
 put sw0 sw0 [expr {$x0 + 4}] [expr {$yrow - [H sw0] / 2}]
-put m1 m1 [expr {[R sw0] + 4}] [expr {$yrow - $hrow / 2}]
-put m2 m2 [expr {[R m1] + 4}] [expr {$yrow - [H m2] / 2}]
+put m1 m1 [expr {[R sw0] + 5}] [expr {$yrow - [H m1] / 2}]
+put m2 m2 [expr {[R m1] + 3}] [expr {$yrow - [H m2] / 2}]
+
+# One tie ring holds M1 and M2. The generator's own ring is drawn for gate contacts on both ends and
+# comes within the pSD space of the gate once one end has none, so the ring is drawn here instead.
+proc tie {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set ym [expr {($y1 + $y2) / 2.0}]
+        rect psc [expr {$x1 + 0.5}] [expr {$ym - 0.08}] [expr {$x2 - 0.5}] [expr {$ym + 0.08}]
+        rect m1 [expr {$x1 + 0.05}] [expr {$ym - 0.13}] [expr {$x2 - 0.05}] [expr {$ym + 0.13}]
+    } else {
+        set xm [expr {($x1 + $x2) / 2.0}]
+        rect psc [expr {$xm - 0.08}] [expr {$y1 + 0.5}] [expr {$xm + 0.08}] [expr {$y2 - 0.5}]
+        rect m1 [expr {$xm - 0.13}] [expr {$y1 + 0.05}] [expr {$xm + 0.13}] [expr {$y2 - 0.05}]
+    }
+}
+set rx1 [expr {[L m1] - 1.4}]
+set rx2 [expr {[R m2] + 1.4}]
+set ry1 [expr {min([B m1], [B m2]) - 1.4}]
+set ry2 [expr {max([T m1], [T m2]) + 1.4}]
+tie $rx1 $ry1 $rx2 [expr {$ry1 + 0.4}]
+tie $rx1 [expr {$ry2 - 0.4}] $rx2 $ry2
+tie $rx1 $ry1 [expr {$rx1 + 0.4}] $ry2
+tie [expr {$rx2 - 0.4}] $ry1 $rx2 $ry2
+set hrow [expr {$ry2 - $ry1}]
 
 set ycap [expr {$yrow + $hrow / 2 + 8}]
 put cout cout [L m2] $ycap
 put cd2 cd2 [expr {[R cout] + 3}] $ycap
 put cd1 cd1 [expr {[R cd2] + 3}] $ycap
 put cout2 cout2 [expr {[R cd1] + 3}] $ycap
-put r1 r1 [expr {[R cout2] + 5}] [expr {$ycap - 1}]
+put r1 r1 [expr {[R cout2] + 5}] [expr {$ycap + 1}]
 
 put sw2 sw2 [expr {max([X cd2] - [W sw2] / 2, [R m2] + 4)}] [expr {$yrow - [H sw2] / 2}]
 put sw3 sw3 [expr {max([X cout2] - [W sw3] / 2, [R sw2] + 4)}] [expr {$yrow - [H sw3] / 2}]
@@ -314,10 +369,10 @@ put sw1 sw1 [expr {max([X r1] - [W sw1] / 2, [R sw3] + 4)}] [expr {$yrow - [H sw
 
 set ytop [expr {$yrow - $hrow / 2 - 4}]
 put cex2 cex2 [L m1] [expr {$ytop - 0.5 - [H cex2]}]
-put cex1 cex1 [expr {[L sw0] + 0.5}] [expr {[T cex2] - [H cex1]}]
-put rsw0 rsw0 [expr {[R cex1] + 3}] [expr {$ytop - [H rsw0]}]
-put rcex2 rcex2 [expr {[R rsw0] + 2.5}] [expr {$ytop - [H rcex2]}]
-put rgb rgb [expr {[R cex2] + 5}] [expr {$ytop - 2 - [H rgb]}]
+put cex1 cex1 [expr {[R cex2] + 3}] [expr {[T cex2] - [H cex1]}]
+put rsw0 rsw0 [expr {[X sw0] - 2}] [expr {$ytop - [H rsw0]}]
+put rcex2 rcex2 [expr {[X sw0] + 2.5}] [expr {$ytop - [H rcex2]}]
+put rgb rgb [expr {[R cex1] + 3}] [expr {$ytop - 2 - [H rgb]}]
 put rsw2 rsw2 [expr {[X sw2] - 2}] [expr {$ytop - [H rsw2]}]
 put rcd2 rcd2 [expr {[X sw2] + 1}] [expr {$ytop - [H rcd2]}]
 put rsw3 rsw3 [expr {[X sw3] - 3}] [expr {$ytop - [H rsw3]}]
@@ -326,8 +381,8 @@ put rout rout [expr {[X sw3] + 3}] [expr {$ytop - [H rout]}]
 put rsw1 rsw1 [expr {[X sw1]}] [expr {$ytop - [H rsw1]}]
 
 mos sw0 {bottom}
-mos m1 {bottom}
-mos m2 {top}
+mos m1 {bottom} 8
+mos m2 {top} 4
 mos sw2 {bottom}
 mos sw3 {bottom}
 mos sw1 {top}
@@ -355,60 +410,67 @@ foreach r {rcex2 rcd2 rcout2} {tobus $r $yhi}
 tobus rout $yvss
 
 # INPUT PAIR
-# s: SW0 and M1 upper bands are one strap; dm1: M1 and M2 lower bands are one strap.
-rect m3 [lindex $UP(sw0) 2] [lindex $UP(sw0) 1] [lindex $UP(m1) 0] [lindex $UP(sw0) 3]
-rect m3 [lindex $LO(m1) 2] [lindex $LO(m1) 1] [lindex $LO(m2) 0] [lindex $LO(m1) 3]
-pin s m3 [expr {[lindex $UP(sw0) 2] + 1}] [mid $UP(sw0)]
+# s: SW0 and M1 lower bands are one strap; dm1: M1 and M2 upper bands are one strap. M1 has its gate
+# bar only on the s side and M2 only on the dm1 side, so no gate metal runs along dm1 strips of M1 or d strips of M2.
+rect m3 [lindex $LO(sw0) 2] [lindex $LO(sw0) 1] [lindex $LO(m1) 0] [lindex $LO(sw0) 3]
+rect m3 [lindex $UP(m1) 2] [lindex $UP(m1) 1] [lindex $UP(m2) 0] [lindex $UP(m1) 3]
+pin s m3 [expr {[lindex $LO(sw0) 2] + 1}] [mid $LO(sw0)]
 pin vcas m3 [X m2] [mid $GT(m2)]
 
 # g: a stack below M1's gate strap feeds TopMetal1 to Cex2, Cex1 and the bias resistor
-set xg [expr {[R cex2] - 4}]
-set yg [expr {[B m1] - 1.5}]
+set xg [X m1]
+set yg [expr {$ry1 - 0.8}]
 rect m3 [expr {$xg - 0.5}] $yg [expr {$xg + 0.5}] [lindex $GB(m1) 3]
 via $xg $yg 3 6
-wire m6 2.0 [expr {[L cex1] + 2}] $yg [expr {[X rgb] + 1}] $yg
+wire m6 2.0 $xg $yg [expr {[X rgb] + 1}] $yg
 toptab cex2 $xg $yg
-toptab cex1 [X cex1] $yg
+toptab cex1 [expr {[X cex1] - 1.5}] $yg
 lassign [rend rgb a 6] xa ya
 wire m6 2.0 $xa $ya $xa $yg
 pin g m6 $xg $yg
 lassign [rend rgb b 3] xb yb
 pin vbias m3 $xb $yb
 
-# s to Cex1's bottom plate
-set xs [expr {[R cex1] + 1.6}]
-bottomtab cex1 $xs [expr {[Y cex1] - 4}]
-wire m4 0.6 $xs [expr {[Y cex1] - 4}] $xs [mid $UP(sw0)]
-via $xs [mid $UP(sw0)] 3 4 0.6
+# s: Cex1's bottom plate up to M1's lower band
+set xs [expr {[X cex1] + 1.5}]
+set ys [expr {[T cex1] + 1.5}]
+rect m5 [expr {$xs - 0.5}] [expr {[T cex1] - 1}] [expr {$xs + 0.5}] $ys
+via $xs $ys 4 5
+set xs1 [expr {[R m1] - 1.5}]
+wire m4 0.6 $xs $ys $xs1 $ys $xs1 [mid $LO(m1)]
+via $xs1 [mid $LO(m1)] 3 4 0.6
 
-# cex2_b: SW0 lower band, Cex2 bottom plate, lift resistor
+# cex2_b: SW0 upper band, Cex2 bottom plate, lift resistor
 set xb2 [expr {[L cex2] - 2}]
-rect m3 [lindex $LO(sw0) 2] [lindex $LO(sw0) 1] [expr {$xb2 + 0.5}] [lindex $LO(sw0) 3]
+rect m3 [lindex $UP(sw0) 2] [lindex $UP(sw0) 1] [expr {$xb2 + 0.5}] [lindex $UP(sw0) 3]
 bottomtab cex2 $xb2 [expr {[Y cex2] + 5}]
-wire m4 0.6 $xb2 [expr {[Y cex2] + 5}] $xb2 [mid $LO(sw0)]
-via $xb2 [mid $LO(sw0)] 3 4 0.6
+wire m4 0.6 $xb2 [expr {[Y cex2] + 5}] $xb2 [mid $UP(sw0)]
+via $xb2 [mid $UP(sw0)] 3 4 0.6
 lassign [rend rcex2 a 4] xa ya
-wire m4 0.6 $xa $ya $xa [mid $LO(sw0)]
-via $xa [mid $LO(sw0)] 3 4 0.6
+wire m4 0.6 $xa $ya $xa [mid $UP(sw0)]
+via $xa [mid $UP(sw0)] 3 4 0.6
 
 # sw0_g
 lassign [rend rsw0 a 4] xa ya
 wire m4 0.6 $xa $ya $xa [mid $GB(sw0)]
 via $xa [mid $GB(sw0)] 3 4 0.6
 
-# d: stacks along M2's upper band up to a TopMetal1 strap under the tank capacitors
-set yd [expr {$ycap - 3.5}]
+# d: stacks along M2's lower band up to TopMetal1, which rises into Cout's top plate; short bridges
+# join the tank plates, so the top plates themselves carry d and no long strap is needed
 set nd 4
 for {set k 0} {$k < $nd} {incr k} {
-    set x [expr {[lindex $UP(m2) 0] + 2 + $k * ([W m2] - 5) / ($nd - 1)}]
-    via $x [mid $UP(m2)] 3 6 0.9
+    set x [expr {[lindex $LO(m2) 0] + 2 + $k * ([W m2] - 5) / ($nd - 1)}]
+    via $x [mid $LO(m2)] 3 6 0.9
 }
-rect m6 [lindex $UP(m2) 0] [mid $UP(m2)] [lindex $UP(m2) 2] $yd
-wire m6 3.0 [L m2] $yd [X r1] $yd
-foreach c {cout cd2 cd1 cout2} {toptab $c [X $c] $yd}
+set yd [expr {[T m2] + 1}]
+rect m6 [lindex $LO(m2) 0] [mid $LO(m2)] [lindex $LO(m2) 2] $yd
+rect m6 [expr {[L cout] + 1}] [expr {$yd - 1}] [expr {[R cout] - 1}] [expr {[B cout] + 2}]
+set ybr0 [expr {$ycap + 1.5}]
+set ybr1 [expr {$ycap + 4.5}]
+foreach {a b} {cout cd2 cd2 cd1 cd1 cout2} {rect m6 [expr {[R $a] - 1}] $ybr0 [expr {[L $b] + 1}] $ybr1}
 lassign [rend r1 b 6] xa ya
-wire m6 2.0 $xa $ya $xa $yd
-pin d m6 [X m2] $yd
+wire m6 2.0 $xa $ya $xa [expr {($ybr0 + $ybr1) / 2}] [expr {[R cout2] - 1}] [expr {($ybr0 + $ybr1) / 2}]
+pin d m6 [X m2] [mid $LO(m2)]
 
 # TANK SWITCHES
 # cd2_b: SW2 upper band up to CD2's bottom plate, lift resistor from below
@@ -519,7 +581,6 @@ set yvdd [expr {$ygate + 5.8}]
 set yres [expr {$yvdd + 3.0}]
 set k 0
 foreach {inst key} {rg1 rg rg2 rg rg3 rg rg4 rg rfd rf rfr rf rbias rbias} {
-    set len [expr {[W $key] > [H $key] ? [W $key] : [H $key]}]
     put $inst $key [expr {$xd + 2 + 1.6 * $k}] [expr {$yres + 2.0 * $k - 0.25}] 90
     incr k
 }

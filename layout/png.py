@@ -15,6 +15,7 @@ def main(gds, png):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(lyp)
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, WIDTH, HEIGHT)

@@ -19,10 +19,4 @@ xsw3 cout2_b sw3_g rfout vss sg13_lv_nmos w=100u l=0.13u ng=20 $ on the rfout si
 xrsw3 band_lo sw3_g vss rppd w=0.5u l=19u              $ 10 kohm gate feed
 xrcout2 band_hi cout2_b vss rppd w=0.5u l=38u         $ 20 kohm, lifts the off switch drain, no current when on
 xrout rfout vss vss rppd w=0.5u l=38u          $ 20 kohm, DC-defines rfout without a load
-
-* WIRE AND PLATE LOADS
-xwrf rfout vss cparasitic c=30f
-xwcd2 cd2_b vss cparasitic c=5f                $ CD2 bottom plate
-xwcout2 cout2_b vss cparasitic c=19f           $ C_OUT2 bottom plate, 2660 um2 at 7 aF/um2
-xwcout rfout vss cparasitic c=2f               $ C_OUT bottom plate
 .ends lna_tank

@@ -9,7 +9,7 @@ xcore rfin lg_out g s d rfout vbias vcas band_lo band_hi ibias_det det_p det_n v
 * COILS
 xlg lg_out g coil l=7.7n                      $ LG + LS at 9 nH holds S11 over the MIM corners
 xls s vss coil l=1.3n                         $ sets the real part with the band-stepped current
-xld vdd d coil l=9.25n                        $ with CD1 and the drain parasitics, peaks the high band near 2 GHz
+xld vdd d coil l=8n                           $ with CD1 and the drawn drain capacitance, peaks the high band near 2 GHz
 
 * BIAS AND TEST READ
 xbias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd vss lna_bias

@@ -48,8 +48,8 @@ xsucas vcas su_sense vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds vcas at vdd 
 
 * BAND-STEPPED MIRROR
 xmirp0 vbias gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit always on
-xmirp0h vbias gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit, 1.5 units put M1 near 1.2 mA in the high band for gain
-xmirp1 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ thirteen switched units, 14.5 in all for the low band
+xmirp0b vbias gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ second unit, two put M1 near 1.6 mA in the high band for gain
+xmirp1 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ twelve switched units, 14 in all for the low band
 xmirp2 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp3 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp4 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
@@ -61,8 +61,7 @@ xmirp9 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp10 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp11 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp12 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp13 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-* Thirteen switched units on top of 1.5 give a step near 8.7 in M1's current, short of the unit ratio of 9.7, because the source loss of LS and M2's lower drain resistance move M1 apart from xmirn in the two bands.
+* Twelve switched units on top of two give a step near 6.5 in M1's current, short of the unit ratio of 7, because the source loss of LS and M2's lower drain resistance move M1 apart from xmirn in the two bands.
 xmirsw vbias band_hi mir_lo vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ drops about 75 mV at 240 uA, mir_lo goes to vdd when off
 xmirc vbias vcas mir_d vss sg13_lv_nmos w=5u l=0.13u ng=1 $ replica of M2, 1/40
 xmirn mir_d vbias vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror device, copy of M1, 1/44

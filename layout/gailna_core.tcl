@@ -10,7 +10,7 @@ set table {
     sw0     sg13_lv_nmos {w 130 l 0.13 nf 26 guard 1}
     rsw0    rppd         {w 0.5 l 19}
     rcex2   rppd         {w 0.5 l 38}
-    cd1     cap_cmim     {w 5.2 l 5.2}
+    cd1     cap_cmim     {w 4.6 l 4.6}
     cd2     cap_cmim     {w 25.8 l 25.8}
     sw2     sg13_lv_nmos {w 100 l 0.13 nf 20 guard 1}
     rsw2    rppd         {w 0.5 l 19}

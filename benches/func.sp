@@ -1,40 +1,52 @@
-* gailna whole circuit from power-up, both bands
+* gailna whole circuit from power-up, band switched both ways
 .include ../cells/gailna.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2 pin_dbm=-30
 .param emf='sqrt(8*50*1e-3*pow(10, pin_dbm/10))'
-.param hi_on=4u hi_off='hi_on+60n' lo_on=7u lo_off='lo_on+60n'
+.param burst=60n
+.param up_on=8u to_lo=8.1u lo_on=12.1u to_hi=12.2u back_on=18.2u
 .options method=gear trtol=1
 
 * SUPPLY AND STATIC PINS
-* Powers up in the high band and moves to the low band at 4.1 us.
+* Powers up in the high band, goes to the low band and comes back.
+* The core current comes within 1% of its final value 5.0 us after the end of the ramp,
+* 2.8 us after a change to the low band and 4.1 us after a change back (worst of the four
+* corners, schematic). Each burst starts at least 1.4 times that late.
 vsup vdd 0 pwl(0 0 1u {vdd})
-vband band_drive 0 pwl(0 0 4.1u 0 4.101u {vdd})
+vband band_drive 0 pwl(0 0 {to_lo} 0 {to_lo+1n} {vdd} {to_hi} {vdd} {to_hi+1n} 0)
 rband band_drive band 1k
 vtest test_drive 0 0
 rtest test_drive test 1k
 
-* TWO TONES IN EACH WINDOW
+* ONE BURST AFTER EACH EVENT
 * trtol=1 keeps the time step near 1/30 of a 2 GHz period while a tone is on, and costs nothing outside.
 * Each burst is a sine and its own negative delayed by whole periods, so it stops exactly.
-vhi1 emf t1 dc 0 sin(0 {emf} 2.0e9 {hi_on})
-vhi2 t1 t2 dc 0 sin(0 {-emf} 2.0e9 {hi_off})
-vlo1 t2 t3 dc 0 sin(0 {emf} 0.95e9 {hi_on})
-vlo2 t3 t4 dc 0 sin(0 {-emf} 0.95e9 {hi_off})
-vhi3 t4 t5 dc 0 sin(0 {emf} 2.0e9 {lo_on})
-vhi4 t5 t6 dc 0 sin(0 {-emf} 2.0e9 {lo_off})
-vlo3 t6 t7 dc 0 sin(0 {emf} 0.95e9 {lo_on})
-vlo4 t7 0 dc 0 sin(0 {-emf} 0.95e9 {lo_off})
+vup1 emf t1 dc 0 sin(0 {emf} 2.0e9 {up_on})
+vup2 t1 t2 dc 0 sin(0 {-emf} 2.0e9 {up_on+burst})
+vlo1 t2 t3 dc 0 sin(0 {emf} 0.95e9 {lo_on})
+vlo2 t3 t4 dc 0 sin(0 {-emf} 0.95e9 {lo_on+burst})
+vback1 t4 t5 dc 0 sin(0 {emf} 2.0e9 {back_on})
+vback2 t5 0 dc 0 sin(0 {-emf} 2.0e9 {back_on+burst})
 rsrc emf rfin 50
 rload rfout 0 50
 xdut rfin rfout pad band test vdd 0 gailna
 cpad pad 0 10p
 
+* CORE CURRENT AT EACH BURST
+* Both branches of LD are read from the coil's own elements, so a change of its value needs no edit here.
+.csparam up_on={up_on} lo_on={lo_on} back_on={back_on}
+
 .control
-tran 10n 7.07u 0 uic
+tran 10n 18.27u 0 uic
 wrdata rfout.txt v(rfout)
+let core = 1000*(i(l.xdut.xld.lcoil) + @r.xdut.xld.rpar[i])
+meas tran core_up_ma find core at=$&up_on
+meas tran core_lo_ma find core at=$&lo_on
+meas tran core_back_ma find core at=$&back_on
+let core_up_ratio = core_up_ma/core_back_ma
+print core_up_ratio
 .endc
-.save v(rfout)
+.save v(rfout) i(l.xdut.xld.lcoil) @r.xdut.xld.rpar[i]
 .end

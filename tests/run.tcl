@@ -406,6 +406,97 @@ tcltest::test worst-4 {non-numeric gain fails} -body {
     meas::worst_band {lo 9.0 hi abc}
 } -returnCodes error -match glob -result {*not a number*}
 
+# WHOLE-CIRCUIT BURSTS
+
+set func_windows {
+    up 2.0e9 8.03e-6 8.05e-6
+    lo 0.95e9 12.13e-6 12.15e-6
+    back 2.0e9 18.23e-6 18.25e-6
+}
+
+# Only the read windows and 1 ns either side are written, each tone with a second harmonic and a DC level.
+proc write_bursts {path amplitudes} {
+    set pi [expr {acos(-1.0)}]
+    set channel [open $path w]
+    foreach {name freq t1 t2} $::func_windows amplitude $amplitudes {
+        set start [expr {$t1 - 1e-9}]
+        set count [expr {int(round(($t2 - $t1 + 2e-9) / 10e-12))}]
+        for {set i 0} {$i <= $count} {incr i} {
+            set t [expr {$start + $i * 10e-12}]
+            set v [expr {$amplitude * sin(2 * $pi * $freq * $t + 0.3) + 0.1 * $amplitude * sin(4 * $pi * $freq * $t) + 0.02}]
+            puts $channel [format " %.10e  %.8e " $t $v]
+        }
+    }
+    close $channel
+}
+
+proc func_run {path} {
+    lassign [command func.tcl $path -30 {*}$::func_windows] code output errors
+    if {$code != 0} {
+        return [list $code $errors]
+    }
+    set figures [figures_of $output]
+    list $code [dict keys $figures] [dict get $figures worst_burst] [format %.3f [dict get $figures gain_db]]
+}
+
+# From -30 dBm the EMF is 20 mV, so an amplitude A at the load reads 20 log10(100 A) dB.
+tcltest::test func-1 {burst gains against hand values} -body {
+    write_bursts [scratch bursts.txt] {0.05 0.1 0.03}
+    lassign [command func.tcl [scratch bursts.txt] -30 {*}$::func_windows] code output errors
+    set printed [figures_of $output]
+    concat $code [list $errors] [dict keys $printed] \
+        [miss gain_up_db [dict get $printed gain_up_db] 13.9794 0.01] \
+        [miss gain_lo_db [dict get $printed gain_lo_db] 20.0 0.01] \
+        [miss gain_back_db [dict get $printed gain_back_db] 9.5424 0.01]
+} -result {0 {} gain_up_db gain_lo_db gain_back_db worst_burst gain_db}
+
+tcltest::test func-2 {worst burst first, middle and last} -body {
+    set results {}
+    foreach amplitudes {{0.03 0.1 0.05} {0.05 0.03 0.1} {0.05 0.1 0.03}} {
+        write_bursts [scratch bursts.txt] $amplitudes
+        lappend results [func_run [scratch bursts.txt]]
+    }
+    set results
+} -result [list \
+    {0 {gain_up_db gain_lo_db gain_back_db worst_burst gain_db} 1 9.542} \
+    {0 {gain_up_db gain_lo_db gain_back_db worst_burst gain_db} 2 9.542} \
+    {0 {gain_up_db gain_lo_db gain_back_db worst_burst gain_db} 3 9.542}]
+
+tcltest::test func-3 {a burst read at the other band's tone reads far below its gain} -body {
+    write_bursts [scratch bursts.txt] {0.05 0.1 0.05}
+    lassign [command func.tcl [scratch bursts.txt] -30 up 0.95e9 8.03e-6 8.05e-6 lo 0.95e9 12.13e-6 12.15e-6] \
+        code output errors
+    expr {$code == 0 && [dict get [figures_of $output] gain_up_db] < 0.0}
+} -result 1
+
+tcltest::test func-4 {missing, garbled and short files exit 1} -body {
+    write_bursts [scratch bursts.txt] {0.05 0.1 0.03}
+    set channel [open [scratch bursts.txt] r]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    write_file [scratch bursts_short.txt] [join [lrange $rows 0 end-300] \n]\n
+    lmap path [list [case missing.txt] [case func_rfout_abc.txt] [scratch bursts_short.txt]] {
+        lassign [command func.tcl $path -30 {*}$::func_windows] code output errors
+        list $code [expr {$errors ne ""}] $output
+    }
+} -result {{1 1 {}} {1 1 {}} {1 1 {}}}
+
+tcltest::test func-5 {bad arguments exit 1} -body {
+    write_bursts [scratch bursts.txt] {0.05 0.1 0.03}
+    set path [scratch bursts.txt]
+    lmap arguments [list \
+        [list $path -30] \
+        [list $path -30 up 2.0e9 8.03e-6] \
+        [list $path -30 up 2.0e9 8.03e-6 8.05e-6 lo] \
+        [list $path -30 up 2.0e9 8.03e-6 8.05e-6 up 2.0e9 18.23e-6 18.25e-6] \
+        [list $path -30 Up 2.0e9 8.03e-6 8.05e-6] \
+        [list $path -30 up 2.0e9 8.05e-6 8.03e-6] \
+        [list $path abc up 2.0e9 8.03e-6 8.05e-6]] {
+        lassign [command func.tcl {*}$arguments] code output errors
+        list $code [expr {$errors ne ""}] $output
+    }
+} -result [lrepeat 7 {1 1 {}}]
+
 # LINEARITY
 
 tcltest::test iip3-1 {-30 dBm with 40 dB between the tones reads -10 dBm} -body {

@@ -21,8 +21,8 @@ cpad pad 0 10p
 
 .control
 op
-* LD is 9.5 nH, so its series loss is 3.845 ohm and its parallel loss 1761 ohm.
-let core = (v(vdd) - v(xdut.xld.mid))/3.845 + (v(vdd) - v(xdut.d))/1761
+* Both branches of LD, read from the coil's own elements
+let core = i(l.xdut.xld.lcoil) + @r.xdut.xld.rpar[i]
 let core_ma = core*1000
 print core_ma
 sp lin 251 0.5e9 3e9

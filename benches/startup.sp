@@ -20,16 +20,14 @@ xdut rfin rfout pad band test vdd 0 gailna
 cpad pad 0 10p
 
 * CORE CURRENT
-* LD is 9.5 nH, so its series loss is 3.845 ohm and its parallel loss 1761 ohm.
+* Both branches of LD, read from the coil's own elements
 .tran 10n 20u uic
-.meas tran vdd_10 find v(vdd) at=10u
-.meas tran vdd_20 find v(vdd) at=20u
-.meas tran mid_10 find v(xdut.xld.mid) at=10u
-.meas tran mid_20 find v(xdut.xld.mid) at=20u
-.meas tran d_10 find v(xdut.d) at=10u
-.meas tran d_20 find v(xdut.d) at=20u
-.meas tran core_ma param='1000*((vdd_20-mid_20)/3.845 + (vdd_20-d_20)/1761)'
-.meas tran settle_ratio param='((vdd_10-mid_10)/3.845 + (vdd_10-d_10)/1761)/((vdd_20-mid_20)/3.845 + (vdd_20-d_20)/1761)'
+.meas tran coil_10 find i(l.xdut.xld.lcoil) at=10u
+.meas tran coil_20 find i(l.xdut.xld.lcoil) at=20u
+.meas tran rpar_10 find @r.xdut.xld.rpar[i] at=10u
+.meas tran rpar_20 find @r.xdut.xld.rpar[i] at=20u
+.meas tran core_ma param='1000*(coil_20 + rpar_20)'
+.meas tran settle_ratio param='(coil_10 + rpar_10)/(coil_20 + rpar_20)'
 
 * START-UP BRANCH
 * Every start-up current returns to vss through the 0.5/19 um rppd from su_src, so its drop reads that current.
@@ -37,5 +35,5 @@ cpad pad 0 10p
 * coefficient is left out, which moves the reading by under 1.2%.
 .meas tran kick_v find v(xdut.xbias.su_src) at=20u
 .meas tran kick_ua param='abs(kick_v)/(rsh_rppd*19/0.506 + 140)*1e6'
-.save v(vdd) v(xdut.xld.mid) v(xdut.d) v(xdut.xbias.su_src)
+.save i(l.xdut.xld.lcoil) @r.xdut.xld.rpar[i] v(xdut.xbias.su_src)
 .end

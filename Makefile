@@ -30,3 +30,10 @@ sim:
 
 clean:
 	rm -rf build
+
+# Crossings of the supply, temperature and passive ranges, outside CI
+.PHONY: crossings
+CROSSINGS_JOBS ?= 3
+
+crossings:
+	signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS) -v

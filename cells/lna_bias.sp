@@ -68,17 +68,24 @@ xmirn mir_d vbias vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror device, copy 
 xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbias
 
 * CASCODE GATE REGULATOR
-* vcas sits within 0.15 V of vdd in the low band at ss and 1.08 V, so it is held by a shunt regulator on mir_d. xcasu runs in triode there.
+* In the low band at ss and 1.08 V, vcas sits only 40 to 50 mV below vdd, where no pull-up transistor stays saturated.
+* vcas is therefore pulled up by a resistor and held by a shunt, and the pair's difference current runs a diode
+* that carries only the shunt's current, so the loop has its gain with a single slow node at vcas.
 xcast cas_tail gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit tail
-xcasa vss mir_d cas_tail cas_tail sg13_lv_pmos w=8u l=0.5u ng=1 $ pmos pair for inputs near 0.25 V
-xcasb cas_ref cas_target cas_tail cas_tail sg13_lv_pmos w=8u l=0.5u ng=1 $ matched to xcasa
-xcasd cas_ref cas_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 $ diode load keeps cas_ref a low-impedance pole
-xcass vcas cas_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 $ shunt, 1:1 with xcasd
-xcasu vcas gm_pgate vdd vdd sg13_lv_pmos w=12u l=3u ng=1 $ quarter unit, half the tail, balances the pair
+* The sense gate takes its own net through a short feed resistor, so the loop bench can place its injection there.
+xcasf mir_d cas_sense vss rppd w=0.5u l=5u $ about 2.7 kohm, its pole with the gate lies far above 100 MHz
+xcasa cas_mir cas_sense cas_tail cas_tail sg13_lv_pmos w=16u l=1u ng=1 $ pmos pair for inputs near 0.25 V
+xcasb cas_ref cas_target cas_tail cas_tail sg13_lv_pmos w=16u l=1u ng=1 $ matched to xcasa
+xcasmd cas_mir cas_mir vss vss sg13_lv_nmos w=12u l=6u ng=1 $ pair load, W/L 2 keeps the diode 90 mV clear of its saturation voltage
+xcasm cas_ref cas_mir vss vss sg13_lv_nmos w=12u l=6u ng=1 $ long for its output resistance, which sets most of the loop gain
+xcasd cas_ref cas_ref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 $ 50 nA to 1 uA, holds cas_ref between 0.23 and 0.44 V
+xcass vcas cas_ref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 $ shunt, 1:1 with xcasd
+xcasr1 vdd cas_pu vss rppd w=0.5u l=672u $ pull-up unit, 345 kohm
+xcasr2 cas_pu vcas vss rppd w=0.5u l=672u $ 690 kohm in all puts the vcas pole near 100 kHz
 xcascap vcas vss cap_cmim w=36u l=36u $ 1.9 pF, dominant pole of the regulator and RF ground for M2's gate
 xtgtp cas_target gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit into the target divider
 xtgtr1 cas_target cas_tmid vss rppd w=0.5u l=47.6u $ 24 kohm, high-band target near 0.22 V
-xtgtr2 cas_tmid vss vss rppd w=0.5u l=18.6u $ 9.4 kohm more, low-band target near 0.31 V
+xtgtr2 cas_tmid vss vss rppd w=0.5u l=13.6u $ 6.9 kohm more, low-band target near 0.28 V, under the vcas ceiling at ss and 1.08 V
 xtgtsw cas_tmid band_hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ shorts xtgtr2 in the high band
 
 * DETECTOR AND BUFFER BIAS

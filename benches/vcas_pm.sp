@@ -81,7 +81,7 @@ if abs(error) < 0.03 and room > 0.005 and vcas_op > 0.4
   print ugf_hz
   print vcas_room_mv
 else
-  echo regulator operating point outside its window: sense minus target and vdd minus vcas are
+  echo regulator operating point outside its window, so no loop figure is printed
   print error room
 end
 .endc

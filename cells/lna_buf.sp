@@ -20,12 +20,11 @@ xmnb mirror inn tail vdd sg13_lv_pmos w=50u l=2.5u ng=5      $ as xmpa
 xmpb out1 inp tail vdd sg13_lv_pmos w=50u l=2.5u ng=5        $ as xmpa
 
 * LOAD MIRROR
-* Each side is two 10 um devices in series, 20 um in all, which the model covers only as a stack.
-xrshift mirror mirror_drain vss rppd w=0.5u l=67u            $ 35 kohm drops the diode drain to the level of out1, so the mirror adds no offset
-xmlat mirror_drain mirror mirror_mid vss sg13_lv_nmos w=10u l=10u $ long, keeps the load share of the input sigma near 0.15 mV
-xmlab mirror_mid mirror vss vss sg13_lv_nmos w=10u l=10u     $ lower half of the stack
-xmlbt out1 mirror out1_mid vss sg13_lv_nmos w=10u l=10u      $ as xmlat
-xmlbb out1_mid mirror vss vss sg13_lv_nmos w=10u l=10u       $ as xmlab
+* One 10 um device a side, W/L 1.2, leaves out1 70 mV above the load's saturation voltage at ss and 85 C.
+* A stacked pair lost 40 to 60 mV to its lower half there.
+xrshift mirror mirror_drain vss rppd w=0.5u l=10u            $ about 5.3 kohm drops the diode drain to the level of out1, so the mirror adds no offset
+xmla mirror_drain mirror vss vss sg13_lv_nmos w=12u l=10u    $ long, 120 um2 keeps the load share of the input sigma near 0.3 mV
+xmlb out1 mirror vss vss sg13_lv_nmos w=12u l=10u            $ as xmla
 xout1off out1 test_off vss vss sg13_lv_nmos w=0.5u l=0.13u   $ holds the output device off while test_on is low
 
 * OUTPUT STAGE

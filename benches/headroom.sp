@@ -21,23 +21,22 @@ cpad pad 0 10p
 
 * Each margin is Vds less the PSP saturation voltage vdss, both read from the device.
 * Devices held to the rule:
-*   bias_mv: constant-gm loop (xgmp1 xgmp2 xgmc1 xgmn1 xgmc2 xgmn2 xgcp xgcn), mirror (xmirp0,
-*     xmirp1 to xmirp13 in the low band only, xmirc xmirn), regulator and target (as reg_mv, xtgtp),
+*   bias_mv: constant-gm loop (xgmp1 xgmp2 xgmc1 xgmn1 xgmc2 xgmn2 xgcp xgcn), mirror (xmirp0, xmirp0b,
+*     xmirp1 to xmirp12 in the low band only, xmirc xmirn), regulator and target (as reg_mv, xtgtp),
 *     detector and buffer bias sources (xdetp xbufp)
 *   reg_mv: cascode-gate regulator (xcast xcasa xcasb xcasmd xcasm xcasd xcass)
 *   buf_mv: buffer bias (xmref xmsink xmpref xmtail), pair (xmpa xmna xmnb xmpb), load (as load_mv),
 *     output stage (xmout xmsrc)
 *   load_mv: buffer load mirror (xmla xmlb)
-*   core_mv: M1 and M2, printed for information
 * Not held: switches in triode by design (band and test inverters, xmirsw, xtgtsw, xbufsw, xbufpd,
 * xswtop, xpoff, xout1off, xpull), the start-up branch, whose sense and kick are logic levels once
-* the loop runs, and xmirp1 to xmirp13 in the high band, where xmirsw is off and they carry no current.
+* the loop runs, and xmirp1 to xmirp12 in the high band, where xmirsw is off and they carry no current.
 .control
 op
 let room=v(vdd)-v(xdut.vcas)
 let error=v(xdut.xbias.mir_d)-v(xdut.xbias.cas_target)
 let band_lo_on=v(xdut.band_lo)/v(vdd)
-let core_ma=1000*@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]
+let core_ma=1000*(i(l.xdut.xld.lcoil)+@r.xdut.xld.rpar[i])
 
 * BIAS LOOP
 let reg_mv=1e4
@@ -55,14 +54,14 @@ foreach dev xcasmd xcasm xcasd xcass
 end
 
 let bias_mv=reg_mv
-foreach dev xgmp1 xgmp2 xgcp xmirp0 xtgtp xdetp xbufp
+foreach dev xgmp1 xgmp2 xgcp xmirp0 xmirp0b xtgtp xdetp xbufp
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
   if m < bias_mv
     let bias_mv=m
   end
 end
 if band_lo_on > 0.5
-  foreach dev xmirp1 xmirp2 xmirp3 xmirp4 xmirp5 xmirp6 xmirp7 xmirp8 xmirp9 xmirp10 xmirp11 xmirp12 xmirp13
+  foreach dev xmirp1 xmirp2 xmirp3 xmirp4 xmirp5 xmirp6 xmirp7 xmirp8 xmirp9 xmirp10 xmirp11 xmirp12
     let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
     if m < bias_mv
       let bias_mv=m
@@ -99,13 +98,6 @@ foreach dev xmref xmsink xmout
 end
 let out_mv=1000*(@n.xdut.xbuf.xmout.nsg13_lv_nmos[vds]-@n.xdut.xbuf.xmout.nsg13_lv_nmos[vdss])
 
-* CORE
-let core_mv=1000*(@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vds]-@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vdss])
-let m2_mv=1000*(@n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vds]-@n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vdss])
-if m2_mv < core_mv
-  let core_mv=m2_mv
-end
-
 * The loop must run, with the replica drain on its target and vcas below vdd, or the margins are not the working ones.
 if core_ma > 0.3 and abs(error) < 0.03 and room > 0.005
   print bias_mv
@@ -113,7 +105,6 @@ if core_ma > 0.3 and abs(error) < 0.03 and room > 0.005
   print buf_mv
   print load_mv
   print out_mv
-  print core_mv
   print core_ma
 else
   echo bias operating point outside its window, so no margin is printed

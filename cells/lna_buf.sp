@@ -28,14 +28,15 @@ xmlb out1 mirror vss vss sg13_lv_nmos w=12u l=10u            $ as xmla
 xout1off out1 test_off vss vss sg13_lv_nmos w=0.5u l=0.13u   $ holds the output device off while test_on is low
 
 * OUTPUT STAGE
-xmout pad out1 vss vss sg13_lv_nmos w=40u l=1u ng=4          $ 20 uA in weak inversion, saturated at the 0.18 V pedestal, second pole near 7 MHz into 10 pF
+xmout pad out1 vss vss sg13_lv_nmos w=40u l=1u ng=4          $ 20 uA in weak inversion, saturated at the 0.24 V pedestal, second pole near 7 MHz into 10 pF
 xmsrc pad pbias vdd vdd sg13_lv_pmos w=40u l=1u ng=4         $ 20 uA, twice the PMOS reference
 xcc out1 comp cap_cmim w=36u l=36u                          $ 2 pF Miller capacitor, loop crossover near 1 MHz
 xrz comp pad vss rppd w=0.5u l=10u                          $ 5 kohm, twice 1/gm of xmout, zero in the left half plane
 xpull pad test_off vss vss sg13_lv_nmos w=2u l=0.13u         $ pad pull-down while test_on is low
 
 * PEDESTAL AND GAIN NETWORK
-* The divider sets k = 1/6 from one rppd unit of 672 um against five. The feedback side repeats it
+* The divider sets k = 1/5 from one rppd unit of 672 um against four, which keeps xmout 50 mV clear of
+* its saturation voltage at 85 C and 1.08 V. The feedback side repeats it
 * with both ends on fb, so both inputs see the same source resistance and the gain is its
 * Thevenin resistance over the two 96 um units, about 2.8.
 xr1p det_p inp vss rppd w=0.5u l=96u                        $ second unit of the input resistor
@@ -43,8 +44,7 @@ xbotp inp vss vss rppd w=0.5u l=672u                        $ divider unit, 345 
 xtop1p inp top2p vss rppd w=0.5u l=672u                     $ divider unit
 xtop2p top2p top3p vss rppd w=0.5u l=672u                   $ divider unit
 xtop3p top3p top4p vss rppd w=0.5u l=672u                   $ divider unit
-xtop4p top4p top5p vss rppd w=0.5u l=672u                   $ divider unit
-xtop5p top5p ptop vss rppd w=0.5u l=672u                    $ divider unit
+xtop4p top4p ptop vss rppd w=0.5u l=672u                    $ divider unit
 xswtop ptop test_off vdd vdd sg13_lv_pmos w=10u l=0.13u      $ opens the divider while test_on is low, under 0.1% of the divider when on
 
 xr1n det_n inn vss rppd w=0.5u l=96u                        $ as xr1p
@@ -53,6 +53,5 @@ xbotn inn fb vss rppd w=0.5u l=672u                         $ divider unit
 xtop1n inn top2n vss rppd w=0.5u l=672u                     $ divider unit
 xtop2n top2n top3n vss rppd w=0.5u l=672u                   $ divider unit
 xtop3n top3n top4n vss rppd w=0.5u l=672u                   $ divider unit
-xtop4n top4n top5n vss rppd w=0.5u l=672u                   $ divider unit
-xtop5n top5n fb vss rppd w=0.5u l=672u                      $ divider unit
+xtop4n top4n fb vss rppd w=0.5u l=672u                      $ divider unit
 .ends lna_buf

@@ -6,13 +6,13 @@
 .param vdd=1.2 pin_dbm=-30
 .param emf='sqrt(8*50*1e-3*pow(10, pin_dbm/10))'
 .param burst=60n
-.param up_on=8u to_lo=8.1u lo_on=12.1u to_hi=12.2u back_on=18.2u
+.param up_on=8u to_lo=8.1u lo_on=13.1u to_hi=13.2u back_on=18.2u
 .options method=gear trtol=1
 
 * SUPPLY AND STATIC PINS
 * Powers up in the high band, goes to the low band and comes back.
-* The core current comes within 1% of its final value 5.0 us after the end of the ramp,
-* 2.8 us after a change to the low band and 4.1 us after a change back (worst of the four
+* The core current comes within 1% of its final value 4.1 us after the end of the ramp,
+* 3.6 us after a change to the low band and 3.6 us after a change back (worst of the four
 * corners, schematic). Each burst starts at least 1.4 times that late.
 vsup vdd 0 pwl(0 0 1u {vdd})
 vband band_drive 0 pwl(0 0 {to_lo} 0 {to_lo+1n} {vdd} {to_hi} {vdd} {to_hi+1n} 0)

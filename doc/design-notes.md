@@ -59,6 +59,31 @@ Attempts, with the lowest s21_hi over the four corners:
 
 The design as kept holds 1.79 dB of margin on s21_hi on the schematic with the estimates. `signoff sim` of sp_hi and sp_lo gives s21_hi_centre 11.23 to 11.79 dB, so that project row is met now, and nf_hi at 1.82 to 2.54 dB.
 
+## Drawn core and the retune after extraction
+
+The drawn core (layout/gailna_core.tcl, `make layout`) is judged in every row through its extracted netlist with capacitance only. With the schematic tuning (LD 9.25 nH, 1.5 units) the extracted core read 7.52 dB of s21_hi at ss_cold and 50.3 to 51.0 ohm of Re(Zin) in the high band (design sweep on the extracted netlist). The extraction put about 140 fF more on the drain node than the schematic without estimates: the core_cap bench reads 745 fF at tt against 607 fF (`signoff sim signoff/gailna_core.toml core_cap`, extracted and `--schematic`). The largest pieces are the Metal1 finger coupling of M2 (36 fF from d to dm1), the CD2 and C_OUT2 bottom plates (27 fF each, against our 5 and 19 fF estimates) and 19 fF from d to the substrate. M1's own finger coupling puts 77 fF from s to dm1, which raises the high-band Re(Zin). Running the extracted devices with every coupling capacitor removed gave 9.36 dB, so the devices split into 5 um fingers are not the cause.
+
+Attempts on the extracted netlist, lowest s21_hi over the four corners:
+
+1. CD1 removed and LD at 8.5 to 9.25 nH: 8.15 to 8.77 dB, short of the 0.5 dB margin. Not kept.
+2. 1.75 and 2 units in the high band with LD 8.5 nH: 9.43 and 9.97 dB, Re(Zin) up to 47.5 and 48.5 ohm.
+3. Two units in the high band and one switched unit fewer (14 units in the low band), LD 8.0 nH, CD1 kept at 32 fF: 9.90 dB at ss_cold, 9.92 at ss_hot, 10.05 at ff_cold and 10.66 at tt, Re(Zin) 45.1 to 47.9 ohm, S11 at most -10.1 dB. This is the design as kept. The low band keeps its current within 3% (power 12.82 mW at tt), and M1 runs at 1.61 mA at tt and 1.17 mA at ss_cold in the high band.
+
+The drawn core holds 1.9 dB of margin on s21_hi, and signoff/gailna_core.toml holds its drain capacitance to 800 fF, the most that LD at 8 nH tunes before the high band loses that margin.
+
+## Bias block, second pass
+
+- **Regulator loop gain of 0.75 dB at ss_hot in the low band.** The PMOS pull-up had 81 mV across it and ran in triode, because vcas must sit within about 80 mV of vdd there. Fix: a 690 kohm rppd pull-up with a shunt, the pair's difference current driving a diode that carries only the shunt current, so the loop has one slow node at vcas, and a low-band target 4% lower. vcas_pm reads 63.5 to 75.5 degrees and 23.3 to 30.3 dB of loop gain in both bands at the four corners.
+- **Resistor pull-up with the old diode load gave 16 dB at ss_hot.** The output conductance of the lv NMOS mirror set the gain. Fix: a 12/6 um mirror.
+- **A 0.3/10 um shunt diode pushed the pair's output device out of saturation in the high band.** Fix: 0.5/6 um, which holds cas_ref between 0.23 and 0.44 V.
+- **Buffer load stack 7 mV above saturation at ss_hot.** Fix: one 12/10 um device a side with a 10 um level shift.
+- **Buffer output device 39 mV above saturation at ss_hot.** Its drain sits at the pedestal, vdd/6 or 179 mV, and its saturation voltage does not fall below about 128 mV at 85 C at any width. Fix: the pedestal divider is one unit against four, so k is near 0.2, and the slope was refitted (`make slope`: S = 630.4 V/W, k = 0.19988). The headroom bench now reads at least 57 mV on the bias loop, 60 mV on the regulator and 69 mV on the buffer at the four corners, schematic bias and buffer with the extracted core.
+
+## Whole-circuit bench
+
+- **func read the high band before the bias had settled at ss_cold (8.40 dB against 9.46 dB of S21).** Fix: one burst after each event, with the band switched both ways. We measured the settling of the core current after each event with a deck of our own at the four corners (schematic, not committed). The worst times to 1% and to 0.3% are 4.12 and 4.86 us after the end of a 1 us supply ramp in the high band (ss_cold), 3.32 and 3.96 us in the low band (ss_cold), 3.55 and 4.23 us after a change to the low band (ss_hot), and 3.57 and 4.29 us after a change to the high band (ss_cold). Each func burst starts at least 1.4 times the 1% time after its event.
+- **Computed measures failed in func.** In ngspice 45 a `.meas ... param=` line fails on its second evaluation after a tran run from .control. Fix: control-mode meas with .csparam for the burst times.
+
 ## Bench CPU time
 
 CPU seconds of one ngspice run at tt on one thread, taken by rerunning the decks that `signoff run signoff/gailna.toml` wrote. The whole sign-off run took 111 s of wall time and 13 minutes of CPU on 8 cores.

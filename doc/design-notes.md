@@ -84,6 +84,14 @@ The drawn core holds 1.9 dB of margin on s21_hi, and signoff/gailna_core.toml ho
 - **func read the high band before the bias had settled at ss_cold (8.40 dB against 9.46 dB of S21).** Fix: one burst after each event, with the band switched both ways. We measured the settling of the core current after each event with a deck of our own at the four corners (schematic, not committed). The worst times to 1% and to 0.3% are 4.12 and 4.86 us after the end of a 1 us supply ramp in the high band (ss_cold), 3.32 and 3.96 us in the low band (ss_cold), 3.55 and 4.23 us after a change to the low band (ss_hot), and 3.57 and 4.29 us after a change to the high band (ss_cold). Each func burst starts at least 1.4 times the 1% time after its event.
 - **Computed measures failed in func.** In ngspice 45 a `.meas ... param=` line fails on its second evaluation after a tran run from .control. Fix: control-mode meas with .csparam for the burst times.
 
+## Crossings
+
+`make crossings` runs the shortest bench of each block (sp_lo and sp_hi for the input stage and load bank, startup for the bias, pm, offset and the two read benches for the detector and buffer) on the extracted core at four crossings outside the locked corners: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss with the bcs passives at 85 C and 1.08 V, and ff with the wcs passives at -20 C and 1.32 V. Its configuration is crossings/crossings.toml, outside signoff/, so CI does not run it, and crossings/results.md holds its last table.
+
+- **Test read at ff, 85 C and 1.08 V missed its 2.5 dB row** (2.78 dB at 0.95 GHz and 5.73 dB at 2.0 GHz) on the first buffer. The buffer alone read -20 mV of offset there with its inputs tied, because the output device's gate falls with temperature while the fixed level shift in the load mirror does not, and the stacked load sat near triode. Fix: the single-device load and the vdd/5 pedestal of the buffer's second pass. The same crossing now reads 1.91 and 1.99 dB, and signoff/gailna.toml keeps the case as the project rows read_lo_ff_hot and read_hi_ff_hot (fast corner's models at 85 C and 1.08 V).
+- **Nominal pad offset of -3.42 mV at ff, 85 C and 1.08 V**, against 1.2 mV or less at the other crossings. The crossings configuration holds it to plus or minus 3 mV as its own stand-in for the specification's sigma row, so it prints as missed. It is the buffer's systematic offset at that corner, and it is carried by the read rows above.
+- Every other row is met at every crossing: s21_hi at 10.17 dB or more, S11 at -10.3 dB or less, Re(Zin) 32.2 to 47.8 ohm, start-up and settling met, buffer phase margin 62.8 degrees or more.
+
 ## Bench CPU time
 
 CPU seconds of one ngspice run at tt on one thread, taken by rerunning the decks that `signoff run signoff/gailna.toml` wrote. The whole sign-off run took 111 s of wall time and 13 minutes of CPU on 8 cores.

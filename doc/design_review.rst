@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). Each row gives the failing case, its severity, the fix and the run that covers it. Results are schematic figures from ``signoff run signoff/gailna.toml`` unless a row names another run, and the README's table gives the full set.
+The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). A review of the first cut as built added DR12 to DR16. Each row gives the failing case, its severity, the fix and the run that covers it. Results are figures from ``signoff run signoff/gailna.toml`` with the extracted core unless a row names another run, and the README's table gives the full set.
 
 .. list-table::
    :header-rows: 1
@@ -74,6 +74,31 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The case held: with the switch held off, low-band S21 read 0.3 dB at 0.85 GHz (design sweep, tt). sp_lo, rows s21_lo and s21_lo_centre: met at every corner.
    * - R2
      - The binding rows are judged on a schematic core, so routing capacitance from gate to source could miss s11_hi with every row green.
-     - serious, not built yet
-     - Once the core is drawn, a configuration of kind analog for gailna_core runs the bench of every binding row on the full circuit with the extracted core, at the same corners and limits, and the schematic keeps its estimated wire loads.
-     - Not built yet; listed in signoff/pending.
+     - serious
+     - The core is drawn, and signoff/gailna.toml lists gailna_core with its layout, so every locked row is judged with the extracted core at the locked corners and limits. signoff/gailna_core.toml runs DRC, LVS and extraction on it.
+     - ``signoff run signoff/gailna_core.toml``: SIGNOFF PASS. sp_hi on the extracted core, row s11_hi: worst S11_EX dB.
+   * - DR12
+     - MIM bottom plates and routing cost the high band its margin: 7.62 dB of s21_hi at ss_cold once the plate estimates were in the schematic.
+     - serious
+     - Plate and routing estimates in the schematic first, then two mirror units in the high band, LD 8 nH and CD1 32 fF after extraction. The design notes give the analysis and each attempt.
+     - sp_hi on the extracted core, row s21_hi: lowest S21HI_EX dB at S21HI_EX_CORNER, 1.9 dB of margin.
+   * - DR13
+     - The read rows run nominal devices while the pad offset sigma is about 2 mV, so a 2 sigma sample can break the read rows.
+     - serious
+     - Open. The read over the 30-sample set and the 3 sigma accuracy belong to the test-read work that follows.
+     - Not run yet. The offset row reads OFFSET_SIGMA mV of sigma at tt.
+   * - DR14
+     - func read the high band before the bias had settled at ss_cold, and never switched from low to high.
+     - moderate
+     - One burst after each event with the band switched both ways, each burst at least 1.4 times the measured 1% settling time after its event.
+     - func, rows main_function_tt and main_function: worst FUNC_WORST dB. Settling times are in the design notes.
+   * - DR15
+     - The vcas regulator had 0.75 dB of loop gain at ss_hot in the low band, and no bench showed its loop.
+     - moderate
+     - Resistor pull-up with a diode-driven shunt and a lower low-band target.
+     - vcas_pm in both bands, rows vcas_pm and vcas_loop_gain: at least VCAS_PM degrees and VCAS_DC dB.
+   * - DR16
+     - The core current was computed from LD's loss typed for 9.5 nH, and the slope was fitted on the schematic.
+     - minor
+     - The benches read both branches of LD from the coil's own elements. The slope refit on the extracted netlist is part of the test-read work that follows.
+     - sp_lo, sp_hi and startup print core_ma from the coil (0.01% from the typed value at LD 9.5 nH). The slope row is not built yet.

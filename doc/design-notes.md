@@ -88,7 +88,7 @@ The drawn core holds 1.9 dB of margin on s21_hi, and signoff/gailna_core.toml ho
 
 `make crossings` runs the shortest bench of each block (sp_lo and sp_hi for the input stage and load bank, startup for the bias, pm, offset and the two read benches for the detector and buffer) on the extracted core at four crossings outside the locked corners: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss with the bcs passives at 85 C and 1.08 V, and ff with the wcs passives at -20 C and 1.32 V. Its configuration is crossings/crossings.toml, outside signoff/, so CI does not run it, and crossings/results.md holds its last table.
 
-- **Test read at ff, 85 C and 1.08 V missed its 2.5 dB row** (2.78 dB at 0.95 GHz and 5.73 dB at 2.0 GHz) on the first buffer. The buffer alone read -20 mV of offset there with its inputs tied, because the output device's gate falls with temperature while the fixed level shift in the load mirror does not, and the stacked load sat near triode. Fix: the single-device load and the vdd/5 pedestal of the buffer's second pass. The same crossing now reads 1.91 and 1.99 dB, and signoff/gailna.toml keeps the case as the project rows read_lo_ff_hot and read_hi_ff_hot (fast corner's models at 85 C and 1.08 V).
+- **Test read at ff, 85 C and 1.08 V missed its 2.5 dB row** (2.78 dB at 0.95 GHz and 5.73 dB at 2.0 GHz) on the first buffer. The buffer alone read -20 mV of offset there with its inputs tied, because the output device's gate falls with temperature while the fixed level shift in the load mirror does not, and the stacked load sat near triode. Fix: the single-device load and the vdd/5 pedestal of the buffer's second pass. The same crossing now reads 1.91 and 1.99 dB. The case stays as the rows read_lo and read_hi of crossings/crossings.toml at that crossing. It is not a row of signoff/gailna.toml, because the two read runs take about 9 minutes of CPU each on the extracted core and were the last runs to finish, which put the sign-off run at 24 minutes.
 - **Nominal pad offset of -3.42 mV at ff, 85 C and 1.08 V**, against 1.2 mV or less at the other crossings. The crossings configuration holds it to plus or minus 3 mV as its own stand-in for the specification's sigma row, so it prints as missed. It is the buffer's systematic offset at that corner, and it is carried by the read rows above.
 - Every other row is met at every crossing: s21_hi at 10.17 dB or more, S11 at -10.3 dB or less, Re(Zin) 32.2 to 47.8 ohm, start-up and settling met, buffer phase margin 62.8 degrees or more.
 

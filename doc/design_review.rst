@@ -15,23 +15,23 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - DR1
      - A 50 ohm load on the drain caps high-band S21 near 8 dB (25 mS from the source EMF with LS 1 nH).
      - serious
-     - The output network presents about 1 kohm at the drain in the high band (LD 9.5 nH, C_OUT 0.38 pF, R1 13 kohm) and a low load in the low band.
-     - sp_hi, row s21_hi: met at every corner, lowest 8.04 dB at ss_cold.
+     - The output network presents a high load at the drain in the high band (LD 8 nH with the drawn drain capacitance and CD1, C_OUT 0.38 pF, R1 13 kohm) and a low load in the low band.
+     - sp_hi on the extracted core, row s21_hi: met at every corner, lowest 9.91 dB at ss_cold.
    * - DR2
      - A detector on the drain sees a band-dependent multiple of the port voltage, so one slope leaves about 2.3 dB between bands.
      - serious
      - lna_det senses rfout through its own coupling capacitor.
-     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.25 dB and 0.04 dB.
+     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.42 dB and 0.22 dB.
    * - DR3
      - A 1.5 to 3 mA high-band current puts Re(Zin) at 60 to 110 ohm and S11 near -7.5 dB at ff_cold.
      - serious
-     - The band pin steps M1's current about twelvefold (10 mA and 0.8 mA at tt) in repeated mirror units; the mirror device is a 1/44 copy of M1 behind a copy of the cascode.
-     - sp_lo and sp_hi, project rows zin_re_lo and zin_re_hi: 32.4 to 39.7 ohm and 42.0 to 46.3 ohm over the four corners.
+     - The band pin steps M1's current about sixfold (10.3 mA and 1.6 mA at tt) in repeated mirror units, two always on and twelve switched; the mirror device is a 1/44 copy of M1 behind a copy of the cascode.
+     - sp_lo and sp_hi, project rows zin_re_lo and zin_re_hi: 32.6 to 38.3 ohm and 45.2 to 48.0 ohm over the four corners.
    * - DR4
      - LG + LS of 11 to 13 nH lets S11 pass -8 dB at 2.15 GHz once the capacitance moves 10%.
      - serious
      - LG + LS is 9.0 nH (7.7 and 1.3 nH).
-     - sp_hi at ss_hot and ff_cold, row s11_hi: worst -12.8 dB at ss_hot.
+     - sp_hi at every corner, row s11_hi: worst -10.12 dB at ff_cold.
    * - DR5
      - ngspice does not hold an instance-temperature source resistor at 290 K, so a 4.75 dB NF would read 4.50 dB.
      - serious
@@ -41,17 +41,17 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A 50 to 750 mV reading needs a gain of 15 to 50 from the detector, so the pad offset sigma is 13 to 43 mV.
      - serious
      - The buffer gain from the detector is at most 3, and the offset is budgeted by contributor.
-     - offset, 30 samples at tt, row offset: sigma 2.17 mV. The buffer gain from the detector is 2.8.
+     - offset, 30 samples at tt, row offset: sigma 1.84 mV. The buffer gain from the detector is about 2.8.
    * - DR7
      - A zero-input level of 10 to 30 mV puts the buffer's pull-down in triode, so low readings compress and the offset reads low.
      - serious
-     - V_0 = k vdd with k near 0.17 from a matched rppd ratio, published with S.
-     - read_lo at ss_hot, row read_lo: 0.93 dB. The pad sits at 0.2035 V there with a -25 dBm tone. The DC sweep of the buffer's incremental gain was not run.
+     - V_0 = k vdd from a matched rppd ratio, published with S. k is now 1/5, because at 1/6 the output device kept only 39 mV above its saturation voltage at ss_hot.
+     - read_lo at ss_hot, row read_lo: 0.99 dB. The headroom bench holds every buffer device 50 mV above its saturation voltage (69 mV or more). The DC sweep of the buffer's incremental gain was not run.
    * - DR8
      - At -25 dBm the LNA's own compression moves the reading by 0.3 dB or more in one band.
      - serious by the budget sum
      - A budget line of 0.3 dB at tt and 0.4 dB at the corners.
-     - read_hi prints gain_tran_db beside s21_db: 10.18 against 10.19 dB at tt, 9.41 against 9.46 dB at ss_cold.
+     - read_hi prints gain_tran_db beside s21_db: 11.57 against 11.54 dB at tt, 11.21 against 11.22 dB at ss_cold.
    * - DR9
      - The start-up row passes a loop parked at a fraction of its current or a branch that never releases, and the high band and test 0 are never powered from zero.
      - minor
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - LG loss at Q 10 costs about 0.9 dB of NF at 2.0 GHz, not 0.6 dB.
      - minor
      - Budget corrected.
-     - nf_hi, row nf_hi: worst 2.93 dB at ss_hot.
+     - nf_hi, row nf_hi: worst 2.50 dB at ss_hot.
    * - R1
      - A fixed C_OUT cannot give the planned drain loads in both bands, so low-band gain falls short.
      - serious, s21_lo
@@ -76,27 +76,27 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The binding rows are judged on a schematic core, so routing capacitance from gate to source could miss s11_hi with every row green.
      - serious
      - The core is drawn, and signoff/gailna.toml lists gailna_core with its layout, so every locked row is judged with the extracted core at the locked corners and limits. signoff/gailna_core.toml runs DRC, LVS and extraction on it.
-     - ``signoff run signoff/gailna_core.toml``: SIGNOFF PASS. sp_hi on the extracted core, row s11_hi: worst S11_EX dB.
+     - ``signoff run signoff/gailna_core.toml``: SIGNOFF PASS. sp_hi on the extracted core, row s11_hi: worst -10.12 dB (ff_cold) dB.
    * - DR12
      - MIM bottom plates and routing cost the high band its margin: 7.62 dB of s21_hi at ss_cold once the plate estimates were in the schematic.
      - serious
      - Plate and routing estimates in the schematic first, then two mirror units in the high band, LD 8 nH and CD1 32 fF after extraction. The design notes give the analysis and each attempt.
-     - sp_hi on the extracted core, row s21_hi: lowest S21HI_EX dB at S21HI_EX_CORNER, 1.9 dB of margin.
+     - sp_hi on the extracted core, row s21_hi: lowest 9.91 dB at ss_cold, 1.9 dB of margin.
    * - DR13
      - The read rows run nominal devices while the pad offset sigma is about 2 mV, so a 2 sigma sample can break the read rows.
      - serious
      - Open. The read over the 30-sample set and the 3 sigma accuracy belong to the test-read work that follows.
-     - Not run yet. The offset row reads OFFSET_SIGMA mV of sigma at tt.
+     - Not run yet. The offset row reads 1.84 mV of sigma at tt.
    * - DR14
      - func read the high band before the bias had settled at ss_cold, and never switched from low to high.
      - moderate
      - One burst after each event with the band switched both ways, each burst at least 1.4 times the measured 1% settling time after its event.
-     - func, rows main_function_tt and main_function: worst FUNC_WORST dB. Settling times are in the design notes.
+     - func, rows main_function_tt and main_function: worst 11.14 (ss_hot) dB. Settling times are in the design notes.
    * - DR15
      - The vcas regulator had 0.75 dB of loop gain at ss_hot in the low band, and no bench showed its loop.
      - moderate
      - Resistor pull-up with a diode-driven shunt and a lower low-band target.
-     - vcas_pm in both bands, rows vcas_pm and vcas_loop_gain: at least VCAS_PM degrees and VCAS_DC dB.
+     - vcas_pm in both bands, rows vcas_pm and vcas_loop_gain: at least 63.7 degrees and 23.3 dB.
    * - DR16
      - The core current was computed from LD's loss typed for 9.5 nH, and the slope was fitted on the schematic.
      - minor

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A detector on the drain sees a band-dependent multiple of the port voltage, so one slope leaves about 2.3 dB between bands.
      - serious
      - lna_det senses rfout through its own coupling capacitor.
-     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.42 dB and 0.22 dB.
+     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.41 dB and 0.21 dB.
    * - DR3
      - A 1.5 to 3 mA high-band current puts Re(Zin) at 60 to 110 ohm and S11 near -7.5 dB at ff_cold.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A zero-input level of 10 to 30 mV puts the buffer's pull-down in triode, so low readings compress and the offset reads low.
      - serious
      - V_0 = k vdd from a matched rppd ratio, published with S. k is now 1/5, because at 1/6 the output device kept only 39 mV above its saturation voltage at ss_hot.
-     - read_lo at ss_hot, row read_lo: 0.99 dB. The headroom bench holds every buffer device 50 mV above its saturation voltage (69 mV or more). The DC sweep of the buffer's incremental gain was not run.
+     - read_lo at ss_hot, row read_lo: 0.96 dB. The headroom bench holds every buffer device 50 mV above its saturation voltage (69 mV or more). The DC sweep of the buffer's incremental gain was not run.
    * - DR8
      - At -25 dBm the LNA's own compression moves the reading by 0.3 dB or more in one band.
      - serious by the budget sum

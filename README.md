@@ -31,8 +31,8 @@ The core (gailna_core: input stage, load bank and detector) is drawn by layout/g
 | NF at 2.0 GHz | at most 4.5 dB (3.5 dB stretch at tt) | 2.10 dB | 2.50 dB (ss_hot) | 2.27 dB (ss_hot) |
 | Power, low band, test 0 | at most 14 mW at tt | 12.81 mW | | 12.81 mW |
 | Pad offset sigma, 30 samples | at most 3 mV at tt | 1.84 mV | | 2.33 mV |
-| Read error at 0.95 GHz | at most 1.5 dB at tt, 2.5 dB at every corner | 0.42 dB | 0.99 dB (ss_hot) | 0.95 dB (ss_cold) |
-| Read error at 2.0 GHz | at most 1.5 dB at tt, 2.5 dB at every corner | 0.22 dB | 0.95 dB (ss_hot) | 1.53 dB (ss_cold) |
+| Read error at 0.95 GHz | at most 1.5 dB at tt, 2.5 dB at every corner | 0.41 dB | 0.96 dB (ss_hot) | 0.95 dB (ss_cold) |
+| Read error at 2.0 GHz | at most 1.5 dB at tt, 2.5 dB at every corner | 0.21 dB | 0.97 dB (ss_hot) | 1.53 dB (ss_cold) |
 | IIP3 at 2.0 GHz (stretch) | at least -10 dBm at tt | -7.0 dBm | | not run |
 | Whole circuit from power-up, worse band | at least 8 dB | 11.51 dB | 11.14 dB (ss_hot) | 9.78 dB (ff_cold) |
 | Buffer phase margin into 10 pF | at least 45 deg | 67.4 deg | 62.4 deg (ff_cold) | |

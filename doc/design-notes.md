@@ -84,6 +84,17 @@ The drawn core holds 1.9 dB of margin on s21_hi, and signoff/gailna_core.toml ho
 - **func read the high band before the bias had settled at ss_cold (8.40 dB against 9.46 dB of S21).** Fix: one burst after each event, with the band switched both ways. We measured the settling of the core current after each event with a deck of our own at the four corners (schematic, not committed). The worst times to 1% and to 0.3% are 4.12 and 4.86 us after the end of a 1 us supply ramp in the high band (ss_cold), 3.32 and 3.96 us in the low band (ss_cold), 3.55 and 4.23 us after a change to the low band (ss_hot), and 3.57 and 4.29 us after a change to the high band (ss_cold). Each func burst starts at least 1.4 times the 1% time after its event.
 - **Computed measures failed in func.** In ngspice 45 a `.meas ... param=` line fails on its second evaluation after a tran run from .control. Fix: control-mode meas with .csparam for the burst times.
 
+## Schematic against extracted
+
+The README gives each locked row on the extracted core (`signoff run signoff/gailna.toml`) beside the same benches on the schematic core (`signoff sim --schematic`, which carries no wire or plate loads). The differences above 0.2 dB:
+
+- **s21_hi, 9.91 dB extracted against 7.84 dB schematic (worst corners ss_cold and ff_cold).** LD at 8 nH is tuned with the drawn drain node, which carries about 140 fF more than the schematic. Without it the tank resonates above the band, and the fast corner, whose MIMs are smallest, loses its upper edge. S21 at 2.0 GHz and main_function follow it (9.71 against 11.41 dB at ff_cold, and 9.78 against 11.14 dB).
+- **s11_hi, -10.12 dB extracted against -12.78 dB schematic.** M1's finger coupling puts 77 fF from s to dm1 and 12 fF from g to s, which raise Re(Zin) in the high band from 44.6 to 45.6 ohm on the schematic to 45.2 to 48.0 ohm, and move the input resonance.
+- **s11_lo, -12.52 against -13.61 dB at tt.** The C_IN bottom plates put 217 fF on lg_out in the drawn core, which the schematic lacks.
+- **nf_hi, 2.50 against 2.27 dB at ss_hot.** The higher Re(Zin) and the extra capacitance on g and dm1 take gain from M1's drain current ahead of the cascode, so the load and bias noise count for more.
+- **Read error at 2.0 GHz, 0.77 against 1.53 dB at ss_cold.** The read error moves with the port level at the detector, which follows the high-band gain.
+- **Offset sigma, 1.84 against 2.33 mV at tt.** The extracted detector pairs are separate finger devices, each with its own mismatch draw, so the 30 samples are different draws from the same distribution, and a 30-sample sigma has about 13% spread of its own.
+
 ## Crossings
 
 `make crossings` runs the shortest bench of each block (sp_lo and sp_hi for the input stage and load bank, startup for the bias, pm, offset and the two read benches for the detector and buffer) on the extracted core at four crossings outside the locked corners: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss with the bcs passives at 85 C and 1.08 V, and ff with the wcs passives at -20 C and 1.32 V. Its configuration is crossings/crossings.toml, outside signoff/, so CI does not run it, and crossings/results.md holds its last table.

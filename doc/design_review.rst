@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - DR10
      - A func run that keeps a 2 GHz tone on through start-up and the band switch takes 7 to 15 minutes a corner.
      - minor
-     - Tones are on only in two 60 ns bursts after the bias has settled, and the detector slope comes from a detector-only run.
-     - Bench CPU times at tt are in the design notes. func takes 32 s and the slowest bench, read_hi, 104 s.
+     - Tones are on only in three 60 ns bursts, each after the bias has settled from its event, and the detector slope comes from a detector-only run.
+     - Bench CPU times at tt on the extracted core are in the design notes. func, with three 60 ns bursts, takes 216 s and the slowest bench, read_hi, 284 s.
    * - DR11
      - LG loss at Q 10 costs about 0.9 dB of NF at 2.0 GHz, not 0.6 dB.
      - minor

@@ -105,16 +105,18 @@ The README gives each locked row on the extracted core (`signoff run signoff/gai
 
 ## Bench CPU time
 
-CPU seconds of one ngspice run at tt on one thread, taken by rerunning the decks that `signoff run signoff/gailna.toml` wrote. The whole sign-off run took 111 s of wall time and 13 minutes of CPU on 8 cores.
+CPU seconds of one ngspice run at tt on one thread with the extracted core, taken by rerunning the decks that `signoff run signoff/gailna.toml` wrote; read_hi was timed from `signoff sim signoff/gailna.toml read_hi --corner tt`, whose 284 s include the extraction of the core. The whole sign-off run's wall time is given with the last CI run below.
 
 | Bench | CPU s | Bench | CPU s |
 |---|---|---|---|
-| sp_lo | 1.1 | offset (one sample) | 2.2 |
-| sp_hi | 1.0 | startup | 4.3 |
-| nf_lo | 0.9 | func | 32 |
-| nf_hi | 1.6 | read_lo | 43 |
-| power | 2.3 | read_hi | 104 |
-| pm | 1.2 | iip3 | 45 |
+| sp_lo | 6.1 | offset (one sample) | 13.3 |
+| sp_hi | 8.0 | startup | 17.8 |
+| nf_lo | 7.3 | func | 216 |
+| nf_hi | 7.1 | read_lo | 204 |
+| power | 19.5 | read_hi | 284 |
+| pm | 3.0 | iip3 | 226 |
+| vcas_pm | 9.9 | headroom | 4.6 |
 
-make slope runs ten detector-only points in 346 s.
-- **The reading above V_0 spans 18.5 to 72.7 mV at tt** for 53 to 106 mV at rfout, short of the 25 to 100 mV that the offset budget assumed (slope runs of benches/slope.sp at tt). The buffer gain is already 2.8 against its ceiling of 3, and the detector gives about 2.3 V per V squared at rfout. The read rows are met, and the weakest reading carries more mismatch error than planned.
+The extracted core holds 284 devices (each finger of M1, M2 and the detector pairs is its own device) and 233 parasitic capacitors, and sp_lo, power and pm take 5.5, 8.5 and 2.5 times their CPU time on the first cut's schematic (1.1, 2.3 and 1.2 s there). The read benches end 1 us after their tone starts, as the core has settled 4.1 us after power-up at the slowest corner, and func holds three 60 ns bursts.
+
+- **The reading above V_0 spans 18.5 to 72.7 mV at tt** for 53 to 106 mV at rfout, short of the 25 to 100 mV that the offset budget assumed (slope runs of benches/slope.sp at tt, schematic, on the first buffer). The buffer gain is close to its ceiling, and the detector gives about 2.3 V per V squared at rfout. The read rows are met, and the weakest reading carries more mismatch error than planned.

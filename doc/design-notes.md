@@ -105,7 +105,7 @@ The README gives each locked row on the extracted core (`signoff run signoff/gai
 
 ## Bench CPU time
 
-CPU seconds of one ngspice run at tt on one thread with the extracted core, taken by rerunning the decks that `signoff run signoff/gailna.toml` wrote; read_hi was timed from `signoff sim signoff/gailna.toml read_hi --corner tt`, whose 284 s include the extraction of the core. The whole sign-off run's wall time is given with the last CI run below.
+CPU seconds of one ngspice run at tt on one thread with the extracted core, taken by rerunning the decks that `signoff run signoff/gailna.toml` wrote; read_hi was timed from `signoff sim signoff/gailna.toml read_hi --corner tt`, whose 284 s include the extraction of the core. `bash .ci/run` on a clean clone, with the tests, the layout, both sign-off configurations and both planted faults, took 7 min 19 s of wall time and 45 minutes of CPU on 8 cores; the spec step of signoff/gailna.toml took 416 s of it.
 
 | Bench | CPU s | Bench | CPU s |
 |---|---|---|---|

@@ -1,7 +1,7 @@
 .subckt lna_tank d rfout band_lo band_hi vdd vss
 
 * TANK CAPACITORS
-xcd1 d vss cap_cmim w=4.6u l=4.6u              $ 32 fF, trims the high-band tank, room to shrink if the layout adds drain capacitance
+xcd1 d vss cap_cmim w=4.6u l=4.6u              $ 32 fF, trims the high-band tank that LD at 8 nH makes with the drawn drain node
 xcd2 d cd2_b cap_cmim w=25.8u l=25.8u          $ 1.0 pF, low-band tank
 xsw2 cd2_b sw2_g vss vss sg13_lv_nmos w=100u l=0.13u ng=20 $ 7 ohm, branch Q well above 5
 xrsw2 band_lo sw2_g vss rppd w=0.5u l=19u              $ 10 kohm gate feed

@@ -54,3 +54,19 @@ crossings: layout
 	    cat $(SIGNOFF_OUT)/crossings/spec/table.md; } > crossings/results.md; \
 	  cp $(SIGNOFF_OUT)/crossings/spec/values.csv crossings/values.csv; \
 	  exit $$status
+
+# MODEL
+# The model bench compiles its own copy in each run folder, so corners never share a file.
+.PHONY: model model-records
+MODEL_RUN := $(SIGNOFF_OUT)/model_records
+
+model: build/model/gailna.osdi
+
+build/model/gailna.osdi: model/gailna.va
+	mkdir -p build/model
+	openvaf model/gailna.va -o $@
+
+# Records outside CI, from the parameters that the model bench fits at tt
+model-records: model
+	signoff sim signoff/gailna.toml model --corner tt -j 2 --out $(MODEL_RUN)
+	tclsh model/records.tcl $(MODEL_RUN)/spec/model/tt/model.inc build/model doc/model-records.md

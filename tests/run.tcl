@@ -658,6 +658,109 @@ tcltest::test iip3-5 {iip3.tcl takes the worse side in both orders} -body {
     set results
 } -result {0 -10.0 0 -10.0}
 
+# MODEL FIT
+
+proc fit_tool {args} {
+    set code 0
+    if {[catch {exec python3 [file join $::root model fit.py] {*}$args 2>@1} message options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            error "model/fit.py did not run: $message"
+        }
+        set code [lindex $status 2]
+    }
+    list $code $message
+}
+
+proc card_values {path} {
+    set values {}
+    foreach {-> name value} [regexp -all -inline {(\w+)=(\S+)} [read_file $path]] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+# Curves drawn from a card, with files changed by the script before the fit
+proc fit_curves {card name {change {}}} {
+    set folder [scratch $name]
+    file delete -force $folder
+    lassign [fit_tool curves [case $card] $folder] code message
+    if {$code != 0} {
+        error "curves from $card failed: $message"
+    }
+    if {$change ne ""} {
+        uplevel 1 [list set folder $folder]
+        uplevel 1 $change
+    }
+    fit_tool fit $folder [file join $folder fitted.inc]
+}
+
+# Relative tolerances: exact algebra for the linear parts, grid and bias limits for the rest
+set fit_tolerances {
+    r_in 1e-3 l_in 1e-3 c_in 1e-3 gm 1e-3 r_out 1e-3 l_out 1e-3 c_out 1e-3 en 1e-3 vsat 0.02
+    det_k 1e-3 det_slope 0.03 det_tau 0.25 det_f0 0.25 det_zeta 0.25
+}
+
+tcltest::test model-1 {known parameters come back from their own curves} -body {
+    lassign [fit_curves model_known.inc known] code message
+    if {$code != 0} {
+        return $message
+    }
+    set known [card_values [case model_known.inc]]
+    set fitted [card_values [scratch known/fitted.inc]]
+    set misses {}
+    dict for {name value} $known {
+        regsub {_(lo|hi)$} $name {} base
+        set tolerance [dict get $::fit_tolerances $base]
+        lappend misses {*}[miss $name [dict get $fitted $name] $value [expr {$tolerance * abs($value)}]]
+    }
+    list [dict size $fitted] $misses
+} -result {23 {}}
+
+tcltest::test model-2 {a doubled gm and a halved vsat read back as such} -body {
+    set card [read_file [case model_known.inc]]
+    set card [string map {gm_hi=0.0775 gm_hi=0.155 vsat_lo=0.3 vsat_lo=0.15} $card]
+    file mkdir [scratch changed]
+    write_file [scratch changed/card.inc] $card
+    lassign [fit_tool curves [scratch changed/card.inc] [scratch changed]] code message
+    lassign [fit_tool fit [scratch changed] [scratch changed/fitted.inc]] code message
+    set fitted [card_values [scratch changed/fitted.inc]]
+    concat $code [miss gm_hi [dict get $fitted gm_hi] 0.155 1e-4] [miss vsat_lo [dict get $fitted vsat_lo] 0.15 0.003]
+} -result 0
+
+tcltest::test model-3 {low-band curves given as the high band fail} -body {
+    fit_curves model_known.inc swapped_files {
+        file rename [file join $folder sp_lo.txt] [file join $folder sp_spare.txt]
+        file rename [file join $folder sp_hi.txt] [file join $folder sp_lo.txt]
+        file rename [file join $folder sp_spare.txt] [file join $folder sp_hi.txt]
+    }
+} -match glob -result {1 {*band 0.85 to 1.05 GHz lies outside the sweep*}}
+
+tcltest::test model-4 {a circuit tuned to the other band fails} -body {
+    fit_curves model_swapped.inc swapped_card
+} -match glob -result {1 {*resonates at*outside the lo band*}}
+
+tcltest::test model-5 {a pad that falls with power fails} -body {
+    fit_curves model_falling.inc falling
+} -match glob -result {1 {*does not rise with power*}}
+
+tcltest::test model-6 {missing, garbled and unparsed inputs fail, and so do products that grow 1 dB per dB} -body {
+    set results {}
+    foreach {what change} {
+        missing {file delete [file join $folder levels_hi.txt]}
+        sp {file copy -force [case rc_sp_abc.txt] [file join $folder sp_lo.txt]}
+        levels {file copy -force [case model_levels_abc.txt] [file join $folder levels_lo.txt]}
+        blocks {file copy -force [case model_blocks_abc.txt] [file join $folder blocks.txt]}
+        unparsed {file copy -force [case model_blocks_unparsed.txt] [file join $folder blocks.txt]}
+        empty {file copy -force [case empty.txt] [file join $folder pad.txt]}
+        linear {file copy -force [case model_levels_linear.txt] [file join $folder levels_hi.txt]}
+    } {
+        lassign [fit_curves model_known.inc bad_$what $change] code message
+        lappend results [list $what $code [file exists [scratch bad_$what/fitted.inc]]]
+    }
+    set results
+} -result {{missing 1 0} {sp 1 0} {levels 1 0} {blocks 1 0} {unparsed 1 0} {empty 1 0} {linear 1 0}}
+
 # SUMMARY
 
 set passed $tcltest::numTests(Passed)

@@ -3,10 +3,7 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
-proc fail {message} {
-    puts stderr "model bench: $message"
-    exit 1
-}
+source [file join $here deck.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -16,9 +13,10 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEM
 set dir $env(SIGNOFF_DIR)
 set vdd [meas::number SIGNOFF_VDD $env(SIGNOFF_VDD)]
 set temp [meas::number SIGNOFF_TEMP $env(SIGNOFF_TEMP)]
+set includes [list header.spice $env(SIGNOFF_HEADER) cells.spice $env(SIGNOFF_NETLIST) \
+    top.spice [file join $dir top.spice] model.inc [file join $dir model.inc]]
 
 # BANDS
-# Sweeps reach past the band edges so the fit window and the records share one run.
 set bands {
     lo {band_sel 1 flo 0.85e9 fhi 1.05e9 fc 0.95e9 fstart 0.6e9 fstop 1.3e9 points 71}
     hi {band_sel 0 flo 1.85e9 fhi 2.15e9 fc 2.0e9 fstart 1.6e9 fstop 2.4e9 points 81}
@@ -33,99 +31,6 @@ set settle 4e-9
 # Detector run in the low band, where a tone costs half the steps of the high band. The pad is within
 # 2% of its final value 500 ns after the tone starts, and its mean over the last 100 ns gives the step.
 set detector {band_sel 1 ftone 0.95e9 amplitude 0.22 tone_on 2e-9 tstop 602e-9}
-
-# FILES
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# The top level of cells/gailna.sp without its includes, which the netlist replaces.
-proc top_cell {path} {
-    set cell {}
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        if {[regexp -nocase {^\.subckt\s+gailna\s} $line]} {
-            set inside 1
-        }
-        if {$inside} {
-            lappend cell $line
-        }
-        if {$inside && [regexp -nocase {^\.ends\s+gailna\s*$} $line]} {
-            return [join $cell \n]\n
-        }
-    }
-    fail "$path holds no complete .subckt gailna"
-}
-
-# Deck from a template: includes point at this run's files, settings follow the title line.
-proc make_deck {template name settings {substitutions {}} {extra {}}} {
-    global dir env
-    set text [read_text $template]
-    set text [string map [list \
-        ".include header.spice" ".include $env(SIGNOFF_HEADER)" \
-        ".include cells.spice" ".include $env(SIGNOFF_NETLIST)" \
-        ".include top.spice" ".include [file join $dir top.spice]" \
-        ".include model.inc" ".include [file join $dir model.inc]"] $text]
-    set text [string map $substitutions $text]
-    set lines {}
-    dict for {key value} $settings {
-        lappend lines ".param $key=$value" ".csparam $key=$value"
-    }
-    lappend lines {*}$extra
-    set split [string first \n $text]
-    set deck [file join $dir $name.sp]
-    write_text $deck "[string range $text 0 $split][join $lines \n]\n[string range $text $split+1 end]"
-    return $deck
-}
-
-# Run one deck in the run folder. ngspice exits 0 on most errors, so its log is read too.
-proc spice {deck outputs} {
-    global dir
-    foreach output $outputs {
-        file delete [file join $dir $output]
-    }
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $deck > $log 2>@1}]
-    cd $here
-    set text [read_text $log]
-    if {$status} {
-        fail "ngspice failed on [file tail $deck], see $log"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|aborted|no such vector|failed|cannot open|unable to open|undefined parameter} $line]} {
-            fail "[file tail $deck]: [string trim $line]"
-        }
-    }
-    foreach output $outputs {
-        if {![file isfile [file join $dir $output]]} {
-            fail "[file tail $deck] wrote no $output"
-        }
-    }
-}
-
-proc keep {from to} {
-    global dir
-    file rename -force [file join $dir $from] [file join $dir $to]
-}
-
-proc dbm_emf {dbm} {
-    expr {sqrt(8.0 * 50.0 * [meas::dbm_watts $dbm])}
-}
 
 # Envelope of the stepped tones and their read windows, one level after another.
 proc level_plan {levels_dbm settle read} {

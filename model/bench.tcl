@@ -28,8 +28,11 @@ set levels_dbm {-30 -26 -22}
 set spacing 50e6
 set settle 4e-9
 
-# Detector run in the low band, where a tone costs half the steps of the high band. The pad is within
-# 2% of its final value 500 ns after the tone starts, and its mean over the last 100 ns gives the step.
+# Detector run on the whole amplifier with its input terminated and a tone driven into rfout. The
+# detector is drawn inside the core, so this is the only way to run its extracted form, and the tank,
+# bias and buffer load it as in use. The low band is used because a tone there costs half the steps
+# of the high band. The pad is within 2% of its final value 500 ns after the tone starts, and its
+# mean over the last 100 ns gives the step.
 set detector {band_sel 1 ftone 0.95e9 amplitude 0.22 tone_on 2e-9 tstop 602e-9}
 
 # Envelope of the stepped tones and their read windows, one level after another.

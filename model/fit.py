@@ -143,17 +143,6 @@ def gate_amplitude(p, omega, emf):
     return emf / np.abs((Z0 + input_impedance(p, omega)) * 1j * omega * p["c_in"])
 
 
-# Fundamental of tanh(x sin) over x, the gain left at a drive x times vsat.
-def describing(x):
-    x = np.atleast_1d(np.asarray(x, dtype=float))
-    theta = (np.arange(512) + 0.5) * math.pi / 512
-    sine = np.sin(theta)
-    small = x < 1e-6
-    safe = np.where(small, 1.0, x)
-    gain = 2.0 / safe * np.mean(np.tanh(np.outer(safe, sine)) * sine, axis=1)
-    return np.where(small, 1.0, gain)
-
-
 def noise_density(nf_db):
     return math.sqrt((10 ** (nf_db / 10) - 1) * 4 * BOLTZMANN * NOISE_REFERENCE * Z0)
 
@@ -163,28 +152,6 @@ def noise_figure_db(en):
 
 
 # FIT
-
-def golden(function, low, high, steps=80):
-    ratio = (math.sqrt(5) - 1) / 2
-    a, b = low, high
-    c, d = b - ratio * (b - a), a + ratio * (b - a)
-    for _ in range(steps):
-        if function(c) < function(d):
-            b = d
-        else:
-            a = c
-        c, d = b - ratio * (b - a), a + ratio * (b - a)
-    return (a + b) / 2
-
-
-def scan(function, low, high, count=200):
-    grid = np.linspace(low, high, count)
-    costs = [function(x) for x in grid]
-    best = int(np.argmin(costs))
-    if best in (0, count - 1):
-        return None
-    return golden(function, grid[best - 1], grid[best + 1])
-
 
 def check_resonance(what, frequency, band, name):
     fc = BANDS[band]["fc"]
@@ -259,8 +226,6 @@ def read_levels(path):
         raise FitError(f"{path}: the levels must rise from above zero")
     if np.any(rows[:, 1:] <= 0) or np.any(low >= first) or np.any(high >= second):
         raise FitError(f"{path}: each tone must stand above a positive third-order product")
-    if np.any(np.diff(low) <= 0) or np.any(np.diff(high) <= 0):
-        raise FitError(f"{path}: the third-order products do not rise with the level")
     return emf, first, second, low, high
 
 

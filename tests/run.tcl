@@ -761,6 +761,32 @@ tcltest::test model-6 {missing, garbled and unparsed inputs fail, and so do prod
     set results
 } -result {{missing 1 0} {sp 1 0} {levels 1 0} {blocks 1 0} {unparsed 1 0} {empty 1 0} {linear 1 0}}
 
+# A product doubled on one side halves vsat^2 from that side, so vsat reads 0.25 / sqrt(2).
+proc double_product {path column} {
+    set rows {}
+    foreach row [meas::read_table $path] {
+        lset row $column [expr {2.0 * [lindex $row $column]}]
+        lappend rows [join $row]
+    }
+    write_file $path [join $rows \n]\n
+}
+
+tcltest::test model-7 {the worse side of the products sets vsat, in both orders} -body {
+    set results {}
+    foreach column {3 4} {
+        lassign [fit_curves model_known.inc worse_$column [list double_product \
+            [file join [scratch worse_$column] levels_hi.txt] $column]] code message
+        if {$code != 0} {
+            lappend results $message
+            continue
+        }
+        set fitted [card_values [scratch worse_$column/fitted.inc]]
+        lappend results {*}[miss "vsat_hi, column $column doubled" [dict get $fitted vsat_hi] \
+            [expr {0.25 / sqrt(2.0)}] [expr {0.03 * 0.25 / sqrt(2.0)}]]
+    }
+    set results
+} -result {}
+
 # SUMMARY
 
 set passed $tcltest::numTests(Passed)

@@ -120,3 +120,27 @@ CPU seconds of one ngspice run at tt on one thread with the extracted core, take
 The extracted core holds 284 devices (each finger of M1, M2 and the detector pairs is its own device) and 233 parasitic capacitors, and sp_lo, power and pm take 5.5, 8.5 and 2.5 times their CPU time on the first cut's schematic (1.1, 2.3 and 1.2 s there). The read benches end 1 us after their tone starts, as the core has settled 4.1 us after power-up at the slowest corner, and func holds three 60 ns bursts.
 
 - **The reading above V_0 spans 18.5 to 72.7 mV at tt** for 53 to 106 mV at rfout, short of the 25 to 100 mV that the offset budget assumed (slope runs of benches/slope.sp at tt, schematic, on the first buffer). The buffer gain is close to its ceiling, and the detector gives about 2.3 V per V squared at rfout. The read rows are met, and the weakest reading carries more mismatch error than planned.
+
+## Model
+
+The Verilog-A model (model/gailna.va) is a series R, L, C at rfin whose capacitor voltage drives gm vsat tanh(v/vsat) into a parallel R, L, C at rfout, with a white input noise voltage in series, one parameter set for each band selected by a tanh of the band pin, and a detector that puts k vdd + S P_out on the pad through a pole and a second-order pair. The model bench (`tclsh model/bench.tcl`, bench model in signoff/gailna.toml) runs S-parameters, noise, two tones stepped through -30, -26 and -22 dBm, and a detector run on the whole amplifier with the extracted core, fits the parameters with model/fit.py, and then runs the compiled model at the same corner.
+
+Figures from the model bench, `signoff sim signoff/gailna.toml model --corner CORNER -j 2 --out build/signoff/model_CORNER`, extracted core with schematic bias, buffer and coils:
+
+| Corner | err_lo_db | err_hi_db | S21 lo (dB) | S21 hi (dB) | NF lo (dB) | NF hi (dB) | IIP3 lo (dBm) | IIP3 hi (dBm) | S (V/W) | k | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.0003 | 0.0011 | 12.75 | 11.54 | 1.98 | 2.10 | 2.95 | -3.83 | 599 | 0.1997 | 225 |
+| ss_hot | 0.0003 | 0.0032 | 11.20 | 11.25 | 2.92 | 2.50 | 3.11 | -3.25 | 473 | 0.1998 | 199 |
+| ss_cold | 0.0003 | 0.0025 | 11.34 | 11.22 | 2.12 | 1.96 | 1.27 | -3.23 | 690 | 0.2011 | 265 |
+| ff_cold | 0.0003 | 0.0063 | 13.89 | 11.40 | 1.41 | 1.78 | 2.41 | -4.31 | 692 | 0.1996 | 264 |
+
+CPU is the user time of the whole `signoff sim` on one thread, extraction included. At tt the command itself took 224 s, of which the high-band level run takes 70 s and the detector run 93 s.
+
+- **Input fit with a negative L.** The least-squares columns in omega and 1/omega differ by about 10^19, so the solver dropped one of them. Fix: both columns are taken against the band centre.
+- **The high band expands before it compresses.** A single tone stepped from -30 to -12 dBm read +0.08 dB at -20 dBm and -0.91 dB at -12 dBm (tt), which tanh fits only to 0.19 dB rms. Fix: the third-order term comes from two tones 50 MHz apart at -30 dBm, and the next level must show the products growing by 2 to 4 dB per dB. All frequencies sit on a 25 MHz grid and are read over 40 ns, so no tone leaks into a product.
+- **Detector step from a 400 ns run.** The pad rises after about 80 ns and overshoots by 2% near 600 ns, so a single pole fitted to 400 ns put the step at 43 mV against about 20 mV. A 1.2 us run at tt (176 s of CPU, outside the bench) settled at 19.73 mV. Fix: the bench runs 600 ns at ten steps a period, takes the step from the mean over the last 100 ns (19.96 mV on the same data), and fits the shape as a pole ahead of a second-order pair (160 ns, 1.8 MHz, damping 0.5 at tt).
+- **Model IIP3 against the transistor bench.** The model gives -3.83 dBm at 2.0 GHz at tt, while the iip3 bench reads -7.0 dBm on transistors. A two-tone run of our own (deck outside the repository) at 2.00 and 2.02 GHz from the operating point, read over 50 ns and 100 ns windows, read -3.4 to -4.1 dBm, so the tone spacing does not explain it. The iip3 bench starts from a supply ramp, reads 100 ns after the tones start and uses gear integration. Which of these moves its figure was not found, and both readings meet -10 dBm.
+
+The planted fault tests/faults/ld_6nh.patch enters LD as 6 nH. On a patched copy the model bench reads model_s21_hi of 7.33 dB at tt, 7.80 dB at ss_hot, 7.50 dB at ss_cold and 6.61 dB at ff_cold, against the 8 dB row, and err_hi_db stays under 0.01 dB, so the model follows the transistors there too.
+
+`make model-records` refits at tt and runs the model records into doc/model-records.md (two-tone IIP3 and 1 dB compression at the band edges and centres, and a 2^16-point spectrum in each mode). It takes about 7 minutes of CPU on top of the bench.

@@ -130,11 +130,11 @@ Figures from the model bench, `signoff sim signoff/gailna.toml model --corner CO
 | Corner | err_lo_db | err_hi_db | S21 lo (dB) | S21 hi (dB) | NF lo (dB) | NF hi (dB) | IIP3 lo (dBm) | IIP3 hi (dBm) | S (V/W) | k | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0.0003 | 0.0011 | 12.75 | 11.54 | 1.98 | 2.10 | 2.95 | -3.83 | 599 | 0.1997 | 225 |
-| ss_hot | 0.0003 | 0.0032 | 11.20 | 11.25 | 2.92 | 2.50 | 3.11 | -3.25 | 473 | 0.1998 | 199 |
-| ss_cold | 0.0003 | 0.0025 | 11.34 | 11.22 | 2.12 | 1.96 | 1.27 | -3.23 | 690 | 0.2011 | 265 |
-| ff_cold | 0.0003 | 0.0063 | 13.89 | 11.40 | 1.41 | 1.78 | 2.41 | -4.31 | 692 | 0.1996 | 264 |
+| ss_hot | 0.0003 | 0.0032 | 11.20 | 11.25 | 2.92 | 2.50 | 3.11 | -3.25 | 473 | 0.1998 | 216 |
+| ss_cold | 0.0003 | 0.0025 | 11.34 | 11.22 | 2.12 | 1.96 | 1.27 | -3.23 | 690 | 0.2011 | 241 |
+| ff_cold | 0.0003 | 0.0063 | 13.89 | 11.40 | 1.41 | 1.78 | 2.41 | -4.31 | 692 | 0.1996 | 215 |
 
-CPU is the user time of the whole `signoff sim` on one thread, extraction included. At tt the command itself took 224 s, of which the high-band level run takes 70 s and the detector run 93 s.
+CPU is the user time of the whole `signoff sim` on one thread, extraction included. It moves by about 10% between repeated runs on a shared machine (ss_cold read 265 s and 241 s). At tt the command itself took 224 s, of which the high-band level run takes 70 s and the detector run 93 s.
 
 - **Input fit with a negative L.** The least-squares columns in omega and 1/omega differ by about 10^19, so the solver dropped one of them. Fix: both columns are taken against the band centre.
 - **The high band expands before it compresses.** A single tone stepped from -30 to -12 dBm read +0.08 dB at -20 dBm and -0.91 dB at -12 dBm (tt), which tanh fits only to 0.19 dB rms. Fix: the third-order term comes from two tones 50 MHz apart at -30 dBm, and the next level must show the products growing by 2 to 4 dB per dB. All frequencies sit on a 25 MHz grid and are read over 40 ns, so no tone leaks into a product.

@@ -3,9 +3,10 @@ BENCH ?= sp_hi
 CORNER ?= tt
 SIGNOFF_OUT := build/signoff
 PYTHON_EXE ?= python3
+PLOT_PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all signoff table test slope iip3 sim layout layout-png clean
+.PHONY: all signoff table test slope iip3 sim layout layout-png plots plot-python plot-sp plot-nf clean
 
 all: signoff table
 
@@ -19,7 +20,7 @@ table:
 	  echo "## $$name"; cat $(SIGNOFF_OUT)/$$name/spec/table.md; done
 
 test:
-	tclsh tests/run.tcl
+	@status=0; tclsh tests/run.tcl || status=1; $(PLOT_PYTHON) tests/plots_test.py || status=1; exit $$status
 
 slope:
 	tclsh tools/slope.tcl benches/slope.sp benches/slope.inc
@@ -42,6 +43,25 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# DATASHEET PLOTS
+# sparams and nf run their sweeps here. detector reads build/slope/points.txt from the slope run,
+# read a sign-off run and the read over the mismatch set, spectrum the model records.
+PLOTS ?= sparams nf
+PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold
+PLOT_JOBS ?= 2
+
+plots: plot-python $(if $(filter sparams,$(PLOTS)),plot-sp) $(if $(filter nf,$(PLOTS)),plot-nf)
+	$(PLOT_PYTHON) tools/plots.py $(PLOTS)
+
+plot-python:
+	$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || $(PLOT_PYTHON) -m pip install matplotlib
+
+plot-sp: layout
+	signoff sim signoff/gailna.toml sp_lo sp_hi --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots/sp
+
+plot-nf: layout
+	signoff sim plots/plots.toml nf_lo_sweep nf_hi_sweep --corner $(PLOT_CORNERS) -j $(PLOT_JOBS) --out build/plots/nf
 
 # Crossings of the supply, temperature and passive ranges, outside CI
 .PHONY: crossings

@@ -46,7 +46,8 @@ clean:
 
 # DATASHEET PLOTS
 # sparams and nf run their sweeps here. detector reads build/slope/points.txt from the slope run,
-# read a sign-off run and the read over the mismatch set, spectrum the model records.
+# read_corners a sign-off run, read_mismatch the read over the mismatch set (build/signoff/read30)
+# and spectrum the model records (build/model).
 PLOTS ?= sparams nf
 PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold
 PLOT_JOBS ?= 2

@@ -1,4 +1,3 @@
-"""Datasheet plots of gailna, drawn from sign-off runs, the slope run and the model records."""
 import argparse
 import csv
 import glob
@@ -15,7 +14,7 @@ BANDS = {
     "lo": {"name": "low band", "start": 0.85e9, "stop": 1.05e9, "centre": 0.95e9},
     "hi": {"name": "high band", "start": 1.85e9, "stop": 2.15e9, "centre": 2.0e9},
 }
-PLOTS = ["sparams", "nf", "detector", "read", "spectrum"]
+PLOTS = ["sparams", "nf", "detector", "read_corners", "read_mismatch", "spectrum"]
 
 BOLTZMANN = 1.380649e-23  # J/K
 NOISE_REFERENCE = 290.0  # K
@@ -232,7 +231,7 @@ def figure(pyplot, columns=1):
 
 
 def save(pyplot, plot, path, source):
-    plot.text(0.995, 0.005, source, fontsize=6, color="0.4", ha="right", va="bottom")
+    plot.text(0.995, 0.005, f"tools/plots.py, {source}", fontsize=6, color="0.4", ha="right", va="bottom")
     plot.tight_layout(rect=(0, 0.03, 1, 1))
     plot.savefig(path, dpi=DPI)
     pyplot.close(plot)
@@ -311,34 +310,40 @@ def draw_detector(pyplot, data, out):
     save(pyplot, plot, os.path.join(out, "detector.png"), data["source"])
 
 
-def draw_read(pyplot, data, out):
-    plot, axes = figure(pyplot, 2)
+def draw_read_corners(pyplot, data, out):
+    plot, ax = figure(pyplot)
     positions = np.arange(len(CORNERS))
     for offset, band in ((-0.15, "lo"), (0.15, "hi")):
         values = [data["corners"][band][corner] for corner in CORNERS]
-        axes[0].bar(positions + offset, values, width=0.3, label=f"{BANDS[band]['centre'] / 1e9:g} GHz")
-    axes[0].axhline(2.5, color="0.5", lw=0.6, ls=":")
-    axes[0].plot([-0.4, 0.4], [1.5, 1.5], color="0.5", lw=0.6, ls=":")
-    axes[0].set_xticks(positions, CORNERS)
-    axes[0].set_ylabel("read error magnitude (dB)", fontsize=8)
-    axes[0].set_title("corners, nominal devices", fontsize=9)
-    axes[0].legend(fontsize=7)
+        ax.bar(positions + offset, values, width=0.3, label=f"{BANDS[band]['centre'] / 1e9:g} GHz")
+    ax.axhline(2.5, color="0.5", lw=0.6, ls=":")
+    ax.plot([-0.4, 0.4], [1.5, 1.5], color="0.5", lw=0.6, ls=":")
+    ax.set_xticks(positions, CORNERS)
+    ax.set_ylabel("read gain minus S21, magnitude (dB)", fontsize=8)
+    ax.set_title("test read at -25 dBm, nominal devices", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.grid(True, lw=0.3)
+    ax.tick_params(labelsize=7)
+    save(pyplot, plot, os.path.join(out, "read_corners.png"), data["source"])
+
+
+def draw_read_mismatch(pyplot, data, out):
+    plot, ax = figure(pyplot)
     for index, band in enumerate(BANDS):
         values = data["samples"][band]
-        axes[1].plot(np.full(len(values), index) + np.linspace(-0.2, 0.2, len(values)), values,
-                     marker="o", ms=3, ls="none")
+        ax.plot(np.full(len(values), index) + np.linspace(-0.2, 0.2, len(values)), values,
+                marker="o", ms=3, ls="none")
         mean, sigma = values.mean(), values.std(ddof=1)
-        axes[1].errorbar([index + 0.35], [mean], yerr=[3 * sigma], color="black", capsize=3, marker="_")
-    axes[1].axhline(1.5, color="0.5", lw=0.6, ls=":")
-    axes[1].axhline(-1.5, color="0.5", lw=0.6, ls=":")
-    axes[1].set_xticks([0, 1], [f"{BANDS[band]['centre'] / 1e9:g} GHz" for band in BANDS])
-    axes[1].set_ylabel("read gain minus S21 (dB)", fontsize=8)
+        ax.errorbar([index + 0.35], [mean], yerr=[3 * sigma], color="black", capsize=3, marker="_")
+    ax.axhline(1.5, color="0.5", lw=0.6, ls=":")
+    ax.axhline(-1.5, color="0.5", lw=0.6, ls=":")
+    ax.set_xticks([0, 1], [f"{BANDS[band]['centre'] / 1e9:g} GHz" for band in BANDS])
+    ax.set_ylabel("read gain minus S21 (dB)", fontsize=8)
     count = min(len(values) for values in data["samples"].values())
-    axes[1].set_title(f"tt, {count} mismatch samples, 3 sigma bar", fontsize=9)
-    for ax in axes:
-        ax.grid(True, lw=0.3)
-        ax.tick_params(labelsize=7)
-    save(pyplot, plot, os.path.join(out, "read.png"), data["source"])
+    ax.set_title(f"test read at tt, {count} mismatch samples, mean and 3 sigma", fontsize=9)
+    ax.grid(True, lw=0.3)
+    ax.tick_params(labelsize=7)
+    save(pyplot, plot, os.path.join(out, "read_mismatch.png"), data["source"])
 
 
 def draw_spectrum(pyplot, data, out):
@@ -375,13 +380,15 @@ def load(plot, arguments):
     if plot == "detector":
         return {"points": detector_points(arguments.points), "slope": read_slope(arguments.slope),
                 "source": f"{arguments.points}, {arguments.slope}"}
-    if plot == "read":
+    if plot == "read_corners":
         corners = corner_read_errors(arguments.values)
         for band in BANDS:
             corner, value = worst_corner(corners[band])
             print(f"read_{band}: worst {value:.3f} dB at {corner}")
-        return {"corners": corners, "samples": sample_read_errors(arguments.samples),
-                "source": f"extracted core, {arguments.values}, {arguments.samples}"}
+        return {"corners": corners, "source": f"extracted core, {arguments.values}"}
+    if plot == "read_mismatch":
+        return {"samples": sample_read_errors(arguments.samples),
+                "source": f"extracted core, {arguments.samples}"}
     if plot == "spectrum":
         return {"lo": spectrum(os.path.join(arguments.model, "spectrum_lo.txt"), "lo"),
                 "hi": spectrum(os.path.join(arguments.model, "spectrum_hi.txt"), "hi"),
@@ -389,8 +396,8 @@ def load(plot, arguments):
     raise InputError(f"unknown plot {plot}")
 
 
-DRAW = {"sparams": draw_sparams, "nf": draw_nf, "detector": draw_detector, "read": draw_read,
-        "spectrum": draw_spectrum}
+DRAW = {"sparams": draw_sparams, "nf": draw_nf, "detector": draw_detector, "read_corners": draw_read_corners,
+        "read_mismatch": draw_read_mismatch, "spectrum": draw_spectrum}
 
 
 def main(argv):

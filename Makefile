@@ -49,11 +49,12 @@ clean:
 # read_corners a sign-off run, read_mismatch the read over the mismatch set (build/signoff/read30)
 # and spectrum the model records (build/model).
 PLOTS ?= sparams nf
+PLOT_ARGS ?=
 PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold
 PLOT_JOBS ?= 2
 
 plots: plot-python $(if $(filter sparams,$(PLOTS)),plot-sp) $(if $(filter nf,$(PLOTS)),plot-nf)
-	$(PLOT_PYTHON) tools/plots.py $(PLOTS)
+	$(PLOT_PYTHON) tools/plots.py $(PLOTS) $(PLOT_ARGS)
 
 plot-python:
 	$(PLOT_PYTHON) -c 'import matplotlib' 2>/dev/null || $(PLOT_PYTHON) -m pip install matplotlib

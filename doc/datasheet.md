@@ -141,7 +141,7 @@ Noise figure over 0.75 to 1.15 GHz in the low band and 1.75 to 2.25 GHz in the h
 
 ![Read error at each corner](plots/read_corners.png)
 
-Magnitude of the read gain minus S21 at the band centre, at -25 dBm with nominal devices, against the limits of 1.5 dB at typical and 2.5 dB at every corner. The bars are the read rows of run R2 (extracted core), drawn by `python3 tools/plots.py read_corners --values build/signoff/sheet_long/spec/values.csv`. The reading is low at ss_hot (10.24 against 11.20 dB at 0.95 GHz) and high at ss_cold (12.05 against 11.34 dB).
+Magnitude of the read gain minus S21 at the band centre, at -25 dBm with nominal devices, against the limits of 1.5 dB at typical and 2.5 dB at every corner. The bars are the read rows of run R2 (extracted core), drawn by `make plots PLOTS=read_corners PLOT_ARGS="--values build/signoff/sheet_long/spec/values.csv"`. The reading is low at ss_hot (10.24 against 11.20 dB at 0.95 GHz) and high at ss_cold (12.05 against 11.34 dB).
 
 The following curves are not drawn yet. tools/plots.py fails on each until its input exists.
 

@@ -39,6 +39,7 @@ These come from lna_det and lna_buf runs with the bias block (decks outside the 
 - **S21 of -70 dB in the read bench.** The operating point took the supply's PWL value at time zero. Fix: the supply and band sources carry their DC values for the S21 run.
 - **Start-up branch current read with the tt resistance.** The sense resistor's value was fixed at 9.83 kohm, which read 12% low at ff_cold. Fix: the deck takes the corner's rppd sheet resistance (startup at ff_cold: 0.51 uA, under the 1 uA row).
 - **func tone windows under eight samples a period.** Truncation-error steps left 66 ps gaps at 2 GHz, which meas/tone.tcl refuses. Fix: trtol = 1 in func and iip3, which shortens steps only while a tone is on.
+- **IIP3 at 2.0 GHz read 5 dB low from the integration step.** With gear and trtol = 1 the step (2 to 21 ps) followed the tones, and its error added products of its own. The bench read -7.02 dBm at tt (IM3 -46.7 dBc), and -13.6 dBm with the tones at -35 dBm, where its IM3 rose to -43 dBc while a true third-order product sits 10 dB further below the tones. A later read (100 ns windows up to 4.45 us) gave -6.86 to -6.97 dBm, trapezoidal integration with the same control -4.7 dBm, and the pace sources of read_hi (13 to 49 ps) -8.3 dBm. On a fixed step from the operating point the method no longer matters: trapezoidal reads -3.89, -2.00 and -2.02 dBm at 25, 12.5 and 5 ps, gear -2.13 dBm at 12.5 ps. The 25 ps step is the one of the model bench's two-tone run, whose model gives -3.83 dBm. Fix: trapezoidal integration on a fixed 12.5 ps step from the operating point, read over 300 to 400 ns after the tones start. The bench now reads -2.00 dBm at tt with a tone gain of 11.58 dB against 11.54 dB of S21 (177 s of CPU), and -2.58 dBm at -35 dBm. Figures are on the extracted core, from `signoff sim` for the bench as it was and as it is, and from hand runs of copies of its deck (not committed) for the rest.
 
 ## High-band gain margin
 

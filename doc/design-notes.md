@@ -115,7 +115,7 @@ CPU seconds of one ngspice run at tt on one thread with the extracted core, take
 | nf_lo | 7.3 | func | 216 |
 | nf_hi | 7.1 | read_lo | 204 |
 | power | 19.5 | read_hi | 284 |
-| pm | 3.0 | iip3 | 226 |
+| pm | 3.0 | iip3 | 177 |
 | vcas_pm | 9.9 | headroom | 4.6 |
 
 The extracted core holds 284 devices (each finger of M1, M2 and the detector pairs is its own device) and 233 parasitic capacitors, and sp_lo, power and pm take 5.5, 8.5 and 2.5 times their CPU time on the first cut's schematic (1.1, 2.3 and 1.2 s there). The read benches end 1 us after their tone starts, as the core has settled 4.1 us after power-up at the slowest corner, and func holds three 60 ns bursts.

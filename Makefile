@@ -5,7 +5,7 @@ SIGNOFF_OUT := build/signoff
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all signoff table test slope iip3 sim layout layout-png clean
+.PHONY: all signoff table test iip3 sim layout layout-png clean
 
 all: signoff table
 
@@ -20,9 +20,6 @@ table:
 
 test:
 	tclsh tests/run.tcl
-
-slope:
-	tclsh tools/slope.tcl benches/slope.sp benches/slope.inc
 
 iip3:
 	signoff sim signoff/gailna.toml iip3 --corner tt
@@ -54,3 +51,19 @@ crossings: layout
 	    cat $(SIGNOFF_OUT)/crossings/spec/table.md; } > crossings/results.md; \
 	  cp $(SIGNOFF_OUT)/crossings/spec/values.csv crossings/values.csv; \
 	  exit $$status
+
+# Test read: slope refit and the mismatch record at ss_hot, outside CI
+.PHONY: slope read-mismatch
+SLOPE_RUN := $(SIGNOFF_OUT)/slope/spec/slope/tt
+MISMATCH_OUT := $(SIGNOFF_OUT)/read-mismatch
+MISMATCH_JOBS ?= 3
+
+# The slope bench of signoff/gailna.toml makes the runs, and its points are refitted and published.
+slope: layout
+	-signoff sim signoff/gailna.toml slope --corner tt --out $(SIGNOFF_OUT)/slope
+	tclsh meas/slope.tcl $(SLOPE_RUN)/points.txt benches/slope.inc
+	mkdir -p build/slope && cp $(SLOPE_RUN)/points.txt build/slope/points.txt
+
+read-mismatch: layout
+	-signoff sim signoff/gailna.toml read_lo read_hi --corner ss_hot --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
+	tclsh tools/read_mismatch.tcl $(MISMATCH_OUT) ss_hot 1.08 30 doc/read-mismatch.md

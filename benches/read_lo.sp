@@ -17,8 +17,9 @@ vtest test_drive 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rtest test_drive test 1k
 
 * TONE AT -25 DBM, ON ONCE THE BUFFER HAS SETTLED
-* The pad comes within 0.2 mV of its final value 1 us after the tone starts (worst corner, extracted
-* core), under 0.04 dB of reading. It is read over 4.9 to 5.0 us, which keeps the run near 5 minutes.
+* The tone runs for 0.6 us. A step at the detector source settles to 0.3% in that time at every
+* corner, and the LNA's own gain still creeps by under 1% in power at ss_hot. The pad is read over
+* 4.55 to 4.6 us and the tone at rfout over the last 20 ns.
 vtone emf 0 dc 0 ac 1 sin(0 {emf} {ftone} 4u)
 rsrc emf rfin 50
 rload rfout 0 50
@@ -35,7 +36,7 @@ cpace pace_load 0 1p
 vpaceq paceq 0 dc 0 sin(0 1 {0.55*ftone} 4u 0 90)
 rpaceq paceq paceq_load 1
 cpaceq paceq_load 0 1p
-vfine fine 0 dc 0 sin(0 1 {8*ftone} 4.98u)
+vfine fine 0 dc 0 sin(0 1 {2*ftone} 4.58u)
 rfine fine fine_load 1
 cfine fine_load 0 1p
 
@@ -43,7 +44,7 @@ cfine fine_load 0 1p
 op
 ac lin 1 0.95e9 0.95e9
 wrdata ac.txt v(rfout)
-tran 5.37n 5.0u 0 uic
+tran 5.37n 4.6u 0 uic
 wrdata pad.txt v(pad)
 wrdata rfout.txt v(rfout)
 .endc

@@ -2,12 +2,13 @@ package require Tcl 8.6
 package provide meas 1.0
 
 namespace eval meas {
-    namespace export read_table sp_figures nf_db tone mean slope_fit worst_band iip3_dbm
+    namespace export read_table sp_figures nf_db tone mean slope_fit read_points slope_errors worst_band iip3_dbm
 
     variable boltzmann 1.380649e-23 ;# J/K
     variable noise_reference 290.0  ;# K
     variable edge_tolerance 1e-6    ;# relative, for band edges and frequency lookup
     variable samples_per_period 8
+    variable points_title "freq_hz vdd power_w pad_v"
 }
 
 # NUMBERS
@@ -493,6 +494,64 @@ proc meas::slope_fit {points} {
         set squares [expr {$squares + ($pad - $k * $vdd - $slope * $power) ** 2}]
     }
     dict create S $slope k $k rms [expr {sqrt($squares / [llength $checked])}]
+}
+
+# Points file of the slope bench: a title line, then frequency, vdd, port power and pad voltage.
+proc meas::read_points {path} {
+    variable points_title
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    try {
+        set text [read $channel]
+    } finally {
+        close $channel
+    }
+    set lines [split [string trimright $text] \n]
+    if {[string trim [lindex $lines 0]] ne $points_title} {
+        error "$path: line 1 is not \"$points_title\""
+    }
+
+    set points {}
+    set line 1
+    foreach text_line [lrange $lines 1 end] {
+        incr line
+        set tokens [regexp -all -inline {\S+} $text_line]
+        if {[llength $tokens] != 4} {
+            error "$path: line $line: [llength $tokens] columns where 4 are expected"
+        }
+        set values {}
+        foreach token $tokens name {frequency vdd power pad} {
+            if {[catch {number $name $token} value]} {
+                error "$path: line $line: $value"
+            }
+            lappend values $value
+        }
+        lassign $values frequency vdd power pad
+        if {$frequency <= 0.0 || $vdd <= 0.0 || $power < 0.0} {
+            error "$path: line $line: frequency and vdd must be positive and power not negative"
+        }
+        lappend points $values
+    }
+    if {[llength $points] == 0} {
+        error "$path: no points below the title line"
+    }
+    return $points
+}
+
+# Error of published values against a fit, each as a magnitude in percent of the fit.
+proc meas::slope_errors {fit published} {
+    set errors {}
+    foreach key {S k} {
+        set fitted [dict get $fit $key]
+        set value [number "published $key" [dict get $published $key]]
+        if {$fitted == 0.0} {
+            error "fitted $key is zero, its error is undefined"
+        }
+        dict set errors $key [expr {100.0 * abs($value - $fitted) / abs($fitted)}]
+    }
+    return $errors
 }
 
 # WORST BAND

@@ -388,6 +388,23 @@ tcltest::test slope-4 {equal powers fail} -body {
     meas::slope_fit {{1.08 5e-5 0.2286} {1.2 5e-5 0.249} {1.32 5e-5 0.2694}}
 } -returnCodes error -match glob -result {*singular*}
 
+tcltest::test slope-5 {points file gives frequency, vdd, power and pad in order} -body {
+    set points [meas::read_points [case slope_points.txt]]
+    list [llength $points] [lindex $points 0] [lindex $points end]
+} -result {8 {950000000.0 1.08 0.0 0.1836} {2000000000.0 1.32 0.0001 0.3144}}
+
+tcltest::test slope-6 {points file without its title, with a word or with three columns fails} -body {
+    lmap name {slope_points_untitled.txt slope_points_abc.txt slope_points_three_columns.txt missing.txt} {
+        fails {meas::read_points [case $name]}
+    }
+} -result {failed failed failed failed}
+
+tcltest::test slope-7 {published error is a magnitude against the fit} -body {
+    set fit {S 900.0 k 0.17 rms 0.0}
+    list [dict map {key value} [meas::slope_errors $fit {S 918.0 k 0.1666}] {format %.3f $value}] \
+        [dict map {key value} [meas::slope_errors $fit {S 882.0 k 0.1734}] {format %.3f $value}]
+} -result {{S 2.000 k 2.000} {S 2.000 k 2.000}}
+
 # WORST BAND
 
 tcltest::test worst-1 {high band lowest, both orders} -body {
@@ -597,12 +614,40 @@ tcltest::test command-5 {nf.tcl exits 1 on missing, garbled and short files} -bo
 } -result {{1 1 {}} {1 1 {}} {1 1 {}}}
 
 tcltest::test command-6 {slope.tcl exits 1 and writes nothing on bad points} -body {
-    lmap name {missing.txt slope_points_negative.txt slope_points_two.txt rc_sp_abc.txt} {
+    lmap name {missing.txt slope_points_negative.txt slope_points_two.txt rc_sp_abc.txt
+               slope_points_untitled.txt slope_points_abc.txt slope_points_three_columns.txt empty.txt} {
         file delete [scratch det_slope.inc]
         lassign [command slope.tcl [case $name] [scratch det_slope.inc]] code output errors
         list $code [expr {$errors ne ""}] $output [file exists [scratch det_slope.inc]]
     }
-} -result {{1 1 {} 0} {1 1 {} 0} {1 1 {} 0} {1 1 {} 0}}
+} -result [lrepeat 8 {1 1 {} 0}]
+
+# Published values 1% above and below the fit of S 900 and k 0.17 read 1%, whichever side they lie.
+tcltest::test command-7 {slope.tcl check prints the published values' error in percent} -body {
+    set results {}
+    foreach published {slope_published_high.inc slope_published_low.inc} {
+        lassign [command slope.tcl check [case slope_points.txt] [case $published]] code output errors
+        set printed [figures_of $output]
+        lappend results $code [dict keys $printed] \
+            [format %.3f [dict get $printed slope_err_pct]] [format %.3f [dict get $printed k_err_pct]]
+    }
+    set results
+} -result {0 {det_slope det_k fit_rms_mv slope_err_pct k_err_pct} 1.000 0.000 0 {det_slope det_k fit_rms_mv slope_err_pct k_err_pct} 1.000 1.000}
+
+tcltest::test command-8 {slope.tcl check exits 1 on bad points or a bad published file} -body {
+    set results {}
+    foreach {points published} {
+        slope_points.txt missing.inc
+        slope_points.txt slope_published_garbled.inc
+        slope_points_negative.txt slope_published_high.inc
+        slope_points_abc.txt slope_published_high.inc
+    } {
+        lassign [command slope.tcl check [case $points] [case $published]] code output errors
+        lappend results [list $code [expr {$errors ne ""}] $output]
+    }
+    lassign [command slope.tcl check [case slope_points.txt]] code output errors
+    lappend results [list $code [expr {$errors ne ""}] $output]
+} -result [lrepeat 5 {1 1 {}}]
 
 # TEST READ
 

@@ -1,85 +1,157 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas meas.tcl]
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh tools/slope.tcl DECK OUT_FILE"
-    exit 1
-}
-lassign $argv deck out_file
 set root [file dirname [file dirname [file normalize [info script]]]]
-set deck [file normalize $deck]
-set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-set work [file join $root build slope]
-file delete -force $work
-file mkdir $work
 
-set vdd 1.2
-set frequencies {0.95e9 2.0e9}
-set amplitudes {0 0.03 0.053 0.075 0.106}
-
-# START-UP FILE
-set channel [open [file join $work .spiceinit] w]
-puts $channel "set num_threads=1"
-puts $channel "set ng_nomodcheck"
-foreach model [lsort [glob [file join $pdk ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
-    puts $channel "osdi $model"
-}
-close $channel
-
-set channel [open $deck r]
-set text [read $channel]
-close $channel
-set text [string map [list ".include ../" ".include [file dirname [file dirname $deck]]/"] $text]
-if {![regexp -line {^\.param .*\mfreq=} $text] || ![regexp -line {^\.param .*\mamp=} $text]} {
-    puts stderr "$deck sets no .param freq and amp"
+proc fail {message} {
+    puts stderr "slope bench: $message"
     exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set dir [file normalize $env(SIGNOFF_DIR)]
+if {[catch {meas::number SIGNOFF_VDD $env(SIGNOFF_VDD)} vdd]} {
+    fail $vdd
+}
+
+# LEVELS AND TIMES
+# Two input levels put about 35 and 90 mV on rfout at tt, across the span of the -25 dBm reading over
+# the corners. The first level holds 0.6 us, as the read benches do. The second step is 60% of its
+# reading, and 0.5 us brings it as close.
+set bands {
+    lo {band_sel 1 ftone 0.95e9}
+    hi {band_sel 0 ftone 2.0e9}
+}
+set levels {pin1 -29 pin2 -25}
+set times {t1 4e-6 t2 4.6e-6 t3 5.1e-6}
+set pad_window 50e-9
+set tone_window 20e-9
+set pedestal_window 100e-9
+
+# FILES
+
+proc read_text {path} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The top cell of cells/gailna.sp without its includes, which the netlist under test replaces.
+proc top_cell {path} {
+    set lines {}
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        if {[regexp -nocase {^\.subckt\s+gailna\s} $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[regexp -nocase {^\.ends\s+gailna\s*$} $line]} {
+                return [join $lines \n]\n
+            }
+        }
+    }
+    fail "$path holds no complete .subckt gailna"
+}
+
+# DECKS
+
+write_text [file join $dir top.spice] [top_cell [file join $root cells gailna.sp]]
+
+set template [read_text [file join $root benches slope.sp]]
+foreach include {header.spice cells.spice top.spice} {
+    if {[string first ".include $include" $template] < 0} {
+        fail "benches/slope.sp does not include $include"
+    }
+}
+set template [string map [list \
+    ".include header.spice" ".include $env(SIGNOFF_HEADER)" \
+    ".include cells.spice" ".include $env(SIGNOFF_NETLIST)" \
+    ".include top.spice" ".include [file join $dir top.spice]"] $template]
+
+proc run_band {band settings} {
+    global dir template
+    set lines {}
+    dict for {key value} $settings {
+        lappend lines ".param $key=$value" ".csparam $key=$value"
+    }
+    set split [string first \n $template]
+    set deck [file join $dir slope_$band.sp]
+    write_text $deck "[string range $template 0 $split][join $lines \n]\n[string range $template $split+1 end]"
+
+    set folder [file join $dir $band]
+    file delete -force $folder
+    file mkdir $folder
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $deck > $log 2>@1}]
+    cd $here
+
+    # ngspice exits 0 after many errors, so its log is read as well.
+    set text [read_text $log]
+    if {$status} {
+        fail "ngspice failed in the $band band, see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|aborted|no such vector|cannot open} $line]} {
+            fail "$band band: [string trim $line]"
+        }
+    }
+    foreach output {pad.txt rfout.txt} {
+        if {![file isfile [file join $folder $output]]} {
+            fail "$band band wrote no $output"
+        }
+    }
+    return $folder
 }
 
 # POINTS
+# Port power is the tone at rfout into 50 ohm, the pad its mean at the end of each level.
 set points {}
-set table [open [file join $work points.txt] w]
-foreach frequency $frequencies {
-    foreach amplitude $amplitudes {
-        set folder [file join $work [format "f%g_a%g" $frequency $amplitude]]
-        file mkdir $folder
-        file copy [file join $work .spiceinit] $folder
-        regsub -all -line {(^\.param .*\m)freq=\S+} $text "\\1freq=$frequency" point
-        regsub -all -line {(^\.param .*\m)amp=\S+} $point "\\1amp=$amplitude" point
-        regsub -all -line {(^\.param .*\m)vdd=\S+} $point "\\1vdd=$vdd" point
-        set channel [open [file join $folder slope.sp] w]
-        puts -nonewline $channel $point
-        close $channel
-
-        set here [pwd]
-        cd $folder
-        set status [catch {exec ngspice -b slope.sp > run.log 2>@1}]
-        cd $here
-        set channel [open [file join $folder run.log] r]
-        set log [read $channel]
-        close $channel
-        if {$status || [regexp -nocase -line {^.*(error|failed|too small).*$} $log line]} {
-            puts stderr "ngspice failed at $frequency Hz, $amplitude V: [string trim [expr {[info exists line] ? $line : "exit status"}]]"
-            exit 1
+dict for {band setting} $bands {
+    set settings [dict merge [dict create vdd $vdd] $setting $levels $times]
+    set folder [run_band $band $settings]
+    set frequency [dict get $setting ftone]
+    set pad_file [file join $folder pad.txt]
+    set tone_file [file join $folder rfout.txt]
+    try {
+        set start [dict get $times t1]
+        set pad [meas::mean $pad_file [expr {$start - $pedestal_window}] $start]
+        lappend points [list $frequency $vdd 0.0 $pad]
+        foreach end [list [dict get $times t2] [dict get $times t3]] {
+            set pad [meas::mean $pad_file [expr {$end - $pad_window}] $end]
+            set tone [meas::tone $tone_file [expr {$end - $tone_window}] $end $frequency]
+            lappend points [list $frequency $vdd [expr {$tone * $tone / 100.0}] $pad]
         }
-
-        # Port power from the tone at rfout over its last 20 ns, pad over the last 200 ns.
-        set rows [meas::read_table [file join $folder pad.txt]]
-        set stop [lindex $rows end 0]
-        set pad [meas::mean [file join $folder pad.txt] [expr {$stop - 200e-9}] $stop]
-        if {$amplitude == 0} {
-            set power 0.0
-        } else {
-            set tone [meas::tone [file join $folder rfout.txt] [expr {$stop - 20e-9}] $stop $frequency]
-            set power [expr {$tone * $tone / 100.0}]
-        }
-        puts $table "$vdd $power $pad"
-        lappend points [list $vdd $power $pad]
-        puts [format "%-8s %6.3f V  port %8.3f uW  pad %8.4f V" [format %gGHz [expr {$frequency / 1e9}]] $amplitude [expr {$power * 1e6}] $pad]
+    } on error message {
+        fail "$band band: $message"
     }
 }
-close $table
 
-if {[catch {exec [info nameofexecutable] [file join $root meas slope.tcl] [file join $work points.txt] $out_file} result]} {
-    puts stderr $result
-    exit 1
+set rows [list "freq_hz vdd power_w pad_v"]
+foreach point $points {
+    lassign $point frequency supply power pad
+    lappend rows [format "%.6g %.6g %.6e %.8f" $frequency $supply $power $pad]
+}
+write_text [file join $dir points.txt] [join $rows \n]\n
+
+# FIT AGAINST THE PUBLISHED VALUES
+if {[catch {exec [info nameofexecutable] [file join $root meas slope.tcl] check \
+        [file join $dir points.txt] [file join $root benches slope.inc]} result]} {
+    fail $result
 }
 puts $result

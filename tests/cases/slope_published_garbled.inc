@@ -1,0 +1,2 @@
+* published
+.param det_slope=909

@@ -120,3 +120,43 @@ CPU seconds of one ngspice run at tt on one thread with the extracted core, take
 The extracted core holds 284 devices (each finger of M1, M2 and the detector pairs is its own device) and 233 parasitic capacitors, and sp_lo, power and pm take 5.5, 8.5 and 2.5 times their CPU time on the first cut's schematic (1.1, 2.3 and 1.2 s there). The read benches end 1 us after their tone starts, as the core has settled 4.1 us after power-up at the slowest corner, and func holds three 60 ns bursts.
 
 - **The reading above V_0 spans 18.5 to 72.7 mV at tt** for 53 to 106 mV at rfout, short of the 25 to 100 mV that the offset budget assumed (slope runs of benches/slope.sp at tt, schematic, on the first buffer). The buffer gain is close to its ceiling, and the detector gives about 2.3 V per V squared at rfout. The read rows are met, and the weakest reading carries more mismatch error than planned.
+
+## Test read over mismatch
+
+The read rows were judged on nominal devices, while real parts carry the pad offset. Before this pass the reading above V_0 was 27 mV in the high band at tt and 15 mV at ss_hot, against a pad offset sigma of 1.84 mV (`signoff sim signoff/gailna.toml offset --corner tt --samples 30`, extracted core), so the read over the mismatch set is now a project row at tt in each band and a recorded run at ss_hot. Figures below come from the extracted core with the schematic bias block and buffer, unless a note names a schematic run.
+
+- **The detector pairs, not the buffer, set most of the pad offset.** det_p - det_n reads 0.33 mV sigma, which made the buffer look like the main source. With the loop closed, det_p and det_n sit halfway along equal resistors between the detector sources and the buffer inputs, so they show half the detector's own offset. The offset of the source nodes (src_det - src_rep) is 0.65 mV sigma, and it reaches the pad with the buffer gain of 2.8 (1.8 mV), against 0.29 mV of buffer input offset with a noise gain of 3.8 (1.1 mV). These are operating points of 30 seeds on the schematic core, split by a regression of the pad on both differences (decks outside the repository). Raising the buffer gain therefore raises the reading and the offset nearly alike. A gain of 4 (18.7 kohm in place of the second 50 kohm input unit) lifted the reading 45% and the offset sigma 37%, to 2.53 mV (`signoff sim ... offset --corner tt --samples 30`, extracted core), and it put the pair capacitance on the detector's filter node, which slowed the pad at ss_hot. A load mirror of four times the area took the schematic sigma from 2.31 to 2.03 mV and the phase margin to 48 degrees. Neither was kept. Fix: none in the buffer. The reading over the offset can grow materially only at the detector, by larger replica devices (the replica pair is not bound by the port load, and four times its area takes the detector share down about 20%) or by more detector gain, both in the drawn core.
+- **Slow tail of the pad.** On the first buffer the pad overshot 2% and came back with a time constant near 140 ns, because the loop crossed over at 1.1 MHz, below the pole that the 0.49 pF across the feedback resistance and the input-pair capacitance leave in the signal path. A current step into the detector source showed 2.0% of the step still to go at 600 ns at tt and -5.5% at ss_hot (decks outside the repository, schematic detector). Fix: a 10 uA tail, 40 uA in the output stage, a 1.35 pF Miller capacitor and a 2.6 kohm zero resistor, which put the crossover at 1.7 to 2.7 MHz over the corners. The same step now has under 0.3% to go at 600 ns at every corner.
+- **Read benches at 204 and 284 s of CPU.** Fix: the tone runs 0.6 us and the pad is read over its last 50 ns. On the same waveforms the pad over 4.55 to 4.6 us and over 4.9 to 5.0 us differ by +0.010 dB in the high band at tt, -0.039 dB in the high band at ss_hot and +0.002 dB in the low band at ss_hot (runs of the former 1 us decks with this buffer, read over both windows). At ss_hot the port power itself still rises 0.75% over that time, a slow response of the LNA's bias to the tone that the tester sees as well. The fine source now runs at twice the tone, which still gives eight samples a period in the tone window. A looser reltol (1e-3) halved the CPU time and read the detector 9% low, and a slower pace source changed nothing, so both stay.
+- **Published slope fitted on the schematic.** The slope bench refits S and k on the netlist as signed off: the whole amplifier with the extracted core is driven at -29 and -25 dBm in each band, with the pedestal read before the tone, and the port power comes from the tone at rfout. The fit gives S = 591.88 V/W and k = 0.19972 with 0.32 mV rms residual, 6.5% below the published 630.44 V/W. The high band alone would give 606 V/W and the low band 585 V/W. benches/slope.inc was republished from that run by the publishing step of `make slope` (meas/slope.tcl on its points file).
+
+- **Read error over the mismatch set.** The project rows read_lo_mismatch and read_hi_mismatch hold every one of 30 samples at tt to 1.5 dB. `signoff sim signoff/gailna.toml read_lo read_hi --corner tt --samples 30 -j 3 --out build/signoff/read30` read a worst error of 0.685 dB at 0.95 GHz (sample 4) and 0.778 dB at 2.0 GHz (sample 30), with signed errors of -0.685 to +0.432 dB and -0.641 to +0.778 dB. The reading above V_0 spans 28.6 to 42.3 mV and 22.2 to 34.3 mV over the samples. The nominal read error dropped from 0.41 and 0.21 dB (1 us read benches and the first buffer, extracted core) to 0.10 and 0.09 dB at tt, and from 0.96 and 0.97 dB to 0.71 and 0.75 dB at ss_hot, mostly from the refitted slope. `make read-mismatch` (ss_hot, 30 samples, doc/read-mismatch.md) was not run, because the 62 runs at tt took 40 minutes on three cores. An ss_hot run stopped after seven samples of the low band read 0.74 to 1.71 dB there.
+
+The rows that the buffer touches, after the change (extracted core, `signoff sim` at each corner):
+
+| Row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| offset, sigma of 30 samples (mV) | 1.83 | | | |
+| buffer_pm (deg) | 59.2 | 62.1 | 63.5 | 56.0 |
+| headroom_buffer (mV) | 102.8 | 63.7 | 109.1 | 112.2 |
+| headroom_buffer_load (mV) | 102.8 | 79.1 | 165.6 | 112.2 |
+| headroom_bias (mV) | 74.1 | 60.4 | 57.5 | 69.4 |
+| headroom_regulator (mV) | 93.2 | 60.4 | 112.5 | 73.9 |
+| read_lo, nominal (dB) | 0.103 | 0.708 | 0.985 | 0.407 |
+| read_hi, nominal (dB) | 0.087 | 0.747 | 0.998 | 0.753 |
+| bias_startup (mA) | 10.32 | 9.59 | 7.64 | 10.99 |
+| startup_branch (uA) | 0.30 | 0.16 | 0.23 | 0.51 |
+| power_lo (mW) | 12.81 | | | |
+
+Every startup row, including the high-band and test-0 runs, is met at each corner. The phase margin was 67.4 degrees at tt on the first buffer. The largest reading, in the low band at ff_cold, is 50 mV above V_0 and puts the pad at 0.314 V. That only widens xmout's margin of 148 mV at the pedestal and leaves xmsrc 1.0 V, so the pad stays well inside the buffer's linear range. At ss_cold the reading is about 1.0 dB high in both bands, against 0.77 dB at 2.0 GHz with the schematic slope.
+
+CPU seconds of one run on one thread (wall time of runs three at a time, extracted core):
+
+| Bench | Before | After |
+|---|---|---|
+| read_lo at tt | 204 | 66 (61 to 90 over 31 runs) |
+| read_hi at tt | 284 | 159 (131 to 194 over 31 runs) |
+| read_lo at ss_hot | | about 70 |
+| slope at tt, both bands | | 415 |
+
+read_hi stays above the 90 s aim. Its 20,000 time points at about 29 ps cost 10 ms each, and a shorter tone would leave the pad short of its final value at ss_hot.

@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 PLOT_PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all signoff table test slope iip3 sim layout layout-png plots plot-python plot-sp plot-nf clean
+.PHONY: all signoff table test iip3 sim layout layout-png plots plot-python plot-sp plot-nf clean
 
 all: signoff table
 
@@ -21,9 +21,6 @@ table:
 
 test:
 	@status=0; tclsh tests/run.tcl || status=1; $(PLOT_PYTHON) tests/plots_test.py || status=1; exit $$status
-
-slope:
-	tclsh tools/slope.tcl benches/slope.sp benches/slope.inc
 
 iip3:
 	signoff sim signoff/gailna.toml iip3 --corner tt
@@ -92,3 +89,19 @@ build/model/gailna.osdi: model/gailna.va
 model-records: model
 	signoff sim signoff/gailna.toml model --corner tt -j 2 --out $(MODEL_RUN)
 	tclsh model/records.tcl $(MODEL_RUN)/spec/model/tt/model.inc build/model doc/model-records.md
+
+# Test read: slope refit and the mismatch record at ss_hot, outside CI
+.PHONY: slope read-mismatch
+SLOPE_RUN := $(SIGNOFF_OUT)/slope/spec/slope/tt
+MISMATCH_OUT := $(SIGNOFF_OUT)/read-mismatch
+MISMATCH_JOBS ?= 3
+
+# The slope bench of signoff/gailna.toml makes the runs, and its points are refitted and published.
+slope: layout
+	-signoff sim signoff/gailna.toml slope --corner tt --out $(SIGNOFF_OUT)/slope
+	tclsh meas/slope.tcl $(SLOPE_RUN)/points.txt benches/slope.inc
+	mkdir -p build/slope && cp $(SLOPE_RUN)/points.txt build/slope/points.txt
+
+read-mismatch: layout
+	-signoff sim signoff/gailna.toml read_lo read_hi --corner ss_hot --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
+	tclsh tools/read_mismatch.tcl $(MISMATCH_OUT) ss_hot 1.08 30 doc/read-mismatch.md

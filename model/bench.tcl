@@ -23,10 +23,12 @@ set bands {
 }
 
 # Two tones 50 MHz apart, so the third-order products stay inside the band. Every product lies on
-# a 25 MHz grid, so a 40 ns window holds a whole number of periods of each.
+# a 25 MHz grid, so a 40 ns window holds a whole number of periods of each. The step is 1/40 of the
+# centre period, because at 1/20 the transistors read an IIP3 near 1.9 dB low at 2.0 GHz.
 set levels_dbm {-30 -26 -22}
 set spacing 50e6
 set settle 4e-9
+set steps_per_period 40.0
 
 # Detector run on the whole amplifier with its input terminated and a tone driven into rfout. The
 # detector is drawn inside the core, so this is the only way to run its extracted form, and the tank,
@@ -77,7 +79,7 @@ try {
         set f2 [expr {$fc + 0.5 * $spacing}]
         lassign [level_plan $levels_dbm $settle [expr {2.0 / $spacing}]] envelope windows tstop
         make_deck [file join $here blocks levels.sp] levels_$band \
-            [dict create band_sel $band_sel f1 $f1 f2 $f2 tmax [expr {1.0 / (20.0 * $fc)}] tstop $tstop] \
+            [dict create band_sel $band_sel f1 $f1 f2 $f2 tmax [expr {1.0 / ($steps_per_period * $fc)}] tstop $tstop] \
             [list @envelope@ [join $envelope]]
         spice [file join $dir levels_$band.sp] rfout.txt
         keep rfout.txt tones_$band.txt

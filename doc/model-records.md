@@ -10,12 +10,12 @@ IIP3 comes from two tones 50 MHz apart at -30 dBm each, read over 40 ns, with th
 
 | Band | Frequency (GHz) | Gain (dB) | IIP3 (dBm) | Input P1dB (dBm) | Output P1dB (dBm) |
 |---|---|---|---|---|---|
-| lo | 0.85 | 12.90 | 1.99 | -6.81 | 5.09 |
-| lo | 0.95 | 12.75 | 2.95 | -5.93 | 5.82 |
-| lo | 1.05 | 12.16 | 3.84 | -5.02 | 6.14 |
-| hi | 1.85 | 10.79 | -4.90 | -13.61 | -3.82 |
-| hi | 2.00 | 11.54 | -3.83 | -12.80 | -2.26 |
-| hi | 2.15 | 10.60 | -2.92 | -11.87 | -2.27 |
+| lo | 0.85 | 12.90 | 2.09 | -6.72 | 5.18 |
+| lo | 0.95 | 12.75 | 3.05 | -5.84 | 5.91 |
+| lo | 1.05 | 12.16 | 3.93 | -4.93 | 6.23 |
+| hi | 1.85 | 10.79 | -3.01 | -11.71 | -1.92 |
+| hi | 2.00 | 11.54 | -1.93 | -10.89 | -0.35 |
+| hi | 2.15 | 10.60 | -1.03 | -9.97 | -0.37 |
 
 ## Spectra
 
@@ -23,8 +23,8 @@ Two tones about 20 MHz apart around each centre at -30 dBm each, 2^16 points 12.
 
 | Band | Tone 1 (dBm) | Tone 2 (dBm) | Product 2f1-f2 (dBm) | Product 2f2-f1 (dBm) |
 |---|---|---|---|---|
-| lo | -17.23 at 0.9399 GHz | -17.30 at 0.9595 GHz | -83.52 at 0.9204 GHz | -83.40 at 0.9790 GHz |
-| hi | -18.53 at 1.9897 GHz | -18.53 at 2.0105 GHz | -71.11 at 1.9690 GHz | -70.90 at 2.0312 GHz |
+| lo | -17.23 at 0.9399 GHz | -17.30 at 0.9595 GHz | -83.72 at 0.9204 GHz | -83.60 at 0.9790 GHz |
+| hi | -18.50 at 1.9897 GHz | -18.51 at 2.0105 GHz | -74.88 at 1.9690 GHz | -74.68 at 2.0312 GHz |
 
 ## Misses
 

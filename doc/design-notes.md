@@ -38,8 +38,8 @@ These come from lna_det and lna_buf runs with the bias block (decks outside the 
 - **Read bench at 9.5 minutes of CPU.** A 20 ps maximum step over the whole 9 us run cost 450,000 steps. Fix: the tone starts at 4 us, the pad settles by 5.3 us, and pace sources hold the step only while the tone is on.
 - **S21 of -70 dB in the read bench.** The operating point took the supply's PWL value at time zero. Fix: the supply and band sources carry their DC values for the S21 run.
 - **Start-up branch current read with the tt resistance.** The sense resistor's value was fixed at 9.83 kohm, which read 12% low at ff_cold. Fix: the deck takes the corner's rppd sheet resistance (startup at ff_cold: 0.51 uA, under the 1 uA row).
-- **func tone windows under eight samples a period.** Truncation-error steps left 66 ps gaps at 2 GHz, which meas/tone.tcl refuses. Fix: trtol = 1 in func and iip3, which shortens steps only while a tone is on.
-- **IIP3 at 2.0 GHz read 5 dB low from the integration step.** With gear and trtol = 1 the step (2 to 21 ps) followed the tones, and its error added products of its own. The bench read -7.02 dBm at tt (IM3 -46.7 dBc), and -13.6 dBm with the tones at -35 dBm, where its IM3 rose to -43 dBc while a true third-order product sits 10 dB further below the tones. A later read (100 ns windows up to 4.45 us) gave -6.86 to -6.97 dBm, trapezoidal integration with the same control -4.7 dBm, and the pace sources of read_hi (13 to 49 ps) -8.3 dBm. On a fixed step from the operating point the method no longer matters: trapezoidal reads -3.89, -2.00 and -2.02 dBm at 25, 12.5 and 5 ps, gear -2.13 dBm at 12.5 ps. The 25 ps step is the one of the model bench's two-tone run, whose model gives -3.83 dBm. Fix: trapezoidal integration on a fixed 12.5 ps step from the operating point, read over 300 to 400 ns after the tones start. The bench now reads -2.00 dBm at tt with a tone gain of 11.58 dB against 11.54 dB of S21 (177 s of CPU), and -2.58 dBm at -35 dBm. Figures are on the extracted core, from `signoff sim` for the bench as it was and as it is, and from hand runs of copies of its deck (not committed) for the rest.
+- **func tone windows under eight samples a period.** Truncation-error steps left 66 ps gaps at 2 GHz, which meas::tone refuses. Fix: trtol = 1 in func, which shortens steps only while a tone is on. The iip3 bench used it too until it moved to a fixed step.
+- **IIP3 at 2.0 GHz read 5 dB low from the integration step.** With gear and trtol = 1 the step (2 to 21 ps) followed the tones, and its error added products of its own. The bench read -7.02 dBm at tt (IM3 -46.7 dBc), and -13.6 dBm with the tones at -35 dBm, where its IM3 rose to -43 dBc while a true third-order product sits 10 dB further below the tones. A later read (100 ns windows up to 4.45 us) gave -6.86 to -6.97 dBm, trapezoidal integration with the same control -4.7 dBm, and the pace sources of read_hi (13 to 49 ps) -8.3 dBm. On a fixed step from the operating point the method no longer matters: trapezoidal reads -3.89, -2.00 and -2.02 dBm at 25, 12.5 and 5 ps, gear -2.13 dBm at 12.5 ps. The 25 ps step was the one of the model bench's level run, whose model gave -3.83 dBm (see Model). Fix: trapezoidal integration on a fixed 12.5 ps step from the operating point, read over 300 to 400 ns after the tones start. The bench now reads -2.00 dBm at tt with a tone gain of 11.58 dB against 11.54 dB of S21 (177 s of CPU), and -2.58 dBm at -35 dBm. Figures are on the extracted core, from `signoff sim` for the bench as it was and as it is, and from hand runs of copies of its deck (not committed) for the rest.
 
 ## High-band gain margin
 
@@ -130,18 +130,18 @@ Figures from the model bench, `signoff sim signoff/gailna.toml model --corner CO
 
 | Corner | err_lo_db | err_hi_db | S21 lo (dB) | S21 hi (dB) | NF lo (dB) | NF hi (dB) | IIP3 lo (dBm) | IIP3 hi (dBm) | S (V/W) | k | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.0003 | 0.0011 | 12.75 | 11.54 | 1.98 | 2.10 | 2.95 | -3.83 | 599 | 0.1997 | 225 |
-| ss_hot | 0.0003 | 0.0032 | 11.20 | 11.25 | 2.92 | 2.50 | 3.11 | -3.25 | 473 | 0.1998 | 216 |
-| ss_cold | 0.0003 | 0.0025 | 11.34 | 11.22 | 2.12 | 1.96 | 1.27 | -3.23 | 690 | 0.2011 | 241 |
-| ff_cold | 0.0003 | 0.0063 | 13.89 | 11.40 | 1.41 | 1.78 | 2.41 | -4.31 | 692 | 0.1996 | 215 |
+| tt | 0.0003 | 0.0011 | 12.75 | 11.54 | 1.98 | 2.10 | 3.05 | -1.93 | 599 | 0.1997 | 247 |
+| ss_hot | 0.0003 | 0.0032 | 11.20 | 11.25 | 2.92 | 2.50 | 2.94 | -1.69 | 473 | 0.1998 | 213 |
+| ss_cold | 0.0003 | 0.0025 | 11.34 | 11.22 | 2.12 | 1.96 | 1.17 | -2.97 | 690 | 0.2011 | 247 |
+| ff_cold | 0.0003 | 0.0063 | 13.89 | 11.40 | 1.41 | 1.78 | 2.49 | -1.44 | 692 | 0.1996 | 245 |
 
-CPU is the user time of the whole `signoff sim` on one thread, extraction included. It moves by about 10% between repeated runs on a shared machine (ss_cold read 265 s and 241 s). At tt the command itself took 224 s, of which the high-band level run takes 70 s and the detector run 93 s.
+CPU is the user time of the whole `signoff sim` on one thread, extraction included. It moves by about 10% between repeated runs on a shared machine. At tt the command took 248 s of wall time, of which the high-band level run took 86 s and the detector run 88 s.
 
 - **Input fit with a negative L.** The least-squares columns in omega and 1/omega differ by about 10^19, so the solver dropped one of them. Fix: both columns are taken against the band centre.
 - **The high band expands before it compresses.** A single tone stepped from -30 to -12 dBm read +0.08 dB at -20 dBm and -0.91 dB at -12 dBm (tt), which tanh fits only to 0.19 dB rms. Fix: the third-order term comes from two tones 50 MHz apart at -30 dBm, and the next level must show the products growing by 2 to 4 dB per dB. All frequencies sit on a 25 MHz grid and are read over 40 ns, so no tone leaks into a product.
 - **Detector step from a 400 ns run.** The pad rises after about 80 ns and overshoots by 2% near 600 ns, so a single pole fitted to 400 ns put the step at 43 mV against about 20 mV. A 1.2 us run at tt (176 s of CPU, outside the bench) settled at 19.73 mV. Fix: the bench runs 600 ns at ten steps a period, takes the step from the mean over the last 100 ns (19.96 mV on the same data), and fits the shape as a pole ahead of a second-order pair (160 ns, 1.8 MHz, damping 0.5 at tt).
-- **Model IIP3 against the transistor bench.** The model gives -3.83 dBm at 2.0 GHz at tt, while the iip3 bench reads -7.0 dBm on transistors. A two-tone run of our own (deck outside the repository) at 2.00 and 2.02 GHz from the operating point, read over 50 ns and 100 ns windows, read -3.4 to -4.1 dBm, so the tone spacing does not explain it. The iip3 bench starts from a supply ramp, reads 100 ns after the tones start and uses gear integration. Which of these moves its figure was not found, and both readings meet -10 dBm.
+- **Model IIP3 1.8 dB under the transistors at 2.0 GHz.** The iip3 bench read -7.0 dBm at tt from its variable gear step, and on a fixed step the transistors read -2.00 dBm (see the IIP3 bullet under Benches). The model read -3.83 dBm because its third-order term came from a level run on a 25 ps step (1/20 of the centre period), and that step reads -3.89 dBm on the iip3 bench's circuit. Fix: the level run's step is 1/40 of the centre period (12.5 ps at 2.0 GHz), and the model now reads -1.93 dBm at tt, 0.07 dB above the transistors. On this step the high-band products grow 2.3 to 2.6 dB per dB from -30 to -26 dBm across the four corners, inside the 2 to 4 dB window of the fit.
 
 The planted fault tests/faults/ld_6nh.patch enters LD as 6 nH. On a patched copy the model bench reads model_s21_hi of 7.33 dB at tt, 7.80 dB at ss_hot, 7.50 dB at ss_cold and 6.61 dB at ff_cold, against the 8 dB row, and err_hi_db stays under 0.01 dB, so the model follows the transistors there too.
 
-`make model-records` refits at tt and runs the model records into doc/model-records.md (two-tone IIP3 and 1 dB compression at the band edges and centres, and a 2^16-point spectrum in each mode). It takes about 7 minutes of CPU on top of the bench.
+`make model-records` refits at tt and runs the model records into doc/model-records.md (two-tone IIP3 and 1 dB compression at the band edges and centres, and a 2^16-point spectrum in each mode). The last run took 650 s of CPU, of which about 400 s came after the bench. At 2.0 GHz the records read the same -1.93 dBm as the bench at tt, against -3.83 dBm on the old 25 ps level run.

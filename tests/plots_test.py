@@ -97,12 +97,16 @@ class Detector(Scratch):
 
     def test_garbled_points_fail(self):
         texts = {
-            "three_columns.txt": "1.2 0 0.24\n1.2 5e-5 0.27\n1.2 1e-4 0.30\n",
-            "negative.txt": "0.95e9 1.2 0 0.24\n0.95e9 1.2 -5e-5 0.27\n2e9 1.2 0 0.24\n2e9 1.2 5e-5 0.27\n",
-            "other_frequency.txt": "0.95e9 1.2 0 0.24\n0.95e9 1.2 5e-5 0.27\n2e9 1.2 0 0.24\n2e9 1.2 5e-5 0.27\n"
-                                   "1.5e9 1.2 5e-5 0.27\n",
-            "one_band.txt": "0.95e9 1.2 0 0.24\n0.95e9 1.2 5e-5 0.27\n",
-            "word.txt": "0.95e9 1.2 0 0.24\n0.95e9 1.2 5e-5 abc\n2e9 1.2 0 0.24\n2e9 1.2 5e-5 0.27\n",
+            "three_columns.txt": "freq_hz vdd power_w pad_v\n1.2 0 0.24\n1.2 5e-5 0.27\n1.2 1e-4 0.30\n",
+            "negative.txt": "freq_hz vdd power_w pad_v\n0.95e9 1.2 0 0.24\n0.95e9 1.2 -5e-5 0.27\n2e9 1.2 0 0.24\n"
+                            "2e9 1.2 5e-5 0.27\n",
+            "other_frequency.txt": "freq_hz vdd power_w pad_v\n0.95e9 1.2 0 0.24\n0.95e9 1.2 5e-5 0.27\n2e9 1.2 0 0.24\n"
+                                   "2e9 1.2 5e-5 0.27\n1.5e9 1.2 5e-5 0.27\n",
+            "one_band.txt": "freq_hz vdd power_w pad_v\n0.95e9 1.2 0 0.24\n0.95e9 1.2 5e-5 0.27\n",
+            "word.txt": "freq_hz vdd power_w pad_v\n0.95e9 1.2 0 0.24\n0.95e9 1.2 5e-5 abc\n2e9 1.2 0 0.24\n"
+                        "2e9 1.2 5e-5 0.27\n",
+            "untitled.txt": "0.95e9 1.2 0 0.24\n0.95e9 1.2 5e-5 0.27\n2e9 1.2 0 0.24\n2e9 1.2 5e-5 0.27\n",
+            "title_only.txt": "freq_hz vdd power_w pad_v\n",
         }
         for name, text in texts.items():
             with self.subTest(name=name), self.assertRaises(plots.InputError):
@@ -187,8 +191,11 @@ class Spectrum(Scratch):
             plots.spectrum(case("plots_spectrum.txt"), "lo")
 
     def test_garbled_spectra_fail(self):
-        texts = {"falling.txt": "2.01e9 -14\n1.99e9 -14\n", "word.txt": "1.99e9 -14\n2.01e9 dBm\n",
-                 "three.txt": "1.99e9 -14 0\n"}
+        texts = {"falling.txt": "freq_hz power_dbm\n2.01e9 -14\n1.99e9 -14\n",
+                 "word.txt": "freq_hz power_dbm\n1.99e9 -14\n2.01e9 dBm\n",
+                 "three.txt": "freq_hz power_dbm\n1.99e9 -14 0\n",
+                 "untitled.txt": "1.99e9 -14\n2.01e9 -14\n",
+                 "negative.txt": "freq_hz power_dbm\n-1e6 -90\n1.99e9 -14\n2.01e9 -14\n"}
         for name, text in texts.items():
             with self.subTest(name=name), self.assertRaises(plots.InputError):
                 plots.spectrum(self.write(name, text), "hi")

@@ -28,16 +28,25 @@ class InputError(Exception):
 
 # TABLES
 
-def read_table(path, columns):
-    """Whitespace-separated numbers, a fixed column count, every value finite."""
+def read_table(path, columns, title=None):
+    """Whitespace-separated numbers, a fixed column count, every value finite, after the title line if one is named."""
     if not os.path.isfile(path):
         raise InputError(f"{path}: no such file")
     with open(path) as handle:
         text = handle.read().rstrip()
     if not text:
         raise InputError(f"{path}: empty file")
+    lines = text.split("\n")
+    first = 1
+    if title is not None:
+        if lines[0].split() != title:
+            raise InputError(f"{path}: line 1: \"{' '.join(title)}\" expected as the title")
+        lines = lines[1:]
+        first = 2
+        if not lines:
+            raise InputError(f"{path}: no rows under the title")
     rows = []
-    for number, line in enumerate(text.split("\n"), 1):
+    for number, line in enumerate(lines, first):
         tokens = line.split()
         if not tokens:
             raise InputError(f"{path}: line {number}: empty line inside the table")
@@ -135,7 +144,7 @@ def read_slope(path):
 
 def detector_points(path):
     """Rows of freq_hz vdd power_w pad_v, grouped by band."""
-    table = read_table(path, 4)
+    table = read_table(path, 4, ["freq_hz", "vdd", "power_w", "pad_v"])
     if np.any(table[:, 2] < 0):
         raise InputError(f"{path}: negative port power")
     if np.any(table[:, 1] <= 0):
@@ -213,10 +222,10 @@ def worst_corner(errors):
 
 def spectrum(path, band):
     """Rows of freq_hz power_dbm, whose strongest line must lie in the band."""
-    table = read_table(path, 2)
+    table = read_table(path, 2, ["freq_hz", "power_dbm"])
     require_rising(path, table[:, 0], "frequency")
-    if np.any(table[:, 0] <= 0):
-        raise InputError(f"{path}: frequency is not positive")
+    if np.any(table[:, 0] < 0):
+        raise InputError(f"{path}: negative frequency")
     strongest = table[np.argmax(table[:, 1]), 0]
     if not BANDS[band]["start"] <= strongest <= BANDS[band]["stop"]:
         raise InputError(f"{path}: the strongest line at {strongest / 1e9:g} GHz lies outside the {BANDS[band]['name']}")
@@ -349,10 +358,14 @@ def draw_read_mismatch(pyplot, data, out):
 def draw_spectrum(pyplot, data, out):
     plot, axes = figure(pyplot, 2)
     for ax, band in zip(axes, BANDS):
+        # The tones and their third-order products sit within 100 MHz of the centre.
+        centre = BANDS[band]["centre"]
         table = data[band]
-        ax.vlines(table[:, 0] / 1e9, -150, table[:, 1], lw=0.8)
-        ax.set_ylim(max(-150, table[:, 1].min() - 10), table[:, 1].max() + 10)
-        ax.set_title(f"{BANDS[band]['name']}, model", fontsize=9)
+        table = table[np.abs(table[:, 0] - centre) <= 100e6]
+        floor = max(-150, table[:, 1].min() - 10)
+        ax.vlines(table[:, 0] / 1e9, floor, table[:, 1], lw=0.8)
+        ax.set_ylim(floor, table[:, 1].max() + 10)
+        ax.set_title(f"{BANDS[band]['name']}, two tones at -30 dBm, model", fontsize=9)
         ax.set_xlabel("frequency (GHz)", fontsize=8)
         ax.grid(True, lw=0.3)
         ax.tick_params(labelsize=7)

@@ -61,6 +61,28 @@ try {
     write_text [file join $dir top.spice] [top_cell [file join $root cells gailna.sp]]
 
     # BLOCK RUNS ON THE CELLS AS SIGNED OFF
+    # The three transients start first and run beside each other and the short runs.
+    set started {}
+    set plans {}
+    dict for {band setting} $bands {
+        dict with setting {}
+        set f1 [expr {$fc - 0.5 * $spacing}]
+        set f2 [expr {$fc + 0.5 * $spacing}]
+        lassign [level_plan $levels_dbm $settle [expr {2.0 / $spacing}]] envelope windows tstop
+        make_deck [file join $here blocks levels.sp] levels_$band \
+            [dict create band_sel $band_sel f1 $f1 f2 $f2 tmax [expr {1.0 / ($steps_per_period * $fc)}] tstop $tstop] \
+            [list @envelope@ [join $envelope]]
+        dict set started levels_$band [spice_start [file join $dir levels_$band.sp]]
+        dict set plans $band [list $f1 $f2 $windows]
+    }
+
+    dict with detector {}
+    set period [expr {1.0 / $ftone}]
+    make_deck [file join $here blocks detector.sp] detector \
+        [dict create band_sel $band_sel ftone $ftone amplitude $amplitude tone_on $tone_on tstop $tstop \
+            tmax [expr {$period / 10.0}]]
+    dict set started detector [spice_start [file join $dir detector.sp]]
+
     set blocks [list "vdd = $vdd" "temp = $temp"]
     dict for {band setting} $bands {
         dict with setting {}
@@ -74,16 +96,13 @@ try {
         keep noise.txt noise_$band.txt
         keep ac.txt ac_$band.txt
         lappend blocks "nf_${band}_db = [meas::nf_db [file join $dir noise_$band.txt] [file join $dir ac_$band.txt] 50]"
+    }
 
-        set f1 [expr {$fc - 0.5 * $spacing}]
-        set f2 [expr {$fc + 0.5 * $spacing}]
-        lassign [level_plan $levels_dbm $settle [expr {2.0 / $spacing}]] envelope windows tstop
-        make_deck [file join $here blocks levels.sp] levels_$band \
-            [dict create band_sel $band_sel f1 $f1 f2 $f2 tmax [expr {1.0 / ($steps_per_period * $fc)}] tstop $tstop] \
-            [list @envelope@ [join $envelope]]
-        spice [file join $dir levels_$band.sp] rfout.txt
-        keep rfout.txt tones_$band.txt
+    dict for {band setting} $bands {
+        lassign [dict get $plans $band] f1 f2 windows
+        set folder [spice_finish [dict get $started levels_$band] rfout.txt]
         set path [file join $dir tones_$band.txt]
+        file rename -force [file join $folder rfout.txt] $path
         set rows {}
         foreach window $windows {
             lassign $window emf t1 t2
@@ -96,13 +115,9 @@ try {
         write_text [file join $dir levels_$band.txt] [join $rows \n]\n
     }
 
-    dict with detector {}
-    set period [expr {1.0 / $ftone}]
-    make_deck [file join $here blocks detector.sp] detector \
-        [dict create band_sel $band_sel ftone $ftone amplitude $amplitude tone_on $tone_on tstop $tstop \
-            tmax [expr {$period / 10.0}]]
-    spice [file join $dir detector.sp] {pad.txt rfout.txt}
-    keep rfout.txt detector_rfout.txt
+    set folder [spice_finish [dict get $started detector] {pad.txt rfout.txt}]
+    file rename -force [file join $folder pad.txt] [file join $dir pad.txt]
+    file rename -force [file join $folder rfout.txt] [file join $dir detector_rfout.txt]
     set t2 [expr {$tstop - 1e-12}]
     set t1 [expr {$t2 - 10.0 * $period}]
     lappend blocks "det_amplitude = [meas::tone [file join $dir detector_rfout.txt] $t1 $t2 $ftone]" \

@@ -1,4 +1,10 @@
+# A failure ends every ngspice run that this script started and left running.
+set running_pids {}
+
 proc fail {message} {
+    foreach id $::running_pids {
+        catch {exec kill $id}
+    }
     puts stderr "[file tail $::argv0]: $message"
     exit 1
 }
@@ -58,7 +64,25 @@ proc make_deck {template name settings {substitutions {}} {extra {}}} {
     return $deck
 }
 
-# Run one deck in the run folder. ngspice exits 0 on most errors, so its log is read too.
+# ngspice exits 0 on most errors, so its log is read too.
+proc check_log {deck log} {
+    set text [read_text $log]
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|aborted|no such vector|failed|cannot open|unable to open|undefined parameter} $line]} {
+            fail "[file tail $deck]: [string trim $line]"
+        }
+    }
+}
+
+proc check_outputs {deck folder outputs} {
+    foreach output $outputs {
+        if {![file isfile [file join $folder $output]]} {
+            fail "[file tail $deck] wrote no $output"
+        }
+    }
+}
+
+# Run one deck in the run folder.
 proc spice {deck outputs} {
     global dir
     foreach output $outputs {
@@ -69,20 +93,44 @@ proc spice {deck outputs} {
     cd $dir
     set status [catch {exec ngspice -b $deck > $log 2>@1}]
     cd $here
-    set text [read_text $log]
     if {$status} {
         fail "ngspice failed on [file tail $deck], see $log"
     }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|aborted|no such vector|failed|cannot open|unable to open|undefined parameter} $line]} {
-            fail "[file tail $deck]: [string trim $line]"
+    check_log $deck $log
+    check_outputs $deck $dir $outputs
+}
+
+# Start a deck in a folder of its own beside it, so that runs in parallel keep their outputs apart.
+# Each run is one ngspice on one thread.
+proc spice_start {deck} {
+    set folder [file rootname $deck]
+    file delete -force $folder
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set channel [open [list | ngspice -b $deck >& [file join $folder run.log]] w]
+    cd $here
+    lappend ::running_pids {*}[pid $channel]
+    list $channel $deck $folder
+}
+
+proc spice_finish {started outputs} {
+    lassign $started channel deck folder
+    set ids [pid $channel]
+    set status [catch {close $channel}]
+    set others {}
+    foreach id $::running_pids {
+        if {$id ni $ids} {
+            lappend others $id
         }
     }
-    foreach output $outputs {
-        if {![file isfile [file join $dir $output]]} {
-            fail "[file tail $deck] wrote no $output"
-        }
+    set ::running_pids $others
+    if {$status} {
+        fail "ngspice failed on [file tail $deck], see [file join $folder run.log]"
     }
+    check_log $deck [file join $folder run.log]
+    check_outputs $deck $folder $outputs
+    return $folder
 }
 
 proc keep {from to} {

@@ -1,11 +1,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas meas.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-
-proc fail {message} {
-    puts stderr "slope bench: $message"
-    exit 1
-}
+source [file join $root model deck.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -31,42 +27,6 @@ set pad_window 50e-9
 set tone_window 20e-9
 set pedestal_window 100e-9
 
-# FILES
-
-proc read_text {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# The top cell of cells/gailna.sp without its includes, which the netlist under test replaces.
-proc top_cell {path} {
-    set lines {}
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        if {[regexp -nocase {^\.subckt\s+gailna\s} $line]} {
-            set inside 1
-        }
-        if {$inside} {
-            lappend lines $line
-            if {[regexp -nocase {^\.ends\s+gailna\s*$} $line]} {
-                return [join $lines \n]\n
-            }
-        }
-    }
-    fail "$path holds no complete .subckt gailna"
-}
-
 # DECKS
 
 write_text [file join $dir top.spice] [top_cell [file join $root cells gailna.sp]]
@@ -82,7 +42,7 @@ set template [string map [list \
     ".include cells.spice" ".include $env(SIGNOFF_NETLIST)" \
     ".include top.spice" ".include [file join $dir top.spice]"] $template]
 
-proc run_band {band settings} {
+proc band_deck {band settings} {
     global dir template
     set lines {}
     dict for {key value} $settings {
@@ -91,40 +51,19 @@ proc run_band {band settings} {
     set split [string first \n $template]
     set deck [file join $dir slope_$band.sp]
     write_text $deck "[string range $template 0 $split][join $lines \n]\n[string range $template $split+1 end]"
-
-    set folder [file join $dir $band]
-    file delete -force $folder
-    file mkdir $folder
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck > $log 2>@1}]
-    cd $here
-
-    # ngspice exits 0 after many errors, so its log is read as well.
-    set text [read_text $log]
-    if {$status} {
-        fail "ngspice failed in the $band band, see $log"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|aborted|no such vector|cannot open} $line]} {
-            fail "$band band: [string trim $line]"
-        }
-    }
-    foreach output {pad.txt rfout.txt} {
-        if {![file isfile [file join $folder $output]]} {
-            fail "$band band wrote no $output"
-        }
-    }
-    return $folder
+    return $deck
 }
 
 # POINTS
 # Port power is the tone at rfout into 50 ohm, the pad its mean at the end of each level.
+# Both bands run at once, so the bench takes the time of the slower one.
+set started {}
+dict for {band setting} $bands {
+    dict set started $band [spice_start [band_deck $band [dict merge [dict create vdd $vdd] $setting $levels $times]]]
+}
 set points {}
 dict for {band setting} $bands {
-    set settings [dict merge [dict create vdd $vdd] $setting $levels $times]
-    set folder [run_band $band $settings]
+    set folder [spice_finish [dict get $started $band] {pad.txt rfout.txt}]
     set frequency [dict get $setting ftone]
     set pad_file [file join $folder pad.txt]
     set tone_file [file join $folder rfout.txt]

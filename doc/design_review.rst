@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). A review of the first cut as built added DR12 to DR16. Each row gives the failing case, its severity, the fix and the run that covers it. Results are figures from ``signoff run signoff/gailna.toml`` with the extracted core unless a row names another run, and the README's table gives the full set.
+The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). A review of the first cut as built added DR12 to DR16. Each row gives the failing case, its severity, the fix and the run that covers it. Results are figures from ``signoff run signoff/gailna.toml`` (``make signoff``, run S of the README) with the extracted core unless a row names another run, and the README's table gives the full set.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A detector on the drain sees a band-dependent multiple of the port voltage, so one slope leaves about 2.3 dB between bands.
      - serious
      - lna_det senses rfout through its own coupling capacitor.
-     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.41 dB and 0.21 dB.
+     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.10 dB and 0.09 dB.
    * - DR3
      - A 1.5 to 3 mA high-band current puts Re(Zin) at 60 to 110 ohm and S11 near -7.5 dB at ff_cold.
      - serious
@@ -41,12 +41,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A 50 to 750 mV reading needs a gain of 15 to 50 from the detector, so the pad offset sigma is 13 to 43 mV.
      - serious
      - The buffer gain from the detector is at most 3, and the offset is budgeted by contributor.
-     - offset, 30 samples at tt, row offset: sigma 1.84 mV. The buffer gain from the detector is about 2.8.
+     - offset, 30 samples at tt, row offset: sigma 1.83 mV. The buffer gain from the detector is about 2.8.
    * - DR7
      - A zero-input level of 10 to 30 mV puts the buffer's pull-down in triode, so low readings compress and the offset reads low.
      - serious
      - V_0 = k vdd from a matched rppd ratio, published with S. k is now 1/5, because at 1/6 the output device kept only 39 mV above its saturation voltage at ss_hot.
-     - read_lo at ss_hot, row read_lo: 0.96 dB. The headroom bench holds every buffer device 50 mV above its saturation voltage (69 mV or more). The DC sweep of the buffer's incremental gain was not run.
+     - read_lo at ss_hot, row read_lo: 0.71 dB. The headroom bench holds every buffer device 50 mV above its saturation voltage (63.7 mV or more). The DC sweep of the buffer's incremental gain was not run.
    * - DR8
      - At -25 dBm the LNA's own compression moves the reading by 0.3 dB or more in one band.
      - serious by the budget sum
@@ -60,8 +60,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - DR10
      - A func run that keeps a 2 GHz tone on through start-up and the band switch takes 7 to 15 minutes a corner.
      - minor
-     - Tones are on only in three 60 ns bursts, each after the bias has settled from its event, and the detector slope comes from a detector-only run.
-     - Bench CPU times at tt on the extracted core are in the design notes. func, with three 60 ns bursts, takes 216 s and the slowest bench, read_hi, 284 s.
+     - Tones are on only in three 60 ns bursts, each after the bias has settled from its event, and the slope bench reads the pad at two levels a band, each held for 0.6 us or less.
+     - Bench CPU times at tt on the extracted core are in the design notes. func, with three 60 ns bursts, takes 216 s, read_hi with 0.6 us of tone about 160 s, and the model bench about 250 s.
    * - DR11
      - LG loss at Q 10 costs about 0.9 dB of NF at 2.0 GHz, not 0.6 dB.
      - minor
@@ -76,7 +76,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The binding rows are judged on a schematic core, so routing capacitance from gate to source could miss s11_hi with every row green.
      - serious
      - The core is drawn, and signoff/gailna.toml lists gailna_core with its layout, so every locked row is judged with the extracted core at the locked corners and limits. signoff/gailna_core.toml runs DRC, LVS and extraction on it.
-     - ``signoff run signoff/gailna_core.toml``: SIGNOFF PASS. sp_hi on the extracted core, row s11_hi: worst -10.12 dB (ff_cold) dB.
+     - ``signoff run signoff/gailna_core.toml``: SIGNOFF PASS. sp_hi on the extracted core, row s11_hi: worst -10.12 dB (ff_cold).
    * - DR12
      - MIM bottom plates and routing cost the high band its margin: 7.62 dB of s21_hi at ss_cold once the plate estimates were in the schematic.
      - serious
@@ -85,13 +85,13 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - DR13
      - The read rows run nominal devices while the pad offset sigma is about 2 mV, so a 2 sigma sample can break the read rows.
      - serious
-     - Open. The read over the 30-sample set and the 3 sigma accuracy belong to the test-read work that follows.
-     - Not run yet. The offset row reads 1.84 mV of sigma at tt.
+     - Closed. The read is judged over the 30-sample mismatch set at tt under the project rows read_lo_mismatch and read_hi_mismatch, and recorded at ss_hot by ``make read-mismatch``. The reading over the offset was not raised. The detector pairs set most of the pad offset (1.8 mV of it through the buffer gain of 2.8, against 1.1 mV from the buffer), so buffer gain raises the reading and the offset alike, and a gain of 4 raised the offset sigma 37%. Larger replica devices in the drawn core are the next step. The buffer loop was made faster, which shortened the read benches, and the slope was refitted on the extracted core. The datasheet states the 3 sigma accuracy.
+     - Run S (``make signoff``), 30 samples at tt: worst 0.69 dB at 0.95 GHz and 0.78 dB at 2.0 GHz, 3 sigma about the mean 0.90 and 0.93 dB. ``make read-mismatch`` at ss_hot: worst 1.71 and 1.74 dB against 2.5 dB. Offset sigma 1.83 mV.
    * - DR14
      - func read the high band before the bias had settled at ss_cold, and never switched from low to high.
      - moderate
      - One burst after each event with the band switched both ways, each burst at least 1.4 times the measured 1% settling time after its event.
-     - func, rows main_function_tt and main_function: worst 11.14 (ss_hot) dB. Settling times are in the design notes.
+     - func, rows main_function_tt and main_function: worst 11.14 dB (ss_hot). Settling times are in the design notes.
    * - DR15
      - The vcas regulator had 0.75 dB of loop gain at ss_hot in the low band, and no bench showed its loop.
      - moderate
@@ -100,5 +100,5 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - DR16
      - The core current was computed from LD's loss typed for 9.5 nH, and the slope was fitted on the schematic.
      - minor
-     - The benches read both branches of LD from the coil's own elements. The slope refit on the extracted netlist is part of the test-read work that follows.
-     - sp_lo, sp_hi and startup print core_ma from the coil (0.01% from the typed value at LD 9.5 nH). The slope row is not built yet.
+     - Closed. The benches read both branches of LD from the coil's own elements. The slope bench refits S and k on the extracted core at tt from two levels in each band, and ``make slope`` republishes benches/slope.inc from the same runs. The refit moved S from 630.44 to 591.88 V/W.
+     - sp_lo, sp_hi and startup print core_ma from the coil (0.01% from the typed value at LD 9.5 nH). Run S, rows slope_published and pedestal_published: both under 0.001% against 1%.

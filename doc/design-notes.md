@@ -106,20 +106,22 @@ The README gives each locked row on the extracted core (`signoff run signoff/gai
 
 ## Bench CPU time
 
-CPU seconds of one ngspice run at tt on one thread with the extracted core, taken by rerunning the decks that `signoff run signoff/gailna.toml` wrote; read_hi was timed from `signoff sim signoff/gailna.toml read_hi --corner tt`, whose 284 s include the extraction of the core. `bash .ci/run` on a clean clone, with the tests, the layout, both sign-off configurations and both planted faults, took 7 min 19 s of wall time and 45 minutes of CPU on 8 cores; the spec step of signoff/gailna.toml took 416 s of it.
+CPU seconds of one ngspice run at tt on one thread with the extracted core. The read, model and slope figures come from the runs named in their own sections below, and the others from reruns of the decks that `signoff run signoff/gailna.toml` wrote.
 
 | Bench | CPU s | Bench | CPU s |
 |---|---|---|---|
 | sp_lo | 6.1 | offset (one sample) | 13.3 |
 | sp_hi | 8.0 | startup | 17.8 |
 | nf_lo | 7.3 | func | 216 |
-| nf_hi | 7.1 | read_lo | 204 |
-| power | 19.5 | read_hi | 284 |
+| nf_hi | 7.1 | read_lo | 66 |
+| power | 19.5 | read_hi | 159 |
 | pm | 3.0 | iip3 | 177 |
 | vcas_pm | 9.9 | headroom | 4.6 |
+| model | 248 (83 s of wall time) | slope | 415 (about 220 s of wall time) |
 
-The extracted core holds 284 devices (each finger of M1, M2 and the detector pairs is its own device) and 233 parasitic capacitors, and sp_lo, power and pm take 5.5, 8.5 and 2.5 times their CPU time on the first cut's schematic (1.1, 2.3 and 1.2 s there). The read benches end 1 us after their tone starts, as the core has settled 4.1 us after power-up at the slowest corner, and func holds three 60 ns bursts.
+The extracted core holds 284 devices (each finger of M1, M2 and the detector pairs is its own device) and 233 parasitic capacitors, and sp_lo, power and pm take 5.5, 8.5 and 2.5 times their CPU time on the first cut's schematic (1.1, 2.3 and 1.2 s there). The read benches end 0.6 us after their tone starts, and func holds three 60 ns bursts.
 
+- **Sign-off run near 30 minutes of wall time.** With 30 samples of each read bench, `make signoff` took 189 minutes of CPU, and the slope bench, started last and run one band after the other, added 6 minutes of its own at the end. The planted faults then ran one after another for 7 minutes, most of it the model bench at the four corners. The read samples alone take about 95 minutes of CPU. A shorter tone does not help, because at 0.4 us the pad still reads 0.35 dB low at ss_hot and 0.29 dB low at ss_cold (same runs, read 0.2 us earlier), and KLU gave the same CPU time on read_hi (156 s both ways, one run each). Fix: the slope bench and the model bench run their long transients in parallel, each ngspice on one thread in a folder of its own, and the slope rows come first among the project rows, so the slope bench starts with the first benches. At tt the model bench now takes 83 s of wall time and the slope bench about 220 s, with the same figures (`signoff sim signoff/gailna.toml model slope --corner tt -j 2`).
 - **The reading above V_0 spans 18.5 to 72.7 mV at tt** for 53 to 106 mV at rfout, short of the 25 to 100 mV that the offset budget assumed (slope runs of benches/slope.sp at tt, schematic, on the first buffer). The buffer gain is close to its ceiling, and the detector gives about 2.3 V per V squared at rfout. The read rows are met, and the weakest reading carries more mismatch error than planned.
 
 ## Model

@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - At -25 dBm the LNA's own compression moves the reading by 0.3 dB or more in one band.
      - serious by the budget sum
      - A budget line of 0.3 dB at tt and 0.4 dB at the corners.
-     - read_hi prints gain_tran_db beside s21_db: 11.57 against 11.54 dB at tt, 11.21 against 11.22 dB at ss_cold.
+     - read_hi prints gain_tran_db beside s21_db: 11.54 against 11.54 dB at tt, 11.08 against 11.22 dB at ss_cold.
    * - DR9
      - The start-up row passes a loop parked at a fraction of its current or a branch that never releases, and the high band and test 0 are never powered from zero.
      - minor

@@ -31,7 +31,8 @@ Run S is `make signoff` (`signoff run signoff/gailna.toml`) on the circuit as co
 | Model NF at 0.95 / 2.0 GHz | at most 4.5 dB (project rows) | 1.98 / 2.10 dB | 2.92 / 2.50 dB (ss_hot) | S, model |
 | Model IIP3 at 2.0 GHz | at least -10 dBm (project row) | -1.93 dBm | -2.97 dBm (ss_cold) | S, model |
 | Published slope and pedestal against a refit | within 1% at tt (project rows) | under 0.001% | | S, extracted |
-| Model IIP3 and input P1dB at 0.85 to 2.15 GHz | records, none against a limit | 2.09 to 3.93 and -3.01 to -1.03 dBm; P1dB -11.71 to -4.93 dBm | | R, model |
+| Model IIP3 at the band edges and centres | record | 2.09 to 3.93 dBm (low band), -3.01 to -1.03 dBm (high band) | | R, model |
+| Model input P1dB at the band edges and centres | record | -6.72 to -4.93 dBm (low band), -11.71 to -9.97 dBm (high band) | | R, model |
 
 Every row of signoff/gailna.toml is met in run S, all 43 of them, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. signoff/pending lists nothing.
 

@@ -121,7 +121,7 @@ CPU seconds of one ngspice run at tt on one thread with the extracted core. The 
 
 The extracted core holds 284 devices (each finger of M1, M2 and the detector pairs is its own device) and 233 parasitic capacitors, and sp_lo, power and pm take 5.5, 8.5 and 2.5 times their CPU time on the first cut's schematic (1.1, 2.3 and 1.2 s there). The read benches end 0.6 us after their tone starts, and func holds three 60 ns bursts.
 
-- **Sign-off run near 30 minutes of wall time.** With 30 samples of each read bench, `make signoff` took 189 minutes of CPU, and the slope bench, started last and run one band after the other, added 6 minutes of its own at the end. The planted faults then ran one after another for 7 minutes, most of it the model bench at the four corners. The read samples alone take about 95 minutes of CPU. A shorter tone does not help, because at 0.4 us the pad still reads 0.35 dB low at ss_hot and 0.29 dB low at ss_cold (same runs, read 0.2 us earlier), and KLU gave the same CPU time on read_hi (156 s both ways, one run each). Fix: the slope bench and the model bench run their long transients in parallel, each ngspice on one thread in a folder of its own, and the slope rows come first among the project rows, so the slope bench starts with the first benches. At tt the model bench now takes 83 s of wall time and the slope bench about 220 s, with the same figures (`signoff sim signoff/gailna.toml model slope --corner tt -j 2`).
+- **Sign-off run near 30 minutes of wall time.** With 30 samples of each read bench, `make signoff` took 189 minutes of CPU, and the slope bench, started last and run one band after the other, added 6 minutes of its own at the end. The planted faults then ran one after another for 7 minutes, most of it the model bench at the four corners. The read samples alone take about 95 minutes of CPU. A shorter tone does not help, because at 0.4 us the pad still reads 0.35 dB low at ss_hot and 0.29 dB low at ss_cold (same runs, read 0.2 us earlier), and KLU gave the same CPU time on read_hi (156 s both ways, one run each). Fix: the slope bench and the model bench run their long transients in parallel, each ngspice on one thread in a folder of its own, and the slope rows come first among the project rows, so the slope bench starts with the first benches. At tt the model bench now takes 83 s of wall time and the slope bench about 220 s, with the same figures (`signoff sim signoff/gailna.toml model slope --corner tt -j 2`). `bash .ci/run` on a clean clone then took 22 min 42 s of wall time and 152 minutes of CPU on 8 cores, of which the spec step of signoff/gailna.toml took 1157 s and the three faults 175 s.
 - **The reading above V_0 spans 18.5 to 72.7 mV at tt** for 53 to 106 mV at rfout, short of the 25 to 100 mV that the offset budget assumed (slope runs of benches/slope.sp at tt, schematic, on the first buffer). The buffer gain is close to its ceiling, and the detector gives about 2.3 V per V squared at rfout. The read rows are met, and the weakest reading carries more mismatch error than planned.
 
 ## Model
@@ -157,7 +157,7 @@ The read rows were judged on nominal devices, while real parts carry the pad off
 - **Read benches at 204 and 284 s of CPU.** Fix: the tone runs 0.6 us and the pad is read over its last 50 ns. On the same waveforms the pad over 4.55 to 4.6 us and over 4.9 to 5.0 us differ by +0.010 dB in the high band at tt, -0.039 dB in the high band at ss_hot and +0.002 dB in the low band at ss_hot (runs of the former 1 us decks with this buffer, read over both windows). At ss_hot the port power itself still rises 0.75% over that time, a slow response of the LNA's bias to the tone that the tester sees as well. The fine source now runs at twice the tone, which still gives eight samples a period in the tone window. A looser reltol (1e-3) halved the CPU time and read the detector 9% low, and a slower pace source changed nothing, so both stay.
 - **Published slope fitted on the schematic.** The slope bench refits S and k on the netlist as signed off: the whole amplifier with the extracted core is driven at -29 and -25 dBm in each band, with the pedestal read before the tone, and the port power comes from the tone at rfout. The fit gives S = 591.88 V/W and k = 0.19972 with 0.32 mV rms residual, 6.5% below the published 630.44 V/W. The high band alone would give 606 V/W and the low band 585 V/W. benches/slope.inc was republished from that run by the publishing step of `make slope` (meas/slope.tcl on its points file).
 
-- **Read error over the mismatch set.** The project rows read_lo_mismatch and read_hi_mismatch hold every one of 30 samples at tt to 1.5 dB. `signoff sim signoff/gailna.toml read_lo read_hi --corner tt --samples 30 -j 3 --out build/signoff/read30` read a worst error of 0.685 dB at 0.95 GHz (sample 4) and 0.778 dB at 2.0 GHz (sample 30), with signed errors of -0.685 to +0.432 dB and -0.641 to +0.778 dB. The reading above V_0 spans 28.6 to 42.3 mV and 22.2 to 34.3 mV over the samples. The nominal read error dropped from 0.41 and 0.21 dB (1 us read benches and the first buffer, extracted core) to 0.10 and 0.09 dB at tt, and from 0.96 and 0.97 dB to 0.71 and 0.75 dB at ss_hot, mostly from the refitted slope. `make read-mismatch` (ss_hot, 30 samples, doc/read-mismatch.md) was not run, because the 62 runs at tt took 40 minutes on three cores. An ss_hot run stopped after seven samples of the low band read 0.74 to 1.71 dB there.
+- **Read error over the mismatch set.** The project rows read_lo_mismatch and read_hi_mismatch hold every one of 30 samples at tt to 1.5 dB. `signoff sim signoff/gailna.toml read_lo read_hi --corner tt --samples 30 -j 3 --out build/signoff/read30` read a worst error of 0.685 dB at 0.95 GHz (sample 4) and 0.778 dB at 2.0 GHz (sample 30), with signed errors of -0.685 to +0.432 dB and -0.641 to +0.778 dB. The reading above V_0 spans 28.6 to 42.3 mV and 22.2 to 34.3 mV over the samples. The nominal read error dropped from 0.41 and 0.21 dB (1 us read benches and the first buffer, extracted core) to 0.10 and 0.09 dB at tt, and from 0.96 and 0.97 dB to 0.71 and 0.75 dB at ss_hot, mostly from the refitted slope. `make read-mismatch` (ss_hot, 30 samples, doc/read-mismatch.md, 115 minutes of CPU on four cores) read a worst error of 1.71 dB at 0.95 GHz and 1.74 dB at 2.0 GHz against 2.5 dB there, both on sample 4, with a mean signed error of -0.85 dB and a sigma of 0.39 dB in each band. The readings above V_0 at ss_hot are 16 to 27 mV. The sign-off run (`make signoff`) gave the same worst errors at tt as the run above, and 3 sigma about the mean of 0.90 dB at 0.95 GHz and 0.93 dB at 2.0 GHz.
 
 The rows that the buffer touches, after the change (extracted core, `signoff sim` at each corner):
 

@@ -90,7 +90,7 @@ model-records: model
 	signoff sim signoff/gailna.toml model --corner tt -j 2 --out $(MODEL_RUN)
 	tclsh model/records.tcl $(MODEL_RUN)/spec/model/tt/model.inc build/model doc/model-records.md
 
-# Test read: slope refit and the mismatch record at ss_hot, outside CI
+# Test read: slope refit and the mismatch record at the hot corners, outside CI
 .PHONY: slope read-mismatch
 SLOPE_RUN := $(SIGNOFF_OUT)/slope/spec/slope/tt
 MISMATCH_OUT := $(SIGNOFF_OUT)/read-mismatch
@@ -103,5 +103,5 @@ slope: layout
 	mkdir -p build/slope && cp $(SLOPE_RUN)/points.txt build/slope/points.txt
 
 read-mismatch: layout
-	-signoff sim signoff/gailna.toml read_lo read_hi --corner ss_hot --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
-	tclsh tools/read_mismatch.tcl $(MISMATCH_OUT) ss_hot 1.08 30 doc/read-mismatch.md
+	-signoff sim signoff/gailna.toml read_lo read_hi --corner ss_hot,ff_hot --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
+	tclsh tools/read_mismatch.tcl $(MISMATCH_OUT) 30 doc/read-mismatch.md ss_hot 1.08 ff_hot 1.08

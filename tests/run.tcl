@@ -832,6 +832,93 @@ tcltest::test model-7 {the worse side of the products sets vsat, in both orders}
     set results
 } -result {}
 
+# MISMATCH RECORD
+
+# Writes one post.log for each sample of read_lo and read_hi at a corner: signed errors as given, S21 11 dB.
+proc write_mismatch_run {run corner lo_errors hi_errors} {
+    foreach bench {read_lo read_hi} errors [list $lo_errors $hi_errors] {
+        set sample 0
+        foreach error $errors {
+            incr sample
+            set folder [file join $run spec $bench ${corner}_sample_$sample]
+            file mkdir $folder
+            set read [expr {11.0 + $error}]
+            write_file [file join $folder post.log] [join [list "s21_db = 11" "pad_v = 0.26" \
+                "gain_read_db = $read" "gain_two_db = [expr {11.0 + $error / 2.0}]" \
+                "err_db = [expr {abs($error)}]" "err_two_db = [expr {abs($error) / 2.0}]"] \n]\n
+        }
+    }
+}
+
+proc mismatch_record {run args} {
+    set out [file join $run record.md]
+    file delete $out
+    set status [catch {exec tclsh [file join $::root tools read_mismatch.tcl] $run 3 $out {*}$args 2>@1} log]
+    set text [expr {[file exists $out] ? [read_file $out] : ""}]
+    list $status $text
+}
+
+proc record_row {text band procedure} {
+    foreach line [split $text \n] {
+        if {[string match "| $band GHz | $procedure |*" $line]} {
+            return [lmap cell [lrange [split $line |] 1 end-1] {string trim $cell}]
+        }
+    }
+    error "no row for $band GHz, $procedure"
+}
+
+tcltest::test mismatch-1 {worst, signed mean and sigma against hand values, worst first and last} -body {
+    set results {}
+    foreach {name lo hi} {first {-2.0 0.5 0.3} {0.3 0.5 -2.0} last {0.3 0.5 -2.0} {-2.0 0.5 0.3}} {
+        set run [scratch mismatch_$name]
+        write_mismatch_run $run ss_hot $lo $hi
+        lassign [mismatch_record $run ss_hot 1.08] status text
+        if {$status} {
+            lappend results "$name: exit $status"
+            continue
+        }
+        foreach band {0.95 2.0} sample [expr {$name eq "first" ? {1 3} : {3 1}}] {
+            set row [record_row $text $band "one reading"]
+            lappend results {*}[miss "$name $band worst" [lindex $row 3] 2.0 1e-9]
+            if {[lindex $row 4] != $sample} {
+                lappend results "$name $band: worst sample [lindex $row 4], expected $sample"
+            }
+            lappend results {*}[miss "$name $band mean" [lindex $row 5] -0.4 1e-3]
+            lappend results {*}[miss "$name $band sigma" [lindex $row 6] 1.3892 1e-3]
+            lappend results {*}[miss "$name $band mean plus 3 sigma" [lindex $row 7] 4.5677 1e-3]
+            set two [record_row $text $band "two readings"]
+            lappend results {*}[miss "$name $band two-reading worst" [lindex $two 3] 1.0 1e-9]
+            if {[lindex $two 11] != 0} {
+                lappend results "$name $band: [lindex $two 11] two-reading samples over 1 dB, expected none"
+            }
+        }
+    }
+    set results
+} -result {}
+
+tcltest::test mismatch-2 {a corner over its limit is counted, two corners in one record} -body {
+    set run [scratch mismatch_two]
+    write_mismatch_run $run tt {1.6 0.2 -0.1} {0.1 0.2 0.3}
+    write_mismatch_run $run ff_hot {2.6 0.2 -0.1} {0.1 0.2 0.3}
+    lassign [mismatch_record $run tt 1.2 ff_hot 1.08] status text
+    list $status [regexp {## tt, 1.2 V} $text] [regexp {## ff_hot, 1.08 V} $text] \
+        [lindex [record_row $text 0.95 "one reading"] 11]
+} -result {0 1 1 1}
+
+tcltest::test mismatch-3 {a missing sample, a garbled figure, an unknown corner and bad arguments exit 1} -body {
+    set results {}
+    set run [scratch mismatch_missing]
+    write_mismatch_run $run ss_hot {0.1 0.2 0.3} {0.1 0.2 0.3}
+    file delete [file join $run spec read_hi ss_hot_sample_2 post.log]
+    lappend results [lindex [mismatch_record $run ss_hot 1.08] 0]
+    set run [scratch mismatch_garbled]
+    write_mismatch_run $run ss_hot {0.1 0.2 0.3} {0.1 0.2 0.3}
+    write_file [file join $run spec read_lo ss_hot_sample_1 post.log] "s21_db = 11\npad_v = abc\ngain_read_db = 11\nerr_db = 0.1\n"
+    lappend results [lindex [mismatch_record $run ss_hot 1.08] 0]
+    lappend results [lindex [mismatch_record $run nokit_hot 1.08] 0]
+    lappend results [lindex [mismatch_record $run ss_hot] 0]
+} -result {1 1 1 1}
+
 # SUMMARY
 
 set passed $tcltest::numTests(Passed)

@@ -11,10 +11,16 @@ xteston_p test_on test_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the band in
 xteston_n test_on test_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as the band inverter
 
 * CONSTANT GM LOOP
-xgmp1 gm_gate gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ pmos unit, l=3u for supply rejection, W/L 16 keeps vgp high enough for xgmc2
+* The diode of xgmn1 is closed through a level shift, so that its cascode xgmc1 sits between gm_top and gm_d1
+* rather than under the gate voltage of xgmn1, which at ff and 85 C is too low to hold both in saturation.
+xgmp1 gm_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ pmos unit, l=3u for supply rejection, W/L 16 keeps vgp high enough for xgmc2
+xgmpl gm_top gm_pgate vdd vdd sg13_lv_pmos w=6u l=3u ng=1 $ 1/8 unit, returns the current that xgms draws from the diode
 xgmp2 gm_pgate gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ diode of every pmos unit in the block
-xgmc1 gm_gate gm_cas gm_d1 vss sg13_lv_nmos w=5u l=0.5u ng=1 $ holds xgmn1 near M1's drain voltage
+xgmc1 gm_top gm_cas gm_d1 vss sg13_lv_nmos w=5u l=0.5u ng=1 $ holds xgmn1 near M1's drain voltage
 xgmn1 gm_d1 gm_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ gm device, 1/44 of M1 at M1's high-band current density
+xgml gm_top gm_gate vss rppd w=0.5u l=165u $ 85 kohm at 1/8 unit, gm_top sits 0.14 to 0.18 V above gm_gate
+xgmlc gm_top gm_gate cap_cmim w=20u l=20u $ 0.6 pF, closes the diode directly above the loop's bandwidth
+xgms gm_gate gm_gate vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ 1/8 of xgmn1, draws the level-shift current
 xgmc2 gm_pgate gm_cas gm_d2 vss sg13_lv_nmos w=10u l=1u ng=2 $ long, so the supply-following vgp barely moves gm_d2
 xgmn2 gm_d2 gm_gate gm_src vss sg13_lv_nmos w=40u l=0.13u ng=8 $ four gm devices, loop ratio 4
 xgmr gm_src vss vss rppd w=2u l=23.2u $ 3.0 kohm sets the unit current near 18 uA, M1 at 0.8 mA in the high band
@@ -47,8 +53,11 @@ xsukcap su_kick vss cap_cmim w=8u l=8u $ 96 fF
 xsucas vcas su_sense vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds vcas at vdd until the loop runs
 
 * BAND-STEPPED MIRROR
-xmirp0 vbias gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit always on
-xmirp0b vbias gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ second unit, two put M1 near 1.6 mA in the high band for gain
+* The units feed mir_top, which closes the mirror diode onto vbias through a level shift. A cascode on the
+* diode under vbias itself does not fit at ff and 85 C, where vbias is lowest and the drain target highest.
+xmirp0 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit always on
+xmirp0b mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ second unit, two put M1 near 1.6 mA in the high band for gain
+xmirpl mir_top gm_pgate vdd vdd sg13_lv_pmos w=6u l=3u ng=1 $ 1/8 unit, returns the current that xmirs draws from vbias
 xmirp1 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ twelve switched units, 14 in all for the low band
 xmirp2 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp3 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
@@ -62,9 +71,12 @@ xmirp10 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp11 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp12 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 * Twelve switched units on top of two give a step near 6.5 in M1's current, short of the unit ratio of 7, because the source loss of LS and M2's lower drain resistance move M1 apart from xmirn in the two bands.
-xmirsw vbias band_hi mir_lo vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ drops about 75 mV at 240 uA, mir_lo goes to vdd when off
-xmirc vbias vcas mir_d vss sg13_lv_nmos w=5u l=0.13u ng=1 $ replica of M2, 1/40
+xmirsw mir_top band_hi mir_lo vdd sg13_lv_pmos w=120u l=0.13u ng=24 $ drops about 25 mV at 240 uA, mir_lo goes to vdd when off
+xmirc mir_top vcas mir_d vss sg13_lv_nmos w=5u l=0.13u ng=1 $ replica of M2, 1/40
 xmirn mir_d vbias vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror device, copy of M1, 1/44
+xmirl mir_top vbias vss rppd w=0.5u l=115u $ 59 kohm at 1/8 unit, mir_top sits 0.11 to 0.16 V above vbias
+xmirlc mir_top vbias cap_cmim w=20u l=20u $ 0.6 pF, closes the diode directly above the loop's bandwidth
+xmirs vbias gm_gate vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ 1/8 of xgmn1, draws the level-shift current
 xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbias
 
 * CASCODE GATE REGULATOR
@@ -74,12 +86,12 @@ xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbia
 xcast cas_tail gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit tail
 * The sense gate takes its own net through a short feed resistor, so the loop bench can place its injection there.
 xcasf mir_d cas_sense vss rppd w=0.5u l=5u $ about 2.7 kohm, its pole with the gate lies far above 100 MHz
-xcasa cas_mir cas_sense cas_tail cas_tail sg13_lv_pmos w=16u l=1u ng=1 $ pmos pair for inputs near 0.25 V
-xcasb cas_ref cas_target cas_tail cas_tail sg13_lv_pmos w=16u l=1u ng=1 $ matched to xcasa
-xcasmd cas_mir cas_mir vss vss sg13_lv_nmos w=12u l=6u ng=1 $ pair load, W/L 2 keeps the diode 90 mV clear of its saturation voltage
-xcasm cas_ref cas_mir vss vss sg13_lv_nmos w=12u l=6u ng=1 $ long for its output resistance, which sets most of the loop gain
-xcasd cas_ref cas_ref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 $ 50 nA to 1 uA, holds cas_ref between 0.23 and 0.44 V
-xcass vcas cas_ref vss vss sg13_lv_nmos w=0.5u l=6u ng=1 $ shunt, 1:1 with xcasd
+xcasa cas_mir cas_sense cas_tail cas_tail sg13_lv_pmos w=4u l=1u ng=1 $ pmos pair for inputs near 0.25 V, W/L 1 lifts cas_tail clear of cas_ref
+xcasb cas_ref cas_target cas_tail cas_tail sg13_lv_pmos w=4u l=1u ng=1 $ matched to xcasa
+xcasmd cas_mir cas_mir vss vss sg13_lv_nmos w=3u l=2u ng=1 $ pair load, l=2u keeps the threshold and so the diode clear of its saturation voltage when fast and hot
+xcasm cas_ref cas_mir vss vss sg13_lv_nmos w=3u l=2u ng=1 $ output resistance sets most of the loop gain, as high at l=2u as at 6u near saturation
+xcasd cas_ref cas_ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 50 nA to 1 uA, short for a high threshold, holds cas_ref above xcasm's saturation voltage
+xcass vcas cas_ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ shunt, 1:1 with xcasd
 xcasr1 vdd cas_pu vss rppd w=0.5u l=672u $ pull-up unit, 345 kohm
 xcasr2 cas_pu vcas vss rppd w=0.5u l=672u $ 690 kohm in all puts the vcas pole near 100 kHz
 xcascap vcas vss cap_cmim w=36u l=36u $ 1.9 pF, dominant pole of the regulator and RF ground for M2's gate

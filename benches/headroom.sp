@@ -21,16 +21,17 @@ cpad pad 0 10p
 
 * Each margin is Vds less the PSP saturation voltage vdss, both read from the device.
 * Devices held to the rule:
-*   bias_mv: constant-gm loop (xgmp1 xgmp2 xgmc1 xgmn1 xgmc2 xgmn2 xgcp xgcn), mirror (xmirp0, xmirp0b,
-*     xmirp1 to xmirp12 in the low band only, xmirc xmirn), regulator and target (as reg_mv, xtgtp),
-*     detector and buffer bias sources (xdetp xbufp)
-*   reg_mv: cascode-gate regulator (xcast xcasa xcasb xcasmd xcasm xcasd xcass)
+*   bias_mv: constant-gm loop (xgmp1 xgmpl xgmp2 xgmc1 xgmn1 xgms xgmc2 xgmn2 xgcp xgcn), mirror (xmirp0,
+*     xmirp0b, xmirpl, xmirp1 to xmirp12 in the low band only, xmirc xmirn xmirs), regulator and target
+*     (as reg_mv, xtgtp), detector and buffer bias sources (xdetp xbufp)
+*   reg_mv: cascode-gate regulator (xcasa xcasb xcasmd xcasm xcasd xcass)
 *   buf_mv: buffer bias (xmref xmsink xmpref xmtail), pair (xmpa xmna xmnb xmpb), load (as load_mv),
 *     output stage (xmout xmsrc)
 *   load_mv: buffer load mirror (xmla xmlb)
 * Not held: switches in triode by design (band and test inverters, xmirsw, xtgtsw, xbufsw, xbufpd,
 * xswtop, xpoff, xout1off, xpull), the start-up branch, whose sense and kick are logic levels once
 * the loop runs, and xmirp1 to xmirp12 in the high band, where xmirsw is off and they carry no current.
+* The regulator tail xcast is a resistor and has no saturation voltage.
 .control
 op
 let room=v(vdd)-v(xdut.vcas)
@@ -40,24 +41,29 @@ let core_ma=1000*(i(l.xdut.xld.lcoil)+@r.xdut.xld.rpar[i])
 
 * BIAS LOOP
 let reg_mv=1e4
-foreach dev xcast xcasa xcasb
+set reg_dev=none
+foreach dev xcasa xcasb
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
   if m < reg_mv
     let reg_mv=m
+    set reg_dev=$dev
   end
 end
 foreach dev xcasmd xcasm xcasd xcass
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss])
   if m < reg_mv
     let reg_mv=m
+    set reg_dev=$dev
   end
 end
 
 let bias_mv=reg_mv
-foreach dev xgmp1 xgmp2 xgcp xmirp0 xmirp0b xtgtp xdetp xbufp
+set bias_dev=$reg_dev
+foreach dev xgmp1 xgmpl xgmp2 xgcp xmirp0 xmirp0b xmirpl xtgtp xdetp xbufp
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
   if m < bias_mv
     let bias_mv=m
+    set bias_dev=$dev
   end
 end
 if band_lo_on > 0.5
@@ -65,13 +71,15 @@ if band_lo_on > 0.5
     let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
     if m < bias_mv
       let bias_mv=m
+      set bias_dev=$dev
     end
   end
 end
-foreach dev xgmc1 xgmn1 xgmc2 xgmn2 xgcn xmirc xmirn
+foreach dev xgmc1 xgmn1 xgms xgmc2 xgmn2 xgcn xmirc xmirn xmirs
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss])
   if m < bias_mv
     let bias_mv=m
+    set bias_dev=$dev
   end
 end
 
@@ -102,6 +110,8 @@ let out_mv=1000*(@n.xdut.xbuf.xmout.nsg13_lv_nmos[vds]-@n.xdut.xbuf.xmout.nsg13_
 if core_ma > 0.3 and abs(error) < 0.03 and room > 0.005
   print bias_mv
   print reg_mv
+  echo limiting bias device $bias_dev
+  echo limiting regulator device $reg_dev
   print buf_mv
   print load_mv
   print out_mv

@@ -74,7 +74,7 @@ xmirp12 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirsw mir_top band_hi mir_lo vdd sg13_lv_pmos w=120u l=0.13u ng=24 $ drops about 25 mV at 240 uA, mir_lo goes to vdd when off
 xmirc mir_top vcas mir_d vss sg13_lv_nmos w=5u l=0.13u ng=1 $ replica of M2, 1/40
 xmirn mir_d vbias vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror device, copy of M1, 1/44
-xmirl mir_top vbias vss rppd w=0.5u l=115u $ 59 kohm at 1/8 unit, mir_top sits 0.11 to 0.16 V above vbias
+xmirl mir_top vbias vss rppd w=0.5u l=107u $ 59 kohm at 1/8 unit, mir_top sits 0.11 to 0.16 V above vbias
 xmirlc mir_top vbias cap_cmim w=20u l=20u $ 0.6 pF, closes the diode directly above the loop's bandwidth
 xmirs vbias gm_gate vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ 1/8 of xgmn1, draws the level-shift current
 xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbias
@@ -83,13 +83,13 @@ xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbia
 * In the low band at ss and 1.08 V, vcas sits only 40 to 50 mV below vdd, where no pull-up transistor stays saturated.
 * vcas is therefore pulled up by a resistor and held by a shunt, and the pair's difference current runs a diode
 * that carries only the shunt's current, so the loop has its gain with a single slow node at vcas.
-xcast cas_tail gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit tail
+xcast vdd cas_tail vss rppd w=0.5u l=50u $ 26 kohm tail
 * The sense gate takes its own net through a short feed resistor, so the loop bench can place its injection there.
 xcasf mir_d cas_sense vss rppd w=0.5u l=5u $ about 2.7 kohm, its pole with the gate lies far above 100 MHz
-xcasa cas_mir cas_sense cas_tail cas_tail sg13_lv_pmos w=4u l=1u ng=1 $ pmos pair for inputs near 0.25 V, W/L 1 lifts cas_tail clear of cas_ref
-xcasb cas_ref cas_target cas_tail cas_tail sg13_lv_pmos w=4u l=1u ng=1 $ matched to xcasa
-xcasmd cas_mir cas_mir vss vss sg13_lv_nmos w=3u l=2u ng=1 $ pair load, l=2u keeps the threshold and so the diode clear of its saturation voltage when fast and hot
-xcasm cas_ref cas_mir vss vss sg13_lv_nmos w=3u l=2u ng=1 $ output resistance sets most of the loop gain, as high at l=2u as at 6u near saturation
+xcasa cas_mir cas_sense cas_tail cas_tail sg13_lv_pmos w=4u l=2u ng=1 $ pmos pair for inputs near 0.25 V, W/L 1 lifts cas_tail clear of cas_ref
+xcasb cas_ref cas_target cas_tail cas_tail sg13_lv_pmos w=4u l=2u ng=1 $ matched to xcasa
+xcasmd cas_mir cas_mir vss vss sg13_lv_nmos w=4.5u l=3u ng=1 $ pair load, l=2u keeps the threshold and so the diode clear of its saturation voltage when fast and hot
+xcasm cas_ref cas_mir vss vss sg13_lv_nmos w=4.5u l=3u ng=1 $ output resistance sets most of the loop gain, as high at l=2u as at 6u near saturation
 xcasd cas_ref cas_ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 50 nA to 1 uA, short for a high threshold, holds cas_ref above xcasm's saturation voltage
 xcass vcas cas_ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ shunt, 1:1 with xcasd
 xcasr1 vdd cas_pu vss rppd w=0.5u l=672u $ pull-up unit, 345 kohm

@@ -18,7 +18,7 @@ xgmpl gm_top gm_pgate vdd vdd sg13_lv_pmos w=6u l=3u ng=1 $ 1/8 unit, returns th
 xgmp2 gm_pgate gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ diode of every pmos unit in the block
 xgmc1 gm_top gm_cas gm_d1 vss sg13_lv_nmos w=5u l=0.5u ng=1 $ holds xgmn1 near M1's drain voltage
 xgmn1 gm_d1 gm_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ gm device, 1/44 of M1 at M1's high-band current density
-xgml gm_top gm_gate vss rppd w=0.5u l=165u $ 85 kohm at 1/8 unit, gm_top sits 0.14 to 0.18 V above gm_gate
+xgml gm_top gm_gate vss rppd w=0.5u l=165u $ 85 kohm at 1/8 unit, gm_top sits 0.14 to 0.17 V above gm_gate
 xgmlc gm_top gm_gate cap_cmim w=20u l=20u $ 0.6 pF, closes the diode directly above the loop's bandwidth
 xgms gm_gate gm_gate vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ 1/8 of xgmn1, draws the level-shift current
 xgmc2 gm_pgate gm_cas gm_d2 vss sg13_lv_nmos w=10u l=1u ng=2 $ long, so the supply-following vgp barely moves gm_d2
@@ -71,10 +71,10 @@ xmirp10 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp11 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp12 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 * Twelve switched units on top of two give a step near 6.5 in M1's current, short of the unit ratio of 7, because the source loss of LS and M2's lower drain resistance move M1 apart from xmirn in the two bands.
-xmirsw mir_top band_hi mir_lo vdd sg13_lv_pmos w=120u l=0.13u ng=24 $ drops about 25 mV at 240 uA, mir_lo goes to vdd when off
+xmirsw mir_top band_hi mir_lo vdd sg13_lv_pmos w=120u l=0.13u ng=24 $ drops about 10 mV at 240 uA, mir_lo goes to vdd when off
 xmirc mir_top vcas mir_d vss sg13_lv_nmos w=5u l=0.13u ng=1 $ replica of M2, 1/40
 xmirn mir_d vbias vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror device, copy of M1, 1/44
-xmirl mir_top vbias vss rppd w=0.5u l=107u $ 59 kohm at 1/8 unit, mir_top sits 0.11 to 0.16 V above vbias
+xmirl mir_top vbias vss rppd w=0.5u l=107u $ 55 kohm at 1/8 unit, mir_top sits 0.09 to 0.15 V above vbias, enough for xmirc and not too much for the units
 xmirlc mir_top vbias cap_cmim w=20u l=20u $ 0.6 pF, closes the diode directly above the loop's bandwidth
 xmirs vbias gm_gate vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ 1/8 of xgmn1, draws the level-shift current
 xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbias
@@ -83,13 +83,13 @@ xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbia
 * In the low band at ss and 1.08 V, vcas sits only 40 to 50 mV below vdd, where no pull-up transistor stays saturated.
 * vcas is therefore pulled up by a resistor and held by a shunt, and the pair's difference current runs a diode
 * that carries only the shunt's current, so the loop has its gain with a single slow node at vcas.
-xcast vdd cas_tail vss rppd w=0.5u l=50u $ 26 kohm tail
+xcast vdd cas_tail vss rppd w=0.5u l=50u $ 26 kohm tail, a resistor because cas_tail comes within 0.25 V of vdd when hot at 1.08 V
 * The sense gate takes its own net through a short feed resistor, so the loop bench can place its injection there.
 xcasf mir_d cas_sense vss rppd w=0.5u l=5u $ about 2.7 kohm, its pole with the gate lies far above 100 MHz
-xcasa cas_mir cas_sense cas_tail cas_tail sg13_lv_pmos w=4u l=2u ng=1 $ pmos pair for inputs near 0.25 V, W/L 1 lifts cas_tail clear of cas_ref
+xcasa cas_mir cas_sense cas_tail cas_tail sg13_lv_pmos w=4u l=2u ng=1 $ pmos pair for inputs near 0.25 V, W/L 2 lifts cas_tail clear of cas_ref
 xcasb cas_ref cas_target cas_tail cas_tail sg13_lv_pmos w=4u l=2u ng=1 $ matched to xcasa
-xcasmd cas_mir cas_mir vss vss sg13_lv_nmos w=4.5u l=3u ng=1 $ pair load, l=2u keeps the threshold and so the diode clear of its saturation voltage when fast and hot
-xcasm cas_ref cas_mir vss vss sg13_lv_nmos w=4.5u l=3u ng=1 $ output resistance sets most of the loop gain, as high at l=2u as at 6u near saturation
+xcasmd cas_mir cas_mir vss vss sg13_lv_nmos w=4.5u l=3u ng=1 $ pair load, l=3u keeps enough threshold that the diode stays clear of its saturation voltage when fast and hot
+xcasm cas_ref cas_mir vss vss sg13_lv_nmos w=4.5u l=3u ng=1 $ its output resistance sets most of the loop gain
 xcasd cas_ref cas_ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 50 nA to 1 uA, short for a high threshold, holds cas_ref above xcasm's saturation voltage
 xcass vcas cas_ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ shunt, 1:1 with xcasd
 xcasr1 vdd cas_pu vss rppd w=0.5u l=672u $ pull-up unit, 345 kohm

@@ -9,34 +9,37 @@
 .options method=trap reltol=3e-4
 
 * SUPPLY AND STATIC PINS
-* Test is raised with the part powered, as on the tester. The DC values serve the S21 run at test 0.
+* Test and band follow the supply from power-up, as on the tester. The DC values serve the S21 run at test 0.
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vband band_drive 0 dc {vdd} pwl(0 0 1u {vdd})
 rband band_drive band 1k
-vtest test_drive 0 pwl(0 0 1.5u 0 1.501u {vdd})
+vtest test_drive 0 dc 0 pwl(0 0 1u {vdd})
 rtest test_drive test 1k
 
-* TONE AT -25 DBM, ON ONCE THE BUFFER HAS SETTLED
+* TONE AT -25 DBM, 10 US AFTER VDD REACHES ITS VALUE
 * The tone runs for 0.6 us. A step at the detector source settles to 0.3% in that time at every
-* corner, and the LNA's own gain still creeps by under 1% in power at ss_hot. The pad is read over
-* 4.55 to 4.6 us and the tone at rfout over the last 20 ns.
-vtone emf 0 dc 0 ac 1 sin(0 {emf} {ftone} 4u)
+* corner, and the LNA's own gain still creeps by under 1% in power at ss_hot. The pad is read
+* without the tone over 10.95 to 11 us and with it over 11.55 to 11.6 us, and the tone at rfout
+* over the last 20 ns.
+.param tone_on=11u
+vtone emf 0 dc 0 ac 1 sin(0 {emf} {ftone} {tone_on})
 rsrc emf rfin 50
 rload rfout 0 50
 xdut rfin rfout pad band test vdd 0 gailna
-cpad pad 0 10p
+.param cload=10p
+cpad pad 0 {cload}
 
 * STEP CONTROL
 * Two pace sources in quadrature at 0.55 of the tone hold a near-uniform step of about a tenth
 * of its period without locking to its phase, which would bias the detector average. The fine
 * source shortens the step over the last 20 ns, where the tone at rfout is read.
-vpace pace 0 dc 0 sin(0 1 {0.55*ftone} 4u)
+vpace pace 0 dc 0 sin(0 1 {0.55*ftone} {tone_on})
 rpace pace pace_load 1
 cpace pace_load 0 1p
-vpaceq paceq 0 dc 0 sin(0 1 {0.55*ftone} 4u 0 90)
+vpaceq paceq 0 dc 0 sin(0 1 {0.55*ftone} {tone_on} 0 90)
 rpaceq paceq paceq_load 1
 cpaceq paceq_load 0 1p
-vfine fine 0 dc 0 sin(0 1 {2*ftone} 4.58u)
+vfine fine 0 dc 0 sin(0 1 {2*ftone} {tone_on+0.58u})
 rfine fine fine_load 1
 cfine fine_load 0 1p
 
@@ -44,7 +47,7 @@ cfine fine_load 0 1p
 op
 ac lin 1 0.95e9 0.95e9
 wrdata ac.txt v(rfout)
-tran 5.37n 4.6u 0 uic
+tran 5.37n 11.6u 0 uic
 wrdata pad.txt v(pad)
 wrdata rfout.txt v(rfout)
 .endc

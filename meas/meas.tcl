@@ -617,6 +617,18 @@ proc meas::read_gain_db {v_pad vdd slope k pin_dbm} {
     expr {10.0 * log10($reading / ($slope * [dbm_watts $pin_dbm]))}
 }
 
+# Gain from the pad with the tone on and off, in dB.
+proc meas::two_read_gain_db {v_on v_off slope pin_dbm} {
+    set reading [expr {[number "pad voltage with the tone" $v_on] - [number "pad voltage without the tone" $v_off]}]
+    if {$reading <= 0.0} {
+        error "the pad reads [format %.4g $v_on] V with the tone, not above [format %.4g $v_off] V without it"
+    }
+    if {[number slope $slope] <= 0.0} {
+        error "the published slope must be positive, got $slope"
+    }
+    expr {10.0 * log10($reading / ($slope * [dbm_watts $pin_dbm]))}
+}
+
 # Transducer gain of a tone from a source of available power pin_dbm into 50 ohm.
 proc meas::tone_gain_db {a_out pin_dbm {z0 50}} {
     set emf [expr {sqrt(8.0 * $z0 * [dbm_watts $pin_dbm])}]
@@ -629,4 +641,67 @@ proc meas::ac_gain_db {path freq} {
     require_columns $path $rows 3
     lassign [pick_row $path $rows $freq] f real imaginary
     db20 "output at $freq Hz" [expr {2.0 * hypot($real, $imaginary)}]
+}
+
+# SETTLING
+
+# Time after t1 at which the value last leaves the band of +-tolerance (relative) around its value at t2.
+# A settling time past half the window, or a last half that moves by more than a quarter of the
+# band, fails, because the value at t2 would then not be the final one.
+proc meas::settle_time {times values t1 t2 tolerance} {
+    set t1 [number "window start" $t1]
+    set t2 [number "window end" $t2]
+    set tolerance [number "settling band" $tolerance]
+    if {$t1 >= $t2} {
+        error "window start $t1 s is not before window end $t2 s"
+    }
+    if {$tolerance <= 0.0} {
+        error "settling band must be positive, got $tolerance"
+    }
+    if {$t1 < [lindex $times 0] || $t2 > [lindex $times end]} {
+        error "window $t1 to $t2 s lies outside the data [lindex $times 0] to [lindex $times end] s"
+    }
+
+    set final [value_at $times $values $t2]
+    if {$final == 0.0} {
+        error "the value at $t2 s is zero, a relative band is undefined"
+    }
+    set limit [expr {$tolerance * abs($final)}]
+
+    # Last exit from the band
+    set samples [list $t1 [value_at $times $values $t1]]
+    foreach t $times v $values {
+        if {$t > $t1 && $t < $t2} {
+            lappend samples $t $v
+        }
+    }
+    lappend samples $t2 $final
+    set exit $t1
+    set previous {}
+    foreach {t v} $samples {
+        if {$previous ne "" && abs($v - $final) <= $limit && abs([lindex $previous 1] - $final) > $limit} {
+            lassign $previous ta va
+            set edge [expr {$va > $final ? $final + $limit : $final - $limit}]
+            set exit [expr {$ta + ($edge - $va) / ($v - $va) * ($t - $ta)}]
+        }
+        set previous [list $t $v]
+    }
+
+    # Settled check
+    set half [expr {0.5 * ($t1 + $t2)}]
+    if {$exit > $half} {
+        error "not settled to [expr {100.0 * $tolerance}]% in the first half of the window $t1 to $t2 s,\
+            last exit at $exit s"
+    }
+    set drift 0.0
+    foreach {t v} $samples {
+        if {$t >= $half} {
+            set drift [expr {max($drift, abs($v - $final))}]
+        }
+    }
+    if {$drift > 0.25 * $limit} {
+        error "moves by [format %.3g [expr {100.0 * $drift / abs($final)}]]% of its final value\
+            over the last half of the window $t1 to $t2 s"
+    }
+    expr {$exit - $t1}
 }

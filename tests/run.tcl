@@ -679,6 +679,149 @@ tcltest::test read-5 {published slope file, and a file without the line} -body {
         [catch {meas::read_slope [scratch no_such.inc]}]
 } -result {{S 950.5 k 0.171} 1 1}
 
+# SETTLING
+
+# Exponential approach from from_value to to_value with time constant tau, starting at t0, on a 10 ns grid.
+proc approach {t0 t1 from_value to_value tau} {
+    set times {}
+    set values {}
+    for {set t $t0} {$t <= $t1 + 1e-15} {set t [expr {$t + 10e-9}]} {
+        lappend times $t
+        lappend values [expr {$to_value + ($from_value - $to_value) * exp(-($t - $t0) / $tau)}]
+    }
+    list $times $values
+}
+
+# To 1% of the final value, a rise from zero takes tau ln 100 and a fall from twice the final value the same.
+tcltest::test settle-1 {rising and falling exponentials settle at tau ln 100} -body {
+    lassign [approach 1e-6 21e-6 0.0 1e-3 1e-6] times values
+    set rising [meas::settle_time $times $values 1e-6 21e-6 0.01]
+    lassign [approach 1e-6 21e-6 2e-3 1e-3 0.5e-6] times values
+    set falling [meas::settle_time $times $values 1e-6 21e-6 0.01]
+    concat [miss rising [expr {1e6 * $rising}] 4.6052 0.005] [miss falling [expr {1e6 * $falling}] 2.3026 0.005]
+} -result {}
+
+# A ring that leaves the band once more at 8 us is taken there, not at the first entry.
+tcltest::test settle-2 {the last exit from the band counts} -body {
+    lassign [approach 0.0 20e-6 0.0 1e-3 0.5e-6] times values
+    set values [lmap t $times v $values {expr {$t >= 7.5e-6 && $t <= 8e-6 ? $v * 1.02 : $v}}]
+    miss settle [expr {1e6 * [meas::settle_time $times $values 0.0 20e-6 0.01]}] 8.0 0.011
+} -result {}
+
+tcltest::test settle-3 {a slow approach and a drifting tail fail} -body {
+    lassign [approach 0.0 20e-6 0.0 1e-3 5e-6] times values
+    set slow [fails {meas::settle_time $times $values 0.0 20e-6 0.01}]
+    lassign [approach 0.0 20e-6 0.0 1e-3 0.5e-6] times values
+    set values [lmap t $times v $values {expr {$v * (1.0 + 0.006 * $t / 20e-6)}}]
+    set drift [fails {meas::settle_time $times $values 0.0 20e-6 0.01}]
+    set outside [fails {meas::settle_time $times $values 0.0 30e-6 0.01}]
+    list $slow $drift $outside
+} -result {failed failed failed}
+
+# Power-up in the low band, then to the high band at 21 us and back at 41 us. Each window holds its
+# end sample, so the band pin changes just after the boundary, as in the deck.
+proc write_settle {path windows} {
+    set channel [open $path w]
+    lassign $windows t0 t1 from_value to_value tau level
+    puts $channel [format " %.10e  %.8e  %.10e  %.8e " $t0 $from_value $t0 $level]
+    foreach {t0 t1 from_value to_value tau level} $windows {
+        lassign [approach $t0 $t1 $from_value $to_value $tau] times values
+        foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+            puts $channel [format " %.10e  %.8e  %.10e  %.8e " $t $v $t $level]
+        }
+    }
+    close $channel
+}
+
+set settle_windows {
+    1e-6 21e-6 0.0 1e-3 1e-6 1.2
+    21e-6 41e-6 1e-3 2e-3 0.5e-6 0.0
+    41e-6 61e-6 2e-3 1e-3 0.8e-6 1.2
+}
+
+tcltest::test settle-4 {settle.tcl names each window by the band pin} -body {
+    write_settle [scratch core.txt] $::settle_windows
+    lassign [command settle.tcl [scratch core.txt] 1.2 1e-6 21e-6 41e-6 61e-6] code output errors
+    set printed [figures_of $output]
+    concat $code [list $errors] [dict keys $printed] \
+        [miss settle_up_us [dict get $printed settle_up_us] 4.6052 0.01] \
+        [miss settle_to_hi_us [dict get $printed settle_to_hi_us] [expr {0.5 * log(50.0)}] 0.01] \
+        [miss settle_to_lo_us [dict get $printed settle_to_lo_us] [expr {0.8 * log(100.0)}] 0.01]
+} -result {0 {} settle_up_us settle_to_hi_us settle_to_lo_us}
+
+tcltest::test settle-5 {missing, garbled and unchanged band exit 1} -body {
+    set windows [lreplace $::settle_windows 11 11 1.2]
+    write_settle [scratch core_same.txt] $windows
+    set windows [lreplace $::settle_windows 11 11 0.6]
+    write_settle [scratch core_middle.txt] $windows
+    write_settle [scratch core.txt] $::settle_windows
+    lmap arguments [list \
+        [list [case missing.txt] 1.2 1e-6 21e-6 41e-6 61e-6] \
+        [list [case settle_core_abc.txt] 1.2 0.0 1e-6 3e-6] \
+        [list [scratch core_same.txt] 1.2 1e-6 21e-6 41e-6 61e-6] \
+        [list [scratch core_middle.txt] 1.2 1e-6 21e-6 41e-6 61e-6] \
+        [list [scratch core.txt] 1.2 1e-6 21e-6 41e-6 71e-6] \
+        [list [scratch core.txt] 1.2 1e-6]] {
+        lassign [command settle.tcl {*}$arguments] code output errors
+        list $code [expr {$errors ne ""}] $output
+    }
+} -result [lrepeat 6 {1 1 {}}]
+
+# Two readings: 40 mV between the pad with and without the tone with S = 1000 V/W is 40 uW, which from
+# -25 dBm is 11.02 dB. The one reading against the 0.204 V pedestal gives 11.99 dB.
+tcltest::test read-6 {gain from two readings against a hand value} -body {
+    list [format %.3f [meas::two_read_gain_db 0.254 0.214 1000.0 -25]] \
+        [fails {meas::two_read_gain_db 0.214 0.254 1000.0 -25}] \
+        [fails {meas::two_read_gain_db 0.214 0.214 1000.0 -25}] \
+        [fails {meas::two_read_gain_db 0.254 0.214 -1000.0 -25}]
+} -result {11.021 failed failed failed}
+
+# A case folder from the committed pad, AC and tone tables of tests/cases.
+proc read_case {pad} {
+    set folder [scratch read_case]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {name file} [list read_ac.txt ac.txt $pad pad.txt read_rfout.txt rfout.txt] {
+        if {[file isfile [case $name]]} {
+            file copy [case $name] [file join $folder $file]
+        }
+    }
+    return $folder
+}
+
+proc read_run {folder} {
+    command read.tcl $folder 1e9 10.95e-6 11e-6 11.55e-6 11.6e-6 11.599e-6 11.6e-6 -25 1.2 [case read_slope.inc]
+}
+
+# S21 is 20 log10(4) = 12.04 dB and the tone 0.1 V, which from a 35.6 mV EMF is 15 dB.
+tcltest::test read-7 {read.tcl prints both readings against hand values} -body {
+    lassign [read_run [read_case read_pad.txt]] code output errors
+    set printed [figures_of $output]
+    concat $code [list $errors] [dict keys $printed] \
+        [miss s21_db [dict get $printed s21_db] 12.0412 1e-3] \
+        [miss pad_v [dict get $printed pad_v] 0.254 1e-6] \
+        [miss pad_off_v [dict get $printed pad_off_v] 0.214 1e-6] \
+        [miss gain_read_db [dict get $printed gain_read_db] 11.9897 1e-3] \
+        [miss gain_two_db [dict get $printed gain_two_db] 11.0206 1e-3] \
+        [miss gain_tran_db [dict get $printed gain_tran_db] 15.0 1e-3] \
+        [miss err_db [dict get $printed err_db] 0.0515 1e-3] \
+        [miss err_two_db [dict get $printed err_two_db] 1.0206 1e-3]
+} -result {0 {} s21_db pad_v pad_off_v gain_read_db gain_two_db gain_tran_db err_db err_two_db}
+
+tcltest::test read-8 {a pad lower with the tone, a garbled or missing pad and bad arguments exit 1} -body {
+    set results {}
+    foreach pad {read_pad_swapped.txt read_pad_abc.txt missing.txt} {
+        lassign [read_run [read_case $pad]] code output errors
+        lappend results [list $code [expr {$errors ne ""}] $output]
+    }
+    lassign [command read.tcl [read_case read_pad.txt] 1e9 11.55e-6 11.6e-6 11.599e-6 11.6e-6 -25 1.2 \
+        [case read_slope.inc]] code output errors
+    lappend results [list $code [expr {$errors ne ""}] $output]
+    lassign [command read.tcl [read_case read_pad.txt] 1e9 11e-6 10.95e-6 11.55e-6 11.6e-6 11.599e-6 11.6e-6 \
+        -25 1.2 [case read_slope.inc]] code output errors
+    lappend results [list $code [expr {$errors ne ""}] $output]
+} -result [lrepeat 5 {1 1 {}}]
+
 # IIP3 SIDES
 
 # The lower side is taken whichever tone carries the larger product.

@@ -6,7 +6,7 @@ buffer loop gain into the test pad by Tian's method
 .include ../cells/lna_det.sp
 .include ../cells/lna_buf.sp
 .param vdd=1.2
-.param vi=1 ii=0
+.param vi=1 ii=0 cload=10p
 
 * SUPPLY AND STATIC PINS
 vsup vdd 0 {vdd}
@@ -19,23 +19,25 @@ rtest test_drive test 1k
 xbias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd 0 lna_bias
 xdet rfout ibias_det det_p det_n vdd 0 lna_det
 rport rfout 0 50
-xbuf det_p det_n pad fb ibias_buf test_on vdd 0 lna_buf
-cpad pad 0 10p
+xbuf det_p det_n out fb pad ibias_buf test_on vdd 0 lna_buf
+cpad pad 0 {cload}
 
 * LOOP BREAK
-* The loop is cut between pad and fb. The first run injects a series voltage, the second
-* a current into fb, and the two give the loop gain with both sides of the cut loaded.
-vinj fb pad dc 0 ac {vi}
+* The loop is cut between out and fb, inside the isolation resistor, so the pad and its load
+* stay on the loop. The first run injects a series voltage, the second a current into fb, and
+* the two give the loop gain with both sides of the cut loaded.
+vinj fb out dc 0 ac {vi}
 iinj 0 fb dc 0 ac {ii}
 
 .control
 set num_threads=1
 op
 let pad_dc=v(pad)
+let out_dc=v(out)
 let vdd_dc=v(vdd)
 set op_run=$curplot
 ac dec 50 10 1e9
-let vpad=v(pad)
+let vout=v(out)
 let vfb=v(fb)
 set voltage_run=$curplot
 
@@ -44,7 +46,7 @@ alterparam ii=1
 reset
 ac dec 50 10 1e9
 let icur=i(vinj)
-let tv=-{$voltage_run}.vpad/{$voltage_run}.vfb
+let tv=-{$voltage_run}.vout/{$voltage_run}.vfb
 let ti=icur/(1-icur)
 let loop=(tv*ti-1)/(tv+ti+2)
 let loop_db=db(loop)
@@ -52,9 +54,11 @@ let loop_deg=cph(loop)*180/pi
 meas ac ugf when loop_db=0
 meas ac phase_ugf find loop_deg at=ugf
 
-* The pad must sit near the pedestal, or the operating point is not the working one.
+* The pad must sit near the pedestal k = 1/4 and on the loop output, with no current in the
+* isolation resistor, or the operating point is not the working one.
 let ratio={$op_run}.pad_dc/{$op_run}.vdd_dc
-if ratio > 0.1 and ratio < 0.3
+let drop=abs({$op_run}.pad_dc-{$op_run}.out_dc)
+if ratio > 0.15 and ratio < 0.35 and drop < 1e-3
   let pm_deg=180+phase_ugf
   let ugf_hz=ugf
   print pm_deg

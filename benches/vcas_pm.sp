@@ -23,7 +23,7 @@ xlg lg_out g coil l=7.7n
 xls s 0 coil l=1.3n
 xld vdd d coil l=9.5n
 xbias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd 0 lna_bias
-xbuf det_p det_n pad pad ibias_buf test_on vdd 0 lna_buf
+xbuf det_p det_n buf_out buf_out pad ibias_buf test_on vdd 0 lna_buf
 xwvbias vbias 0 cparasitic c=60f
 xwvcas vcas 0 cparasitic c=60f
 xwdetp det_p 0 cparasitic c=40f

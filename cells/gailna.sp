@@ -13,7 +13,7 @@ xld vdd d coil l=8n                           $ with CD1 and the drawn drain cap
 
 * BIAS AND TEST READ
 xbias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd vss lna_bias
-xbuf det_p det_n pad pad ibias_buf test_on vdd vss lna_buf
+xbuf det_p det_n buf_out buf_out pad ibias_buf test_on vdd vss lna_buf
 
 * WIRE LOADS BETWEEN BLOCKS
 xwvbias vbias vss cparasitic c=60f            $ bias block to the core, about 300 um

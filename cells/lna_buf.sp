@@ -1,4 +1,4 @@
-.subckt lna_buf det_p det_n pad fb ibias_buf test_on vdd vss
+.subckt lna_buf det_p det_n out fb pad ibias_buf test_on vdd vss
 
 * MODE CONTROL
 xrtest test_on test_g vss rppd w=0.5u l=19u                 $ 10 kohm gate resistor
@@ -20,40 +20,49 @@ xmnb mirror inn tail vdd sg13_lv_pmos w=50u l=2.5u ng=5      $ as xmpa
 xmpb out1 inp tail vdd sg13_lv_pmos w=50u l=2.5u ng=5        $ as xmpa
 
 * LOAD MIRROR
-* One 10 um device a side, W/L 1.2. A stacked pair lost 40 to 60 mV to its lower half at ss and 85 C.
-* Four times the area (24/20 um) took the pad sigma down 12% and the phase margin to 48 degrees.
-xrshift mirror mirror_drain vss rppd w=0.5u l=13.5u          $ about 7 kohm drops the diode drain to the level of out1 at 5 uA, so the mirror adds no offset
-xmla mirror_drain mirror vss vss sg13_lv_nmos w=12u l=10u    $ long, 120 um2 keeps the load share of the input sigma near 0.25 mV, a larger one costs phase margin
-xmlb out1 mirror vss vss sg13_lv_nmos w=12u l=10u            $ as xmla
+* One device a side in moderate inversion. Its diode holds Vgs 75 mV above vdss at ff and 85 C, and
+* xmout's Vgs sits above the diode's at every corner, so xmlb keeps its margin without a level shift.
+xmla mirror mirror vss vss sg13_lv_nmos w=10u l=10u          $ W/L 1, 100 um2, load share of the input sigma near 0.25 mV
+xmlb out1 mirror vss vss sg13_lv_nmos w=10u l=10u            $ as xmla
 xout1off out1 test_off vss vss sg13_lv_nmos w=0.5u l=0.13u   $ holds the output device off while test_on is low
 
 * OUTPUT STAGE
-xmout pad out1 vss vss sg13_lv_nmos w=40u l=1u ng=4          $ 40 uA near weak inversion, saturated at the pedestal, second pole near 10 MHz into 10 pF
-xmsrc pad pbias vdd vdd sg13_lv_pmos w=80u l=1u ng=8         $ 40 uA, four times the PMOS reference, for the higher second pole
+xmout out out1 vss vss sg13_lv_nmos w=10u l=1u               $ W/L 10 at 40 uA, near the load diode's density, so its Vgs tracks the diode's over temperature
+xmsrc out pbias vdd vdd sg13_lv_pmos w=80u l=1u ng=8         $ 40 uA, four times the PMOS reference, for the higher second pole
 xcc out1 comp cap_cmim w=30u l=30u                          $ 1.35 pF Miller capacitor, loop crossover near 2 MHz
-xrz comp pad vss rppd w=0.5u l=5u                           $ 2.6 kohm, about twice 1/gm of xmout, zero in the left half plane
+xrz comp out vss rppd w=0.5u l=5u                           $ 2.6 kohm, about twice 1/gm of xmout, zero in the left half plane
+
+* PAD ISOLATION
+xriso out pad vss rppd w=1u l=19u                           $ 5 kohm, hides the pad load from the loop above the crossover
 xpull pad test_off vss vss sg13_lv_nmos w=2u l=0.13u         $ pad pull-down while test_on is low
 
 * PEDESTAL AND GAIN NETWORK
-* The divider sets k = 1/5 from one rppd unit of 672 um against four, which keeps xmout 50 mV clear of
-* its saturation voltage at 85 C and 1.08 V. The feedback side repeats it with both ends on fb, so both
-* inputs see the same source resistance. The gain is that Thevenin resistance (276 kohm) over the
-* detector's 50 kohm filter resistor and xr1p, about 2.8. A gain of 4 was tried: it lifted the reading
-* 45% and the pad sigma 37%, because the detector pairs set most of that sigma, and it put the pair
-* capacitance on the filter node, which slowed the pad at ss and 85 C.
+* The divider sets k = 1/4 from two rppd units of 358 um against six. The higher pedestal lets xmout run
+* near the load diode's current density, with 50 mV clear of its saturation voltage at 85 C and 1.08 V.
+* The feedback side repeats it with both ends on fb, so both inputs see the same source resistance.
+* The gain is that Thevenin resistance (276 kohm) over the detector's 50 kohm filter resistor and xr1p,
+* about 2.8. A gain of 4 was tried: it lifted the reading 45% and the pad sigma 37%, because the
+* detector pairs set most of that sigma, and it put the pair capacitance on the filter node, which
+* slowed the pad at ss and 85 C.
 xr1p det_p inp vss rppd w=0.5u l=96u                        $ second unit of the input resistor, keeps the pair capacitance off det_p
-xbotp inp vss vss rppd w=0.5u l=672u                        $ divider unit, 345 kohm
-xtop1p inp top2p vss rppd w=0.5u l=672u                     $ divider unit
-xtop2p top2p top3p vss rppd w=0.5u l=672u                   $ divider unit
-xtop3p top3p top4p vss rppd w=0.5u l=672u                   $ divider unit
-xtop4p top4p ptop vss rppd w=0.5u l=672u                    $ divider unit
+xbot1p inp bot2p vss rppd w=0.5u l=358u                     $ divider unit, 184 kohm
+xbot2p bot2p vss vss rppd w=0.5u l=358u                     $ divider unit
+xtop1p inp top2p vss rppd w=0.5u l=358u                     $ divider unit
+xtop2p top2p top3p vss rppd w=0.5u l=358u                   $ divider unit
+xtop3p top3p top4p vss rppd w=0.5u l=358u                   $ divider unit
+xtop4p top4p top5p vss rppd w=0.5u l=358u                   $ divider unit
+xtop5p top5p top6p vss rppd w=0.5u l=358u                   $ divider unit
+xtop6p top6p ptop vss rppd w=0.5u l=358u                    $ divider unit
 xswtop ptop test_off vdd vdd sg13_lv_pmos w=10u l=0.13u      $ opens the divider while test_on is low, under 0.1% of the divider when on
 
 xr1n det_n inn vss rppd w=0.5u l=96u                        $ as xr1p
 xcff fb inn cap_cmim w=18u l=18u                            $ 0.49 pF, its zero with the feedback resistance sits on the input-pair pole, so the pad settles without a slow tail
-xbotn inn fb vss rppd w=0.5u l=672u                         $ divider unit
-xtop1n inn top2n vss rppd w=0.5u l=672u                     $ divider unit
-xtop2n top2n top3n vss rppd w=0.5u l=672u                   $ divider unit
-xtop3n top3n top4n vss rppd w=0.5u l=672u                   $ divider unit
-xtop4n top4n fb vss rppd w=0.5u l=672u                      $ divider unit
+xbot1n inn bot2n vss rppd w=0.5u l=358u                     $ divider unit
+xbot2n bot2n fb vss rppd w=0.5u l=358u                      $ divider unit
+xtop1n inn top2n vss rppd w=0.5u l=358u                     $ divider unit
+xtop2n top2n top3n vss rppd w=0.5u l=358u                   $ divider unit
+xtop3n top3n top4n vss rppd w=0.5u l=358u                   $ divider unit
+xtop4n top4n top5n vss rppd w=0.5u l=358u                   $ divider unit
+xtop5n top5n top6n vss rppd w=0.5u l=358u                   $ divider unit
+xtop6n top6n fb vss rppd w=0.5u l=358u                      $ divider unit
 .ends lna_buf

@@ -47,7 +47,7 @@ clean:
 # and spectrum the model records (build/model).
 PLOTS ?= sparams nf
 PLOT_ARGS ?=
-PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold
+PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 PLOT_JOBS ?= 2
 
 plots: plot-python $(if $(filter sparams,$(PLOTS)),plot-sp) $(if $(filter nf,$(PLOTS)),plot-nf)

@@ -128,9 +128,9 @@ class Detector(Scratch):
 class Read(Scratch):
     def test_corner_errors(self):
         errors = plots.corner_read_errors(case("plots_values.csv"))
-        self.assertEqual(errors["lo"], {"tt": 0.4, "ss_hot": 0.9, "ss_cold": 0.7, "ff_cold": 0.2})
+        self.assertEqual(errors["lo"], {"tt": 0.4, "ss_hot": 0.9, "ss_cold": 0.7, "ff_cold": 0.2, "ff_hot": 0.8})
         self.assertEqual(plots.worst_corner(errors["lo"]), ("ss_hot", 0.9))
-        self.assertEqual(plots.worst_corner(errors["hi"]), ("ss_cold", 1.1))
+        self.assertEqual(plots.worst_corner(errors["hi"]), ("ff_hot", 1.3))
 
     def test_worst_in_both_orders(self):
         self.assertEqual(plots.worst_corner({"tt": 0.3, "ss_cold": 1.1}), ("ss_cold", 1.1))
@@ -140,7 +140,7 @@ class Read(Scratch):
         header = "row,where,value,unit,netlist\n"
         full = "".join(f"read_lo,{c},0.5,dB,x\nread_hi,{c},0.5,dB,x\n" for c in plots.CORNERS)
         texts = {
-            "missing_corner.csv": header + full.replace("read_hi,ff_cold,0.5,dB,x\n", ""),
+            "missing_corner.csv": header + full.replace("read_hi,ff_hot,0.5,dB,x\n", ""),
             "word.csv": header + full.replace("read_lo,ss_hot,0.5", "read_lo,ss_hot,abc"),
             "negative.csv": header + full.replace("read_lo,ss_hot,0.5", "read_lo,ss_hot,-0.5"),
             "no_header.csv": full,

@@ -8,8 +8,8 @@ import sys
 
 import numpy as np
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-CORNER_COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+CORNER_COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green", "ff_hot": "tab:orange"}
 BANDS = {
     "lo": {"name": "low band", "start": 0.85e9, "stop": 1.05e9, "centre": 0.95e9},
     "hi": {"name": "high band", "start": 1.85e9, "stop": 2.15e9, "centre": 2.0e9},

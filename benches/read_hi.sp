@@ -17,10 +17,9 @@ vtest test_drive 0 dc 0 pwl(0 0 1u {vdd})
 rtest test_drive test 1k
 
 * TONE AT -25 DBM, 10 US AFTER VDD REACHES ITS VALUE
-* The tone runs for 0.6 us. A step at the detector source settles to 0.3% in that time at every
-* corner, and the LNA's own gain still creeps by under 1% in power at ss_hot. The pad is read
-* without the tone over 10.95 to 11 us and with it over 11.55 to 11.6 us, and the tone at rfout
-* over the last 20 ns.
+* The tone runs for 0.7 us, the tester's wait at 10 pF, by which the pad is within 1% of a step
+* at every corner (pad_settle). The pad is read without the tone over 10.95 to 11 us and with it
+* over 11.65 to 11.7 us, and the tone at rfout over the last 20 ns.
 .param tone_on=11u
 vtone emf 0 dc 0 ac 1 sin(0 {emf} {ftone} {tone_on})
 rsrc emf rfin 50
@@ -39,7 +38,7 @@ cpace pace_load 0 1p
 vpaceq paceq 0 dc 0 sin(0 1 {0.55*ftone} {tone_on} 0 90)
 rpaceq paceq paceq_load 1
 cpaceq paceq_load 0 1p
-vfine fine 0 dc 0 sin(0 1 {2*ftone} {tone_on+0.58u})
+vfine fine 0 dc 0 sin(0 1 {2*ftone} {tone_on+0.68u})
 rfine fine fine_load 1
 cfine fine_load 0 1p
 
@@ -47,7 +46,7 @@ cfine fine_load 0 1p
 op
 ac lin 1 2.0e9 2.0e9
 wrdata ac.txt v(rfout)
-tran 5.37n 11.6u 0 uic
+tran 5.37n 11.7u 0 uic
 wrdata pad.txt v(pad)
 wrdata rfout.txt v(rfout)
 .endc

@@ -15,8 +15,8 @@ if {[catch {meas::number SIGNOFF_VDD $env(SIGNOFF_VDD)} vdd]} {
 
 # LEVELS AND TIMES
 # Two input levels put about 35 and 90 mV on rfout at tt, across the span of the -25 dBm reading over
-# the corners. The first level holds 0.6 us, as the read benches do. The second step is 60% of its
-# reading, and 0.5 us brings it as close.
+# the corners. The first level holds 0.6 us, by which the pad is within 1% of a step at tt (pad_settle,
+# 0.54 us). The second step is 60% of its reading, and 0.5 us brings it as close.
 set bands {
     lo {band_sel 1 ftone 0.95e9}
     hi {band_sel 0 ftone 2.0e9}

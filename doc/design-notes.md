@@ -187,3 +187,74 @@ CPU seconds of one run on one thread (wall time of runs three at a time, extract
 | slope at tt, both bands | | 415 |
 
 read_hi stays above the 90 s aim. Its 20,000 time points at about 29 ps cost 10 ms each, and a shorter tone would leave the pad short of its final value at ss_hot.
+
+## Operating range
+
+A fifth locked corner, ff_hot (fast devices, 1.08 V, 85 C, wcs passives), joins the four. It is where the bias loop, the regulator and the buffer have the least room, because every threshold is lowest while the I R targets of the bias block are highest, and where the detector reads least above its pedestal. The crossings (crossings/crossings.toml) now hold every combination of process (ss, ff, sf, fs), supply end, temperature end and passive side that the locked corners leave out, 28 in all, and each runs the headroom, settling and read benches. Figures in this section are on the extracted core with the schematic bias block, buffer and coils, from `signoff sim` of the named bench at the named corners unless a bullet says otherwise.
+
+### Bias block, third pass
+
+At ff_hot the first two passes read -75 mV of headroom in the bias loop and 13 to 38 mV in the regulator (`signoff sim signoff/gailna.toml headroom --corner ff_hot --at band_sel=0,1`).
+
+- **Cascoded diode of the constant-gm loop.** xgmn1's gate sat at 0.34 V at ff_hot, and xgmc1 stood between that gate and gm_d1 (0.237 V), so it had 0.103 V against a saturation voltage of 0.181 V. Two saturated devices need about 0.44 V under one Vgs, and Vgs is lowest exactly where gm_casr, an I R of the loop's PTAT current, is highest. Making xgmn1 a plain diode does not work either, because holding gm_d2 near gm_gate then leaves xgmc2 30 mV at ss_cold (Vgs 0.515 V and Vsg 0.535 V against 1.08 V). Fix: the diode closes through a level shift. xgmp1 feeds gm_top, an 85 kohm rppd (xgml, with 0.6 pF across it) drops 0.14 to 0.17 V to gm_gate, and a 1/8 copy of xgmn1 (xgms) draws the shift current, which a 1/8 PMOS unit returns. xgmc1 went from -75 to +89 mV at ff_hot.
+- **Cascoded diode of the M1 mirror.** In the high band at ff_hot vbias is 0.377 V, less than xmirn's saturation voltage (0.212 V) plus any cascode's (0.13 to 0.15 V) plus margins. A plain diode moves xmirn's Vds from the drain target (0.22 to 0.32 V) to vbias, and at l = 0.13 um that changes M1's current by 15 to 55% over the corners. Fix: the same level shift (xmirl 55 kohm, 0.09 to 0.15 V, with xmirs and a 1/8 unit), so xmirc stays the replica of M2 with its gate on vcas and mir_d still follows M1's drain. xmirsw is three times wider to leave the switched units their room.
+- **Regulator load diode at 40 mV.** At l = 6 um the lv NMOS threshold is 0.094 V at ff_hot. Fix: 4.5/3 um, with about the same output resistance.
+- **xcasm squeezed by cas_ref.** cas_ref was the Vgs of a low-threshold 0.5/6 um diode at about 100 nA. Fix: xcasd and xcass at 0.3/0.13 um, whose higher threshold lifts cas_ref above xcasm's saturation voltage.
+- **Regulator tail.** A PMOS tail needs about 0.25 V, and cas_tail reaches 0.84 V at 1.08 V, hot and bcs, while xcasb is squeezed in the high band at sf and cold. Fix: a 26 kohm rppd tail, whose current falls when the tail node is high, and a W/L 2 pair. It has no saturation voltage and is held to no headroom row, as for the vcas pull-up. A W/L 1 pair at l = 4 um cost 8 dB of loop gain and was not kept.
+- **Hand-run decks at the wrong supply.** signoff writes the corner's .param lines after .endc, so a copy of a run deck cut at .control runs at the deck's own 1.2 V. Operating points for this section were read from copies that keep those lines.
+
+The limiting device of each group at each locked corner, as printed by the headroom bench (mV, high band / low band):
+
+| Corner | Bias loop | Regulator |
+|---|---|---|
+| tt | 77.8 xgmn2 / 77.9 xgmn2 | 143.6 xcasb / 181.5 xcasmd |
+| ss_hot | 69.8 xgmn2 / 69.9 xgmn2 | 130.9 xcasb / 150.2 xcasmd |
+| ss_cold | 68.7 xgmn2 / 62.4 xmirn | 76.4 xcasb / 160.2 xcasb |
+| ff_cold | 86.1 xgmn2 / 76.8 xmirn | 144.5 xcasb / 195.7 xcasmd |
+| ff_hot | 62.0 xmirc / 71.1 xcasm | 90.9 xcasmd / 71.1 xcasm |
+
+- xgmn2's Vds is set by gm_casr, which follows its own saturation voltage over temperature, so it keeps 70 to 86 mV everywhere.
+- xmirn limits at ss_cold in the low band: the drain target is an I R of the PTAT loop current (0.23 V at -20 C), while M1's current density holds the saturation voltage at 0.172 V.
+- xmirc limits at ff_hot in the high band: vbias is lowest there (0.378 V, fast and hot) and the target is highest against its Vgs.
+- xcasm limits at ff_hot in the low band, because cas_ref is the Vgs of xcasd at about 80 nA with the lowest threshold.
+- xcasb limits in the high band when cold: slow NMOS and the larger shunt current raise cas_ref, while a fast PMOS lowers the tail.
+- The rppd corner moves little: the loop current goes as 1/R, so the targets and shifts, which are I R, stay put. The currents, vbias and the PMOS saturation voltages rise at bcs, so the hot bcs crossings at 1.08 V are the ones that squeeze xmirp1 and xcasm.
+
+Over the 28 crossings the least margin is 53.4 mV (xcasb, sf, 1.08 V, -20 C, wcs, high band). The regulator keeps at least 21.8 dB of loop gain (ss_hot, low band) and 86 degrees of phase margin, the core current moved -1.4% at tt (10.18 and 1.59 mA), and the detector and buffer bias currents moved -0.3%.
+
+### Buffer, third pass
+
+- **Load mirror at -4 mV at ff_hot.** xmlb's Vds is xmout's Vgs, which fell to 0.203 V at ff and 85 C with the 40/1 um output device in weak inversion, against 0.209 V of saturation voltage on the W/L 1.2 load. The 7 kohm level shift held xmla's drain 35 mV under its gate as well. Fix: no level shift, a 10/10 um load whose diode keeps 75 mV at ff_hot, and a 10/1 um xmout near the diode's current density, so its Vgs follows the diode's over temperature and process (8 to 35 mV above it, where it was 65 mV below).
+- **Short output device at k = 1/5.** A 20/0.2 um xmout gave 66 and 70 mV at ff_hot, but the nominal pad offset spread from -1.0 to +5.2 mV over the corners and crossings. The short weak-inversion device's Vgs falls steeply with temperature while the load diode sits near its zero-TC point, and the 65 to 107 mV Vds difference on the load became pad offset. Fix: the 10/1 um xmout, with the pedestal raised to k = 1/4 (two rppd units against six on each side, the same 276 kohm Thevenin resistance and gain near 2.8) for xmout's room. The nominal offset now spans -1.2 to +1.0 mV over the corners and crossings. S and k were republished by `make slope`: S = 593.13 V/W and k = 0.251565.
+- **xmout is the limiting buffer device at four corners.** Its Vds is the pedestal, k vdd, while its saturation voltage rises to about 0.2 V at 85 C, so its margin is least at 1.08 V and hot (65.7 mV at ff_hot, 72.2 mV at ss_hot, 53.2 mV at ff, 1.08 V, 85 C, bcs). At ff_cold xmla limits at 158.9 mV.
+- **The pad on a tester.** A probe card and a meter sat directly on the second stage's output, and the loop had 25 degrees with 100 pF. Fix: a 5 kohm rppd (xriso) between the loop output and the pad, with the feedback taken from the inner node, so the loop sees at most a resistor above its crossover. Phase margin is 58.4 degrees or more with 10 pF and 68.3 degrees or more with 100 pF at the five corners (`signoff sim signoff/gailna.toml pm --corner ... --at cload=10p,100p`), and a sweep from 0.5 pF to 1 nF at tt, ff_cold and ss_hot stayed above 62.6 degrees. A 10 mV step at det_p settles at the pad to 0.3% in 0.59 us with 10 pF and 2.90 us with 100 pF, and to 0.1% in 0.83 and 3.43 us (a deck outside the repository on the schematic buffer, tt). A 2 kohm isolation resistor settled 100 pF in 1.1 us but slowed 10 pF to 0.66 us, so 5 kohm was kept.
+- **Pad offset sigma rose from 1.83 to 2.16 mV at tt.** With every buffer device's mismatch off it reads 1.56 mV, so the buffer's own share is about 1.49 mV, and with rppd mismatch off 2.01 mV (about 0.79 mV from the resistors, mostly the divider). The higher pedestal scales the divider's mismatch, the divider units are shorter and the load lost area. See the next section for what was done about it.
+
+### Settling and the read benches
+
+The tester procedure waits 10 us after power-up and 10 us after a band change, and the settling times it quoted came from a deck outside the repository. benches/settle.sp now measures them at every corner: it powers up in band_sel from a zero state, changes to the other band 20 us after the ramp and back 20 us later, with test at 1, and meas/settle.tcl takes the last exit of the core current from a band of 1% around its value at the end of each 20 us window. The script fails rather than print a time if the current settles after half the window, still moves by more than 0.25% over the last half, or the band pin is at neither rail. Project rows hold each time to the procedure's 10 us wait.
+
+| Corner | Power-up, low band (us) | Power-up, high band (us) | To the high band (us) | To the low band (us) |
+|---|---|---|---|---|
+| tt | 2.47 | 3.13 | 2.95 | 1.82 |
+| ss_hot | 2.68 | 4.00 | 3.57 | 3.59 |
+| ss_cold | 3.35 | 4.17 | 3.60 | 1.79 |
+| ff_cold | 1.88 | 2.37 | 2.40 | 1.67 |
+| ff_hot | 2.20 | 3.61 | 3.52 | 1.92 |
+
+These are from `signoff sim signoff/gailna.toml settle` on the bias block of the third pass with the second-pass buffer. The sign-off run's figures are in the datasheet.
+
+- **The read was taken before the bias settled.** The read benches raised test at 1.5 us and read the pad 4.55 to 4.6 us into the run, while the core current takes 4.17 us after the ramp to settle to 1% in the high band at ss_cold. Fix: test and band follow the supply, the tone starts 10 us after the ramp as in the procedure, V_off is read over the last 50 ns before the tone and V_on over 0.55 to 0.6 us after it starts. The one-reading error at ss_cold moved from 0.99 and 1.00 dB to 1.01 and 1.14 dB.
+- **The extra 7 us before the tone runs on the 5.37 ns step.** read_lo gained about 10 s of CPU at tt (48 to 58 s) and read_hi stayed near 115 s. A 50 ns maximum step saved only 5 to 6 s a run and moved the pad by 50 to 70 uV (0.006 to 0.008 dB), because it changes the step history into the tone, so the step was kept.
+- **The pedestal moves with the corner.** At ff_hot the pad without the tone sat at 0.2130 V against a computed k vdd of 0.2157 V, which costs the one-reading conversion up to 0.5 dB there. meas/read.tcl also prints the gain from the two readings, (V_on - V_off) / (S P_in) with the same S, and project rows hold that error to 1.0 dB at every corner with nominal devices and over the 30 samples at tt. Over 30 samples at tt in the low band the two-reading error was at most 0.19 dB against 0.68 dB for one reading (second-pass buffer).
+
+### Pad offset and the weakest reading
+
+The one-reading error of a sample is its nominal error plus 10 log10(1 + offset / reading), so the pad offset costs most where the reading above the pedestal is least: about 20 mV in the high band at ff_hot and 22 mV at ss_hot, against 27 mV at tt.
+
+- **Offset budget split by switching groups off.** Setting mm_ok = 0 on some devices changes the random draws of all the others, so the difference between two such runs is not the share of the group removed. That method had put 0.79 mV on the resistors. Fix: each group is measured with only its own mismatch on, over 60 seeds at the operating point of the offset deck (seeds 1 and 3 reproduce the transient's -1.2705 and -1.8424 mV). Pad sigma with one group on: detector transistors (pairs, tails, gate bias) 1.61 mV, buffer load mirror 0.95 mV, buffer input pair 0.68 mV, divider 0.27 mV, the rest of the buffer 0.07 mV, buffer and detector input resistors 0.03 mV each, bias block 0.01 mV, 1.99 mV with everything on. The offset row itself reads 2.19 mV over its 30 samples (`signoff sim signoff/gailna.toml offset --corner tt --samples 30`).
+- **A larger load mirror slows the pad.** At four times the area (20/20 um) the mirror pole drops near the 1.6 to 2.5 MHz crossover, and a current step into the detector source still has -6.7% to go 0.6 us after it at ss_hot (-0.8% as built). At twice the area it is -2.2%, which costs about as much read error as the offset it saves. Degeneration is ruled out by the mirror's 74 mV of headroom at ff_hot. Not kept.
+- **A larger input pair slows the pad.** Twice the area, with xcff scaled to match, doubles the gate capacitance on the buffer inputs and leaves +12.8% of the step at 0.6 us. Not kept.
+- **Wider divider units** would take 0.27 mV of a 1.99 mV total down by half, about 0.02 mV, for four times their area and capacitance. Not tried.
+
+The settling checks above used a step deck outside the repository at the five corners, and the sigmas of the rejected sizes are scaled from the budget, not simulated. With no buffer offset at all, the detector's 1.61 mV would still leave the worst ff_hot sample near 1.7 dB, so what is left to gain lies in the drawn detector (replica and squaring pair area, or conversion gain) and in the slope's temperature term, not in the buffer. The replica pair is not bound by the port load, and four times its area would take the detector share down by about 20%; it was not drawn in this pass.

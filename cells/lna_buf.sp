@@ -37,43 +37,32 @@ xriso out pad vss rppd w=1u l=19u                           $ 5 kohm, hides the 
 xpull pad test_off vss vss sg13_lv_nmos w=2u l=0.13u         $ pad pull-down while test_on is low
 
 * PEDESTAL AND GAIN NETWORK
-* The divider sets k = 1/4 from two rppd units against six. The higher pedestal lets xmout run
+* The divider sets k = 1/4 from two rppd units of 358 um against six. The higher pedestal lets xmout run
 * near the load diode's current density, with 50 mV clear of its saturation voltage at 85 C and 1.08 V.
 * The feedback side repeats it with both ends on fb, so both inputs see the same source resistance.
-* The gain, about 2.8, is the feedback resistance (38 kohm divider Thevenin plus 152 kohm rsil) over the
-* detector's 49 kohm filter resistor and the 21 kohm rhigh xr1p. The detector slope falls as 1/T, and the
-* rsil share of the numerator (+3100 ppm/K) with the rhigh share of the denominator (-2300 ppm/K) lifts the
-* gain by about the same amount. At the kit's resistor corners the three sheets move the same way, and the
-* 0.8 rsil and 0.3 rhigh shares leave the gain within 0.1 dB of typical at 27 C.
-* A gain of 4 was tried: it lifted the reading 45% and the pad sigma 37%, because the detector pairs set
-* most of that sigma, and it put the pair capacitance on the filter node, which slowed the pad at ss and 85 C.
-xr1p det_p inp vss rhigh w=1u l=14.1u                       $ 21 kohm, keeps the pair capacitance off det_p, its -2300 ppm/K gives a quarter of the gain's tilt
-xs1p tapp s1p vss rsil w=0.5u l=2816u                       $ feedback unit, 38 kohm, rsil for +3100 ppm/K
-xs2p s1p s2p vss rsil w=0.5u l=2816u                        $ feedback unit
-xs3p s2p s3p vss rsil w=0.5u l=2816u                        $ feedback unit
-xs4p s3p inp vss rsil w=0.5u l=2816u                        $ feedback unit, four keep the end capacitance off inp small
-xbot1p tapp bot2p vss rppd w=0.5u l=50u                     $ divider unit, 25.5 kohm, Thevenin a fifth of the feedback resistance
-xbot2p bot2p vss vss rppd w=0.5u l=50u                      $ divider unit
-xtop1p tapp top2p vss rppd w=0.5u l=50u                     $ divider unit
-xtop2p top2p top3p vss rppd w=0.5u l=50u                    $ divider unit
-xtop3p top3p top4p vss rppd w=0.5u l=50u                    $ divider unit
-xtop4p top4p top5p vss rppd w=0.5u l=50u                    $ divider unit
-xtop5p top5p top6p vss rppd w=0.5u l=50u                    $ divider unit
-xtop6p top6p ptop vss rppd w=0.5u l=50u                     $ divider unit
-xswtop ptop test_off vdd vdd sg13_lv_pmos w=10u l=0.13u      $ opens the divider while test_on is low
+* The gain is that Thevenin resistance (276 kohm) over the detector's 50 kohm filter resistor and xr1p,
+* about 2.8. A gain of 4 was tried: it lifted the reading 45% and the pad sigma 37%, because the
+* detector pairs set most of that sigma, and it put the pair capacitance on the filter node, which
+* slowed the pad at ss and 85 C.
+xr1p det_p inp vss rppd w=0.5u l=96u                        $ second unit of the input resistor, keeps the pair capacitance off det_p
+xbot1p inp bot2p vss rppd w=0.5u l=358u                     $ divider unit, 184 kohm
+xbot2p bot2p vss vss rppd w=0.5u l=358u                     $ divider unit
+xtop1p inp top2p vss rppd w=0.5u l=358u                     $ divider unit
+xtop2p top2p top3p vss rppd w=0.5u l=358u                   $ divider unit
+xtop3p top3p top4p vss rppd w=0.5u l=358u                   $ divider unit
+xtop4p top4p top5p vss rppd w=0.5u l=358u                   $ divider unit
+xtop5p top5p top6p vss rppd w=0.5u l=358u                   $ divider unit
+xtop6p top6p ptop vss rppd w=0.5u l=358u                    $ divider unit
+xswtop ptop test_off vdd vdd sg13_lv_pmos w=10u l=0.13u      $ opens the divider while test_on is low, under 0.1% of the divider when on
 
-xr1n det_n inn vss rhigh w=1u l=14.1u                       $ as xr1p
-xcff fb inn cap_cmim w=21.5u l=21.5u                        $ 0.7 pF, its zero with the feedback resistance sits on the input-pair pole, so the pad settles without a slow tail
-xs1n tapn s1n vss rsil w=0.5u l=2816u                       $ as xs1p
-xs2n s1n s2n vss rsil w=0.5u l=2816u                        $ as xs1p
-xs3n s2n s3n vss rsil w=0.5u l=2816u                        $ as xs1p
-xs4n s3n inn vss rsil w=0.5u l=2816u                        $ as xs1p
-xbot1n tapn bot2n vss rppd w=0.5u l=50u                     $ divider unit
-xbot2n bot2n fb vss rppd w=0.5u l=50u                       $ divider unit
-xtop1n tapn top2n vss rppd w=0.5u l=50u                     $ divider unit
-xtop2n top2n top3n vss rppd w=0.5u l=50u                    $ divider unit
-xtop3n top3n top4n vss rppd w=0.5u l=50u                    $ divider unit
-xtop4n top4n top5n vss rppd w=0.5u l=50u                    $ divider unit
-xtop5n top5n top6n vss rppd w=0.5u l=50u                    $ divider unit
-xtop6n top6n fb vss rppd w=0.5u l=50u                       $ divider unit
+xr1n det_n inn vss rppd w=0.5u l=96u                        $ as xr1p
+xcff fb inn cap_cmim w=18u l=18u                            $ 0.49 pF, its zero with the feedback resistance sits on the input-pair pole, so the pad settles without a slow tail
+xbot1n inn bot2n vss rppd w=0.5u l=358u                     $ divider unit
+xbot2n bot2n fb vss rppd w=0.5u l=358u                      $ divider unit
+xtop1n inn top2n vss rppd w=0.5u l=358u                     $ divider unit
+xtop2n top2n top3n vss rppd w=0.5u l=358u                   $ divider unit
+xtop3n top3n top4n vss rppd w=0.5u l=358u                   $ divider unit
+xtop4n top4n top5n vss rppd w=0.5u l=358u                   $ divider unit
+xtop5n top5n top6n vss rppd w=0.5u l=358u                   $ divider unit
+xtop6n top6n fb vss rppd w=0.5u l=358u                      $ divider unit
 .ends lna_buf

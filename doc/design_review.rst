@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). A review of the first cut as built added DR12 to DR16. Each row gives the failing case, its severity, the fix and the run that covers it. Results are figures from ``signoff run signoff/gailna.toml`` (``make signoff``, run S of the README) with the extracted core unless a row names another run, and the README's table gives the full set.
+The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). A review of the first cut as built added DR12 to DR16, and a review of the finished two-band design added DR17 to DR22. Each row gives the failing case, its severity, the fix and the run that covers it. Results are figures from ``signoff run signoff/gailna.toml`` (``make signoff``, run S of the README) with the extracted core unless a row names another run, and the README's table gives the full set.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A 50 to 750 mV reading needs a gain of 15 to 50 from the detector, so the pad offset sigma is 13 to 43 mV.
      - serious
      - The buffer gain from the detector is at most 3, and the offset is budgeted by contributor.
-     - offset, 30 samples at tt, row offset: sigma 1.83 mV. The buffer gain from the detector is about 2.8.
+     - offset, 30 samples at tt, row offset: sigma 2.19 mV. The buffer gain from the detector is about 2.8.
    * - DR7
      - A zero-input level of 10 to 30 mV puts the buffer's pull-down in triode, so low readings compress and the offset reads low.
      - serious
@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The read rows run nominal devices while the pad offset sigma is about 2 mV, so a 2 sigma sample can break the read rows.
      - serious
      - Closed. The read is judged over the 30-sample mismatch set at tt under the project rows read_lo_mismatch and read_hi_mismatch, and recorded at ss_hot by ``make read-mismatch``. The reading over the offset was not raised. The detector pairs set most of the pad offset (1.8 mV of it through the buffer gain of 2.8, against 1.1 mV from the buffer), so buffer gain raises the reading and the offset alike, and a gain of 4 raised the offset sigma 37%. Larger replica devices in the drawn core are the next step. The buffer loop was made faster, which shortened the read benches, and the slope was refitted on the extracted core. The datasheet states the 3 sigma accuracy.
-     - Run S (``make signoff``), 30 samples at tt: worst 0.69 dB at 0.95 GHz and 0.78 dB at 2.0 GHz, 3 sigma about the mean 0.90 and 0.93 dB. ``make read-mismatch`` at ss_hot: worst 1.71 and 1.74 dB against 2.5 dB. Offset sigma 1.83 mV.
+     - Run S (``make signoff``), 30 samples at tt: worst 0.84 dB at 0.95 GHz and 0.85 dB at 2.0 GHz. ``make read-mismatch`` at ss_hot: worst 1.62 and 1.57 dB against 2.5 dB. Offset sigma 2.19 mV.
    * - DR14
      - func read the high band before the bias had settled at ss_cold, and never switched from low to high.
      - moderate
@@ -102,3 +102,33 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - minor
      - Closed. The benches read both branches of LD from the coil's own elements. The slope bench refits S and k on the extracted core at tt from two levels in each band, and ``make slope`` republishes benches/slope.inc from the same runs. The refit moved S from 630.44 to 591.88 V/W.
      - sp_lo, sp_hi and startup print core_ma from the coil (0.01% from the typed value at LD 9.5 nH). Run S, rows slope_published and pedestal_published: both under 0.001% against 1%.
+   * - DR17
+     - At ff, 1.08 V and 85 C with wcs passives the bias loop had -75 mV of headroom, the regulator 13 mV and the buffer -4 mV, and the high-band reading sat only 17 mV over the pedestal, so the worst of 30 samples read 2.67 dB against 2.5 dB.
+     - serious
+     - A fifth locked corner, ff_hot. Level-shifted diodes in the constant-gm loop and the M1 mirror, a resistor tail and resized devices in the regulator, a buffer load without level shift, a 10/1 um output device and a pedestal of vdd/4. The buffer's own offset was budgeted and larger pair and load areas were tried and not kept, because they slowed the pad (design notes, section Operating range).
+     - Every row at ff_hot in run S. Headroom rows at the five corners at least 62.0 mV (bias loop), 71.1 mV (regulator), 66.0 mV (buffer) and 74.4 mV (buffer load), all at ff_hot. ``make crossings``, 28 crossings, least headroom 53.4 mV (xcasb, sf, 1.08 V, -20 C, wcs). ``make read-mismatch`` (run M): worst one-reading sample 1.62 dB at ss_hot and 2.04 dB at ff_hot against 2.5 dB.
+   * - DR18
+     - ``make crossings`` read the pad after the read benches had ended, so its read rows could not run, and the documents quoted the first buffer's figures.
+     - moderate
+     - The read benches sit in benches/read.toml, which both configurations include, so the windows are given once. The crossings were rerun and their figures replaced.
+     - ``make crossings`` ends with its table, read rows included: one-reading error at most 1.22 dB at 0.95 GHz and 1.08 dB at 2.0 GHz over the 28 crossings, every row met.
+   * - DR19
+     - The one-reading procedure rests on the tester's vdd reading (k vdd), on the buffer's systematic offset and on the source level, and the detector's slope falls as 1/T.
+     - serious
+     - A second reading with test on and the tone off, so the gain is (V_on - V_off) / (S P_in), printed beside the specification's one-reading figure, with project rows. A table of the tester's tolerances. The temperature term was analysed and one attempt made (rsil and rhigh in the buffer's gain network), which reached 0.51 dB but was backed out because it slowed the pad and rests on three resistor sheets tracking.
+     - Run S, rows read_lo_two and read_hi_two: 0.83 and 0.94 dB worst against 1.0 dB, and over 30 samples at tt 0.23 and 0.20 dB, and 0.94 dB at ff_hot in run M. The 0.5 dB aim is not met (design notes, section The detector slope over temperature).
+   * - DR20
+     - The model is judged only at the band centres, where it is fitted. Across the bands its S21 phase is 22 to 44 degrees off, S11 and S22 miss by several dB at some edges, the high-band mode gives 6.6 dB too much gain at 0.95 GHz and its NF is flat.
+     - serious
+     - Open. The output network fitted to S22 as well, the cascode pole and a noise source with its frequency dependence belong to the three-band model, which is not built yet.
+     - None yet. The model bench still holds model_lo and model_hi at the band centres.
+   * - DR21
+     - The buffer held only 10 pF, with 25 degrees of phase margin at 100 pF.
+     - moderate
+     - A 5 kohm rppd between the loop output and the pad, with the feedback taken from the inner node. The datasheet states a 100 pF maximum and a 3 us wait at that load.
+     - Run S, rows buffer_pm (10 pF) 58.4 deg and buffer_pm_tester (100 pF) 68.3 deg, pad_settle 0.61 us against 0.7 us and pad_settle_tester 2.60 us against 3 us.
+   * - DR22
+     - The read benches took the pad 3.55 us after the supply ramp while the core settles in 4.12 us, the settling times came from a deck outside the repository, and the mismatch rows of the datasheet were named for the wrong statistic.
+     - moderate
+     - benches/settle.sp measures the core current's 1% settling after power-up and each band change. The read benches follow the procedure's waits (tone 10 us after the ramp, V_off just before it, V_on after 0.7 us). The datasheet's mismatch rows give the worst sample, the signed mean and sigma from doc/read-mismatch.md and run S.
+     - Run S, rows settle_up, settle_to_hi and settle_to_lo: worst 4.86 us (ss_hot, low band, after power-up) against the 10 us wait.

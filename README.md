@@ -4,41 +4,48 @@ gailna is a dual-band low-noise amplifier for a multi-standard receiver on IHP S
 
 ## Results
 
-Run S is `make signoff` (`signoff run signoff/gailna.toml`) on the circuit as committed, at tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the passive corners moved with the process and 30 mismatch samples at tt where a row asks for them. "Extracted" means the drawn core (input stage, load bank and detector) through its capacitance-only extraction, with the bias block, the buffer and the coils as schematics. The tool prints "met on the schematic" on these rows because the bias block and the buffer have no layout. "Model" means the Verilog-A model fitted by the model bench of run S at each corner. Run M is `make read-mismatch` (doc/read-mismatch.md) and run R is `make model-records` (doc/model-records.md).
+Run S is `make signoff` (`signoff run signoff/gailna.toml`) on the circuit as committed, at tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -20 C, wcs), ff_cold (1.32 V, -20 C, bcs) and ff_hot (1.08 V, 85 C, wcs), with 30 mismatch samples at tt where a row asks for them. Every figure below is from run S on the extracted core: the drawn core (input stage, load bank and detector) through its capacitance-only extraction, with the bias block, the buffer and the coils as schematics. The tool prints "met on the schematic" on these rows because the bias block and the buffer have no layout. The model rows compare the Verilog-A model, fitted by the model bench at each corner, with the same extracted circuit. Run M is `make read-mismatch` (doc/read-mismatch.md) and run X is `make crossings` (crossings/results.md). Where a row runs in both bands or at both pad loads the worse figure is given.
 
-| Row | Limit | tt | Worst (corner) | Run, netlist |
-|---|---|---|---|---|
-| S21 lowest, low band | at least 8 dB | 12.17 dB | 10.55 dB (ss_hot) | S, extracted |
-| S21 lowest, high band | at least 8 dB | 10.66 dB | 9.91 dB (ss_cold) | S, extracted |
-| S11 highest, low band | at most -8 dB | -12.52 dB | -11.88 dB (ff_cold) | S, extracted |
-| S11 highest, high band | at most -8 dB | -11.31 dB | -10.12 dB (ff_cold) | S, extracted |
-| NF at 0.95 GHz | at most 4.5 dB | 1.98 dB | 2.92 dB (ss_hot) | S, extracted |
-| NF at 2.0 GHz | at most 4.5 dB (3.5 dB stretch at tt) | 2.10 dB | 2.50 dB (ss_hot) | S, extracted |
-| Power, low band, test 0 | at most 14 mW at tt | 12.81 mW | | S, extracted |
-| Pad offset sigma, 30 samples | at most 3 mV at tt | 1.83 mV | | S, extracted |
-| Read error at 0.95 GHz, nominal devices | at most 1.5 dB at tt, 2.5 dB at every corner | 0.10 dB | 0.99 dB (ss_cold) | S, extracted |
-| Read error at 2.0 GHz, nominal devices | at most 1.5 dB at tt, 2.5 dB at every corner | 0.09 dB | 1.00 dB (ss_cold) | S, extracted |
-| Read error at 0.95 GHz, every one of 30 samples | at most 1.5 dB at tt (project row) | 0.69 dB | 1.71 dB at ss_hot, against 2.5 dB | S and M, extracted |
-| Read error at 2.0 GHz, every one of 30 samples | at most 1.5 dB at tt (project row) | 0.78 dB | 1.74 dB at ss_hot, against 2.5 dB | S and M, extracted |
-| IIP3 at 2.0 GHz (stretch) | at least -10 dBm at tt | -2.00 dBm | | S, extracted |
-| Whole circuit from power-up, worse band | at least 8 dB | 11.51 dB | 11.14 dB (ss_hot) | S, extracted |
-| Buffer phase margin into 10 pF | at least 45 deg | 59.2 deg | 56.0 deg (ff_cold) | S, extracted |
-| Regulator phase margin, each band | at least 45 deg | 65.9 deg | 63.7 deg (ff_cold, low band) | S, extracted |
-| Core current 20 us after a zero-state ramp, low band | at least 1 mA | 10.32 mA | 7.64 mA (ss_cold) | S, extracted |
-| Model S21 against transistors at 0.95 GHz | at most 0.5 dB | 0.0003 dB | 0.0003 dB (tt) | S, model against extracted |
-| Model S21 against transistors at 2.0 GHz | at most 0.5 dB | 0.0011 dB | 0.0063 dB (ff_cold) | S, model against extracted |
-| Model S21 at 0.95 / 2.0 GHz | at least 8 dB (project rows) | 12.75 / 11.54 dB | 11.20 / 11.22 dB (ss_hot / ss_cold) | S, model |
-| Model NF at 0.95 / 2.0 GHz | at most 4.5 dB (project rows) | 1.98 / 2.10 dB | 2.92 / 2.50 dB (ss_hot) | S, model |
-| Model IIP3 at 2.0 GHz | at least -10 dBm (project row) | -1.93 dBm | -2.97 dBm (ss_cold) | S, model |
-| Published slope and pedestal against a refit | within 1% at tt (project rows) | under 0.001% | | S, extracted |
-| Model IIP3 at the band edges and centres | record | 2.09 to 3.93 dBm (low band), -3.01 to -1.03 dBm (high band) | | R, model |
-| Model input P1dB at the band edges and centres | record | -6.72 to -4.93 dBm (low band), -11.71 to -9.97 dBm (high band) | | R, model |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| S21 lowest, low band | at least 8 dB | 12.10 | 10.49 | 10.61 | 13.36 | 10.96 |
+| S21 lowest, high band | at least 8 dB | 10.61 | 9.87 | 9.85 | 10.04 | 10.03 |
+| S11 highest, low band | at most -8 dB | -12.43 | -12.53 | -12.12 | -11.83 | -12.80 |
+| S11 highest, high band | at most -8 dB | -11.32 | -12.70 | -12.00 | -10.13 | -11.83 |
+| NF at 0.95 GHz | at most 4.5 dB | 1.99 | 2.93 | 2.13 | 1.42 | 2.78 |
+| NF at 2.0 GHz | at most 4.5 dB (3.5 dB stretch at tt) | 2.11 | 2.51 | 1.97 | 1.79 | 2.43 |
+| Read error at 0.95 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.12 | 0.53 | 0.95 | 0.31 | 0.93 |
+| Read error at 2.0 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.08 | 0.46 | 1.08 | 0.65 | 0.91 |
+| Read error at 0.95 GHz, two readings | at most 1.0 dB (project row) | 0.12 | 0.69 | 0.81 | 0.38 | 0.83 |
+| Read error at 2.0 GHz, two readings | at most 1.0 dB (project row) | 0.09 | 0.61 | 0.94 | 0.75 | 0.80 |
+| Whole circuit from power-up, worse band | at least 8 dB | 11.46 | 11.07 | 11.11 | 11.37 | 11.22 |
+| Buffer phase margin, 10 pF | at least 45 deg | 61.1 | 63.3 | 65.1 | 58.4 | 63.3 |
+| Buffer phase margin, 100 pF | at least 45 deg (project row) | 71.6 | 74.3 | 75.1 | 68.3 | 73.9 |
+| Regulator phase margin, worse band | at least 45 deg | 86.8 | 89.7 | 87.6 | 86.3 | 88.2 |
+| Regulator loop gain, worse band | at least 20 dB (project row) | 25.4 | 21.8 | 25.6 | 26.2 | 24.5 |
+| Core current 20 us after a zero-state ramp, low band | at least 1 mA | 10.18 | 9.44 | 7.53 | 10.87 | 10.44 |
+| Headroom, bias loop, worse band | at least 50 mV (project row) | 77.8 | 69.8 | 62.4 | 76.8 | 62.0 |
+| Headroom, regulator, worse band | at least 50 mV (project row) | 143.6 | 130.9 | 76.4 | 144.5 | 71.1 |
+| Headroom, buffer, worse band | at least 50 mV (project row) | 127.3 | 72.3 | 133.1 | 158.9 | 66.0 |
+| Headroom, buffer load, worse band | at least 50 mV (project row) | 148.6 | 126.1 | 201.8 | 158.9 | 74.4 |
+| Core current to 1% after power-up, worse band | at most 10 us (project row) | 3.39 | 4.86 | 4.84 | 2.48 | 3.91 |
+| Core current to 1% after a change to the high band | at most 10 us (project row) | 3.08 | 3.73 | 3.68 | 2.52 | 3.81 |
+| Core current to 1% after a change to the low band | at most 10 us (project row) | 2.50 | 3.20 | 3.31 | 1.85 | 3.11 |
+| Pad to 1% of a step, 10 pF | at most 0.7 us (project row) | 0.54 | 0.61 | 0.40 | 0.46 | 0.57 |
+| Pad to 1% of a step, 100 pF | at most 3 us (project row) | 2.33 | 2.57 | 2.55 | 2.09 | 2.60 |
+| Model S21 against transistors at 0.95 GHz | at most 0.5 dB | 0.0003 | 0.0003 | 0.0003 | 0.0003 | 0.0003 |
+| Model S21 against transistors at 2.0 GHz | at most 0.5 dB | 0.0011 | 0.0031 | 0.0025 | 0.0064 | 0.0027 |
+| Re(Zin) at 0.95 GHz | 30 to 50 ohm (project row) | 35.4 | 33.3 | 32.4 | 38.1 | 34.0 |
+| Re(Zin) at 2.0 GHz | 30 to 50 ohm (project row) | 46.5 | 47.8 | 47.9 | 45.1 | 47.5 |
+power_lo [('tt', 12.6434)] samples: (0, None)
 
-Every row of signoff/gailna.toml is met in run S, all 43 of them, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. signoff/pending lists nothing.
+Rows held at tt only, run S: power 12.64 mW in the low band with test at 0 (at most 14 mW), pad offset sigma 2.19 mV over 30 samples (at most 3 mV), IIP3 at 2.0 GHz -1.97 dBm (stretch, at least -10 dBm), NF at 2.0 GHz 2.11 dB (stretch, at most 3.5 dB), and the published slope and pedestal within 0.18% and 0.02% of a refit (at most 1%). Over the 30 samples at tt the worst one-reading error is 0.84 dB at 0.95 GHz and 0.85 dB at 2.0 GHz (project rows, at most 1.5 dB), and the worst two-reading error 0.23 and 0.20 dB (project rows, at most 1.0 dB). In run M the worst one-reading sample reads 1.62 and 1.57 dB at ss_hot and 1.93 and 2.04 dB at ff_hot against 2.5 dB, and the worst two-reading sample 0.79 and 0.94 dB against 1.0 dB.
 
-The project adds rows of its own, all met in run S on the extracted core. Re(Zin) stays at 32.6 to 38.3 ohm in the low band and 45.2 to 48.0 ohm in the high band. S21 at the band centre lies between 11.2 and 13.9 dB. The vcas regulator has 23.3 dB or more of loop gain in both bands. Every bias-loop, regulator and buffer device keeps at least 57 mV above its saturation voltage. The start-up branch takes at most 0.51 uA (ff_cold), and the core current settles within 2% by 10 us in the low band, in the high band and with test at 0.
+Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold. signoff/pending lists what is not built yet and the one aim not met.
 
-The tester applies -25 dBm at 0.95 GHz with band at 1 and at 2.0 GHz with band at 0, and takes the gain as (V_pad - k vdd) / (S P_in) with S = 591.88 V/W and k = 0.19972 (benches/slope.inc, published by `make slope` from the slope bench on the extracted core at tt). doc/datasheet.md gives the procedure, its waits and its accuracy.
+The model's own project rows hold at every corner in run S: S21 11.14 to 13.83 dB at 0.95 GHz and 11.16 to 11.49 dB at 2.0 GHz (at least 8 dB), NF 1.42 to 2.93 and 1.79 to 2.51 dB (at most 4.5 dB), and IIP3 at 2.0 GHz -3.16 to +0.32 dBm (at least -10 dBm). Run R (`make model-records`, doc/model-records.md) holds the model's two-tone, compression and spectrum records from the earlier parameter fit at tt, and was not rerun with the present bias block and buffer.
+
+The tester powers the part with test at 1, waits 10 us, reads the pad without the tone (V_off), applies -25 dBm at 0.95 GHz with band at 1 (and at 2.0 GHz with band at 0), waits 0.7 us with up to 10 pF on the pad (3 us with up to 100 pF), and reads the pad again (V_on). The specification's procedure takes the gain as (V_on - k vdd) / (S P_in), and the project's two-reading form as (V_on - V_off) / (S P_in), with S = 593.13 V/W and k = 0.25157 (benches/slope.inc, published by `make slope` from the slope bench on the extracted core at tt). doc/datasheet.md gives the procedure, its waits, its accuracy and the tester's tolerances.
 
 ## Views
 
@@ -62,8 +69,8 @@ One inductively degenerated cascode covers 0.85 to 1.05 GHz and 1.85 to 2.15 GHz
                          |         |                        |
                       M1 gate      |      M2 cascode ------ d --||--+------+-- rfout (50 ohm)
                       M1 source ---+----- s                   C_OUT |      |
-                                          |              C_OUT2--SW3 +      +--||-- detector + replica --> buffer --> pad
-                                          LS 1.3 nH                                                     (10 pF)
+                                          |              C_OUT2--SW3 +      +--||-- detector + replica --> buffer --5k--> pad
+                                          LS 1.3 nH                                                         (to 100 pF)
                                           |
                                          vss
  band, test --> lna_bias: constant gm on rppd, start-up, band-stepped mirror (2 + 12 units), vcas regulator, decoding
@@ -83,10 +90,10 @@ These targets run outside CI, and each writes a record that is committed:
 | Target | Runs | Record |
 |---|---|---|
 | `make slope` | the slope bench at tt on the extracted core | benches/slope.inc (S and k), and its points in build/slope/points.txt |
-| `make read-mismatch` | read_lo and read_hi with 30 mismatch samples at ss_hot | doc/read-mismatch.md |
+| `make read-mismatch` | read_lo and read_hi with 30 mismatch samples at ss_hot and at ff_hot, one- and two-reading errors | doc/read-mismatch.md |
 | `make model-records` | the model bench at tt, then two-tone IIP3 and 1 dB compression at the band edges and centres, and a 2^16-point two-tone spectrum in each mode, on the model | doc/model-records.md |
 | `make plots` | the S-parameter and NF sweeps of the extracted core, then the datasheet plots (`PLOTS=detector`, `read_corners`, `read_mismatch` or `spectrum` draw the others from the runs above, with `PLOT_ARGS` naming their inputs) | doc/plots |
-| `make crossings` | each block's shortest bench at the crossings of the ranges | crossings/results.md |
+| `make crossings` | each block's shortest bench, the headroom, settling and pad benches and the read benches at 28 crossings of process (ss, ff, sf, fs), supply end, temperature end and passive side | crossings/results.md and crossings/values.csv |
 
 The project needs `signoff`, the sign-off command of this flow, with ngspice 45, Magic, OpenVAF, the IHP SG13G2 kit under PDK_ROOT, tclsh with tcllib and tcltest, Python with numpy and the klayout module, and make. `make plots` also needs matplotlib, which it installs when it is missing. Only a `SIGNOFF PASS` verdict is signed off. Items not yet met or not yet built are listed in signoff/pending, with their figures and reasons.
 
@@ -115,7 +122,7 @@ The project needs `signoff`, the sign-off command of this flow, with ngspice 45,
 | Load bank | lna_tank | d rfout band_lo band_hi vdd vss |
 | Bias | lna_bias | band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd vss |
 | Detector | lna_det | rfout ibias_det det_p det_n vdd vss |
-| Buffer | lna_buf | det_p det_n pad fb ibias_buf test_on vdd vss |
+| Buffer | lna_buf | det_p det_n out fb pad ibias_buf test_on vdd vss |
 | Coil | coil | a b (parameter l) |
 | Core | gailna_core | rfin lg_out g s d rfout vbias vcas band_lo band_hi ibias_det det_p det_n vdd vss |
 | Top | gailna | rfin rfout pad band test vdd vss |
@@ -124,7 +131,7 @@ The project needs `signoff`, the sign-off command of this flow, with ngspice 45,
 |---|---|
 | rfin | RF input, 50 ohm source, DC-blocked on chip |
 | rfout | RF output into a 50 ohm port |
-| pad | test reading into 10 pF, held low when test is 0 |
+| pad | test reading through 5 kohm into up to 100 pF, held low when test is 0 |
 | band | 1 selects the low band, 0 the high band |
 | test | 1 turns the buffer on |
 | vdd, vss | supply, 1.08 to 1.32 V |

@@ -18,7 +18,7 @@ The coils are off the drawn core and are modelled as lumped inductors with a Q o
                         LS 1.3 nH to vss                                         |
                                              +-----------------------------------+
                                              v
-                                    detector + replica --det_p, det_n--> buffer ----> pad (10 pF)
+                                    detector + replica --det_p, det_n--> buffer --5k--> pad (to 100 pF)
                                                                            ^
  band, test --> bias: constant gm on rppd, start-up, band-stepped mirror,  |
                 vcas regulator --> vbias, vcas, band_lo, band_hi, test_on -+
@@ -36,7 +36,7 @@ The layout picture is drawn from build/layout/gailna_core.gds by `make layout-pn
 |---|---|---|
 | rfin | RF input | 50 ohm source, DC-blocked on chip by C_IN |
 | rfout | RF output | drives a 50 ohm load through C_OUT (and C_OUT2 in the low band) |
-| pad | DC output | test reading into 10 pF, pulled low when test is 0 |
+| pad | DC output | test reading through a 5 kohm on-chip resistor, into up to 100 pF, pulled low when test is 0 |
 | band | static CMOS input | 1 selects the low band, 0 the high band |
 | test | static CMOS input | 1 turns the detector buffer on |
 | vdd | supply | 1.08 to 1.32 V |
@@ -60,10 +60,10 @@ The core currents are the startup bench's readings 20 us after a supply ramp fro
 | Supply vdd | 1.08 | 1.2 | 1.32 | V |
 | Temperature | -20 | 27 | 85 | C |
 | Source and load impedance | | 50 | | ohm |
-| Pad load, as simulated | | 10 | | pF |
+| Pad load, tester and probe card | | 10 | 100 | pF |
 | Tone for the test read | | -25 | | dBm |
 
-The characteristics below are given at four corners. Passive corners move with the process.
+The characteristics below are given at five corners. Passive corners move with the process, except at ff_hot, where fast devices meet the wcs passives at the hot end of the low supply.
 
 | Corner | MOS | vdd (V) | Temperature (C) | rppd and MIM |
 |---|---|---|---|---|
@@ -71,73 +71,82 @@ The characteristics below are given at four corners. Passive corners move with t
 | ss_hot | slow | 1.08 | 85 | wcs |
 | ss_cold | slow | 1.08 | -20 | wcs |
 | ff_cold | fast | 1.32 | -20 | bcs |
+| ff_hot | fast | 1.08 | 85 | wcs |
 
 ## Electrical characteristics
 
-Typ is the tt corner, and min and max are taken over the four corners. "Extracted" means the drawn core through its capacitance-only extraction, with the bias block, the buffer and the coils as schematics. The signoff tool prints "schematic" in its netlist column for these runs because the bias block and the buffer have no layout. "Model" means the Verilog-A model (model/gailna.va) with the parameters that the model bench fitted at that corner. The runs are listed under Runs.
+Typ is the tt corner, and min and max are taken over the five corners. "Extracted" means the drawn core through its capacitance-only extraction, with the bias block, the buffer and the coils as schematics. The signoff tool prints "schematic" in its netlist column for these runs because the bias block and the buffer have no layout. "Model" means the Verilog-A model (model/gailna.va) with the parameters that the model bench fitted at that corner. The runs are listed under Runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| S21, lowest in band | 0.85 to 1.05 GHz, band 1 | 10.55 | 12.17 | 13.42 | dB | at least 8 | extracted | S |
-| S21, lowest in band | 1.85 to 2.15 GHz, band 0 | 9.91 | 10.66 | 10.66 | dB | at least 8 | extracted | S |
-| S21 at the band centre | 0.95 GHz, band 1 | 11.20 | 12.75 | 13.89 | dB | | extracted | S |
-| S21 at the band centre | 2.0 GHz, band 0 | 11.22 | 11.54 | 11.54 | dB | | extracted | S |
-| S11, highest in band | 0.85 to 1.05 GHz, band 1 | -12.63 | -12.52 | -11.88 | dB | at most -8 | extracted | S |
-| S11, highest in band | 1.85 to 2.15 GHz, band 0 | -12.69 | -11.31 | -10.12 | dB | at most -8 | extracted | S |
-| Re(Zin) | 0.95 GHz, band 1 | 32.6 | 35.6 | 38.3 | ohm | | extracted | S |
-| Re(Zin) | 2.0 GHz, band 0 | 45.2 | 46.7 | 48.0 | ohm | | extracted | S |
+| S21, lowest in band | 0.85 to 1.05 GHz, band 1 | 10.49 | 12.10 | 13.36 | dB | at least 8 | extracted | S |
+| S21, lowest in band | 1.85 to 2.15 GHz, band 0 | 9.85 | 10.61 | 10.61 | dB | at least 8 | extracted | S |
+| S21 at the band centre | 0.95 GHz, band 1 | 11.14 | 12.69 | 13.83 | dB | | extracted | S |
+| S21 at the band centre | 2.0 GHz, band 0 | 11.16 | 11.49 | 11.49 | dB | | extracted | S |
+| S11, highest in band | 0.85 to 1.05 GHz, band 1 | -12.80 | -12.43 | -11.83 | dB | at most -8 | extracted | S |
+| S11, highest in band | 1.85 to 2.15 GHz, band 0 | -12.70 | -11.32 | -10.13 | dB | at most -8 | extracted | S |
+| Re(Zin) | 0.95 GHz, band 1 | 32.4 | 35.4 | 38.1 | ohm | | extracted | S |
+| Re(Zin) | 2.0 GHz, band 0 | 45.1 | 46.5 | 47.9 | ohm | | extracted | S |
 | S22, highest in band | 0.85 to 1.05 GHz, band 1 | -5.13 | -4.92 | -4.60 | dB | | extracted | S |
-| S22, highest in band | 1.85 to 2.15 GHz, band 0 | -7.23 | -4.87 | -3.27 | dB | | extracted | S |
+| S22, highest in band | 1.85 to 2.15 GHz, band 0 | -7.22 | -4.86 | -3.26 | dB | | extracted | S |
 | Rollett mu, lowest | 0.5 to 3 GHz, band 1 | 1.18 | 1.21 | 1.27 | | | extracted | S |
 | Rollett mu, lowest | 0.5 to 3 GHz, band 0 | 1.008 | 1.009 | 1.010 | | | extracted | S |
-| Noise figure | 0.95 GHz, band 1 | 1.41 | 1.98 | 2.92 | dB | at most 4.5 | extracted | S |
-| Noise figure | 2.0 GHz, band 0 | 1.78 | 2.10 | 2.50 | dB | at most 4.5 (3.5 at tt) | extracted | S |
-| Input IP3 | -30 dBm tones at 1.99 and 2.01 GHz, band 0 | | -2.00 | | dBm | at least -10 at tt | extracted | S |
-| Input IP3 | -30 dBm tones 50 MHz apart at 2.0 GHz, band 0 | -2.97 | -1.93 | -1.44 | dBm | | model | S |
-| Input IP3 | -30 dBm tones 50 MHz apart at 0.95 GHz, band 1 | 1.17 | 3.05 | 3.05 | dBm | | model | S |
-| Input P1dB | 0.85 to 1.05 GHz, band 1 | -6.72 | -5.84 | -4.93 | dBm | | model, tt | R |
-| Input P1dB | 1.85 to 2.15 GHz, band 0 | -11.71 | -10.89 | -9.97 | dBm | | model, tt | R |
-| Supply power | band 1, test 0 | 8.53 | 12.81 | 15.01 | mW | at most 14 at tt | extracted | S (typ), C (min, max) |
-| Core current | band 1, 20 us after power-up | 7.64 | 10.32 | 10.99 | mA | at least 1 | extracted | S |
-| Core current | band 0, 20 us after power-up | 1.17 | 1.61 | 1.71 | mA | | extracted | S |
+| Noise figure | 0.95 GHz, band 1 | 1.42 | 1.99 | 2.93 | dB | at most 4.5 | extracted | S |
+| Noise figure | 2.0 GHz, band 0 | 1.79 | 2.11 | 2.51 | dB | at most 4.5 (3.5 at tt) | extracted | S |
+| Input IP3 | -30 dBm tones at 1.99 and 2.01 GHz, band 0 | | -1.97 | | dBm | at least -10 at tt | extracted | S |
+| Input IP3 | -30 dBm tones 50 MHz apart at 2.0 GHz, band 0 | -3.16 | -1.90 | 0.32 | dBm | | model | S |
+| Input IP3 | -30 dBm tones 50 MHz apart at 0.95 GHz, band 1 | 1.20 | 2.76 | 3.96 | dBm | | model | S |
+| Input P1dB | 0.85 to 1.05 GHz, band 1 | -6.72 | -5.84 | -4.93 | dBm | | model, tt, earlier fit | R |
+| Input P1dB | 1.85 to 2.15 GHz, band 0 | -11.71 | -10.89 | -9.97 | dBm | | model, tt, earlier fit | R |
+| Supply power | band 1, test 0 | | 12.64 | | mW | at most 14 at tt | extracted | S |
+| Core current | band 1, 20 us after power-up | 7.53 | 10.18 | 10.87 | mA | at least 1 | extracted | S |
+| Core current | band 0, 20 us after power-up | 1.16 | 1.59 | 1.70 | mA | | extracted | S |
 | Start-up branch current | band 1, 20 us after power-up | 0.16 | 0.30 | 0.51 | uA | | extracted | S |
-| Gain from power-up, worse band | -30 dBm tones, band switched both ways | 11.14 | 11.51 | 11.51 | dB | at least 8 | extracted | S |
-| Buffer phase margin | into 10 pF, test 1 | 56.0 | 59.2 | 63.5 | deg | at least 45 | extracted | S |
-| vcas regulator phase margin | each band | 63.7 | 65.9 (band 1), 69.3 (band 0) | 75.6 | deg | at least 45 | extracted | S |
-| vcas regulator loop gain | each band, 10 Hz | 23.3 | 28.8 (band 1), 29.4 (band 0) | 30.3 | dB | | extracted | S |
-| Pad offset, sigma | zero input, test 1, 30 samples at tt | | 1.83 | | mV | at most 3 at tt | extracted | S |
-| Pad voltage at -25 dBm | 0.95 GHz, band 1, test 1 | 0.2367 | 0.2741 | 0.3140 | V | | extracted | S |
-| Pad voltage at -25 dBm | 2.0 GHz, band 0, test 1 | 0.2367 | 0.2669 | 0.2944 | V | | extracted | S |
-| Read error, magnitude | 0.95 GHz, nominal devices | 0.10 | 0.10 | 0.99 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
-| Read error, magnitude | 2.0 GHz, nominal devices | 0.09 | 0.09 | 1.00 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
-| Read error, worst of 30 samples | 0.95 GHz, tt and ss_hot | | 0.69 | 1.71 | dB | at most 1.5 at tt (project row) | extracted | S (tt), M (ss_hot) |
-| Read error, worst of 30 samples | 2.0 GHz, tt and ss_hot | | 0.78 | 1.74 | dB | at most 1.5 at tt (project row) | extracted | S (tt), M (ss_hot) |
+| Core current within 1% after power-up | worse band | 2.48 | 3.39 | 4.86 | us | at most 10 (project row) | extracted | S |
+| Core current within 1% after a band change | to the high band | 2.52 | 3.08 | 3.81 | us | at most 10 (project row) | extracted | S |
+| Core current within 1% after a band change | to the low band | 1.85 | 2.50 | 3.31 | us | at most 10 (project row) | extracted | S |
+| Gain from power-up, worse band | -30 dBm tones, band switched both ways | 11.07 | 11.46 | 11.46 | dB | at least 8 | extracted | S |
+| Buffer phase margin | 10 pF on the pad, test 1 | 58.4 | 61.1 | 65.1 | deg | at least 45 | extracted | S |
+| Buffer phase margin | 100 pF on the pad, test 1 | 68.3 | 71.6 | 75.1 | deg | at least 45 (project row) | extracted | S |
+| Pad within 1% of a step | 10 pF on the pad | 0.40 | 0.54 | 0.61 | us | at most 0.7 (project row) | schematic buffer | S |
+| Pad within 1% of a step | 100 pF on the pad | 2.09 | 2.33 | 2.60 | us | at most 3 (project row) | schematic buffer | S |
+| vcas regulator phase margin | each band | 86.3 | 86.8 (band 1), 89.5 (band 0) | 90.3 | deg | at least 45 | extracted | S |
+| vcas regulator loop gain | each band, 10 Hz | 21.8 | 27.0 (band 1), 25.4 (band 0) | 28.2 | dB | at least 20 (project row) | extracted | S |
+| Pad offset, sigma | zero input, test 1, 30 samples at tt | | 2.19 | | mV | at most 3 at tt | extracted | S |
+| Pedestal V_off | test 1, no tone | 0.2712 | 0.3018 | 0.3313 | V | | extracted | S |
+| Pad voltage at -25 dBm | 0.95 GHz, band 1, test 1 | 0.2933 | 0.3357 | 0.3808 | V | | extracted | S |
+| Pad voltage at -25 dBm | 2.0 GHz, band 0, test 1 | 0.2922 | 0.3288 | 0.3619 | V | | extracted | S |
+| Read error, one reading, magnitude | 0.95 GHz, nominal devices | 0.12 | 0.12 | 0.95 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
+| Read error, one reading, magnitude | 2.0 GHz, nominal devices | 0.08 | 0.08 | 1.08 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
+| Read error, two readings, magnitude | 0.95 GHz, nominal devices | 0.12 | 0.12 | 0.83 | dB | at most 1.0 (project row) | extracted | S |
+| Read error, two readings, magnitude | 2.0 GHz, nominal devices | 0.09 | 0.09 | 0.94 | dB | at most 1.0 (project row) | extracted | S |
 | Model S21 less transistor S21, magnitude | 0.95 GHz, band 1 | 0.0003 | 0.0003 | 0.0003 | dB | at most 0.5 | model against extracted | S |
-| Model S21 less transistor S21, magnitude | 2.0 GHz, band 0 | 0.0011 | 0.0011 | 0.0063 | dB | at most 0.5 | model against extracted | S |
-| Detector slope of the model | fitted at each corner from a 0.95 GHz run | 521 | 596 | 733 | V/W | | model | S |
+| Model S21 less transistor S21, magnitude | 2.0 GHz, band 0 | 0.0011 | 0.0011 | 0.0064 | dB | at most 0.5 | model against extracted | S |
+| Detector slope of the model | fitted at each corner from a 0.95 GHz run | 503 | 601 | 731 | V/W | | model | S |
 
-The power limit of the specification holds at typical only. At ff_cold the low band takes 15.01 mW, with the supply at 1.32 V and the core at 10.99 mA. The model matches the transistor S21 so closely at the centres because its gain is fitted there, and its NF equals the transistor NF at each centre by construction of its noise source. The model's detector slope moves with the corner as the transistors' does, while the tester uses the one slope published at typical, so the read error at the corners comes from the transistor runs above.
+The read over the mismatch set is given under the tester procedure.
+
+The power limit of the specification holds at typical only, and run S measures power there alone. The pad settling rows are run on the bias block, detector and buffer as schematics with a step in series with det_p, since the detector's response to a tone is a step at that node. The model matches the transistor S21 so closely at the centres because its gain is fitted there, and its NF equals the transistor NF at each centre by construction of its noise source. The model's detector slope moves with the corner as the transistors' does, while the tester uses the one slope published at typical, so the read error at the corners comes from the transistor runs above.
 
 ## Runs
 
 | Run | Command | Netlist | CPU time |
 |---|---|---|---|
-| S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the four corners with 30 mismatch samples at tt, the model bench at each corner and the slope bench at tt | extracted core, model | 189 minutes of CPU (user time of make signoff) |
-| M | `make read-mismatch`, read_lo and read_hi with 30 samples at ss_hot (doc/read-mismatch.md) | extracted core | 115 minutes |
-| R | `make model-records`, model bench at tt, then two-tone, compression and 2^16-point spectra on the model (doc/model-records.md) | model | 11 minutes |
-| P | `make plots`, S-parameter runs at the four corners and the NF sweeps (plots/plots.toml) | extracted core | 1 minute |
-| C | `signoff sim signoff/gailna.toml sp_lo sp_hi nf_lo nf_hi pm vcas_pm startup headroom power --corner tt,ss_hot,ss_cold,ff_cold -j 2`, on the first buffer; only its power figures are used here, and the buffer is off with test at 0 | extracted core | 4 min 53 s for the whole command |
-| T | settling of the core current after each event, a deck outside the repository at the four corners (design notes, section Whole-circuit bench) | schematic | |
+| S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the five corners with 30 mismatch samples at tt, the model bench at each corner and the slope bench at tt | extracted core, model | 225 minutes of CPU and 84 minutes of wall time on three jobs, on a machine shared with runs M and X |
+| M | `make read-mismatch`, read_lo and read_hi with 30 samples at ss_hot and at ff_hot (doc/read-mismatch.md) | extracted core | three jobs for about 90 minutes of wall time, on the same shared machine |
+| X | `make crossings`, 28 crossings outside the five corners (crossings/results.md) | extracted core | three jobs for about 85 minutes of wall time, on the same shared machine |
+| R | `make model-records`, model bench at tt, then two-tone, compression and 2^16-point spectra on the model (doc/model-records.md), from an earlier parameter fit with the second-pass bias block and buffer | model | 11 minutes |
+| P | `make plots`, S-parameter runs and NF sweeps at the five corners (plots/plots.toml), with the read plots drawn from run S | extracted core | about 1 minute of wall time on six jobs |
 
 ## Curves
 
-![S21 and S11 over the four corners](plots/sparams.png)
+![S21 and S11 over the five corners](plots/sparams.png)
 
-S21 (solid) and S11 (dashed) over 0.5 to 3 GHz in each mode, at the four corners, with the band shaded and the limits of the specification drawn over each band (run P, extracted core).
+S21 (solid) and S11 (dashed) over 0.5 to 3 GHz in each mode, at the five corners, with the band shaded and the limits of the specification drawn over each band (run P, extracted core).
 
 ![Noise figure over each band](plots/nf.png)
 
-Noise figure over 0.75 to 1.15 GHz in the low band and 1.75 to 2.25 GHz in the high band, at the four corners, from .noise with a noiseless source and load (plots/nf_lo_sweep.sp and plots/nf_hi_sweep.sp in run P, extracted core). At the band centres the sweep reads the same figures as the nf benches of run S.
+Noise figure over 0.75 to 1.15 GHz in the low band and 1.75 to 2.25 GHz in the high band, at the five corners, from .noise with a noiseless source and load (plots/nf_lo_sweep.sp and plots/nf_hi_sweep.sp in run P, extracted core). At the band centres the sweep reads the same figures as the nf benches of run S.
 
 ![Detector transfer](plots/detector.png)
 
@@ -145,7 +154,7 @@ Pad voltage against port power at 0.95 and 2.0 GHz, with the published line k vd
 
 ![Read error at each corner](plots/read_corners.png)
 
-Magnitude of the read gain less S21 at the band centre, at -25 dBm with nominal devices, against the limits of 1.5 dB at typical and 2.5 dB at every corner (run S, extracted core). The reading is low at ss_hot (10.50 against 11.20 dB at 0.95 GHz) and high at ss_cold (12.32 against 11.34 dB), because the detector gain falls with temperature.
+Magnitude of the one-reading gain less S21 at the band centre, at -25 dBm with nominal devices, against the limits of 1.5 dB at typical and 2.5 dB at every corner (run S, extracted core). The reading is low at the hot corners (10.61 against 11.14 dB at 0.95 GHz at ss_hot) and high at the cold ones (12.23 against 11.28 dB at ss_cold), because the detector gain falls with temperature.
 
 ![Read error over the mismatch set](plots/read_mismatch.png)
 
@@ -161,39 +170,66 @@ The tester reads the gain in each band at one tone and converts the pad voltage 
 
 | Constant | Value | Unit |
 |---|---|---|
-| S, slope of the pad voltage against port power | 591.88 | V/W |
-| k, pedestal over vdd | 0.19972 | |
+| S, slope of the pad voltage against port power | 593.13 | V/W |
+| k, pedestal over vdd | 0.25157 | |
 
 The steps are:
 
-1. Power the part with test at 1 and band at 1. Wait at least 10 us after vdd reaches its value. The core current settles to 1% within 3.32 us in the low band and 4.12 us in the high band (worst corner ss_cold, 0.3% within 3.96 and 4.86 us, run T), and the startup bench reads the same core current at 10 and 20 us within 2% at every corner (run S).
-2. Apply -25 dBm at 0.95 GHz from a 50 ohm source into rfin, with rfout loaded by 50 ohm.
-3. Wait 1 us and read the pad and vdd. The read benches average the pad over 0.55 to 0.6 us after the tone starts, and in three cases compared on runs held to 1 us, the reading over 0.9 to 1.0 us differed from it by 0.04 dB or less (design notes, section Test read over mismatch).
-4. Convert the reading to gain, gain = (V_pad - k vdd) / (S P_in), with P_in = 3.162 uW, and in dB 10 log10 of that ratio.
-5. Set band to 0 and wait at least 10 us. The core current settles to 1% within 3.57 us after a change to the high band (ss_cold) and within 3.55 us after a change to the low band (ss_hot), run T.
-6. Repeat steps 2 to 4 at 2.0 GHz.
+1. Power the part with test at 1 and band at 1, and wait at least 10 us after vdd reaches its value.
+2. Read the pad (V_off) and vdd.
+3. Apply -25 dBm at 0.95 GHz from a 50 ohm source into rfin, with rfout loaded by 50 ohm.
+4. Wait at least 0.7 us with up to 10 pF on the pad, or 3 us with up to 100 pF, and read the pad (V_on).
+5. Convert the readings to gain, with P_in = 3.162 uW and in dB 10 log10 of the ratio. The specification's procedure uses one reading, gain = (V_on - k vdd) / (S P_in). The two-reading form, gain = (V_on - V_off) / (S P_in), takes the pedestal from the part itself.
+6. Remove the tone, set band to 0 and wait at least 10 us.
+7. Repeat steps 2 to 5 at 2.0 GHz.
 
-At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.2397 V. The expected pad voltage at -25 dBm is 0.2741 V in the low band and 0.2669 V in the high band (run S), which convert to 12.65 dB and 11.63 dB against S21 of 12.75 and 11.54 dB at the band centres.
+The waits hold at every corner in run S:
 
-| Accuracy of the read gain against S21 | 0.95 GHz | 2.0 GHz | Limit | Run |
-|---|---|---|---|---|
-| at typical, nominal devices | 0.10 dB | 0.09 dB | 1.5 dB | S |
-| ss_hot, nominal devices | 0.71 dB (reads low) | 0.75 dB (reads low) | 2.5 dB | S |
-| ss_cold, nominal devices | 0.99 dB (reads high) | 1.00 dB (reads high) | 2.5 dB | S |
-| ff_cold, nominal devices | 0.41 dB (reads high) | 0.75 dB (reads high) | 2.5 dB | S |
-| typical, 3 sigma of mismatch about the mean | 0.90 dB | 0.93 dB | 1.5 dB | S, 30 samples |
-| ss_hot, 3 sigma of mismatch about the mean | 2.03 dB | 2.00 dB | 2.5 dB | M, 30 samples |
+| Wait | Stated | Worst in run S | Bench, row |
+|---|---|---|---|
+| core current within 1% after power-up | 10 us | 4.86 us (ss_hot, low band) | settle, settle_up |
+| core current within 1% after a change to the high band | 10 us | 3.81 us (ff_hot) | settle, settle_to_hi |
+| core current within 1% after a change to the low band | 10 us | 3.31 us (ss_cold) | settle, settle_to_lo |
+| pad within 1% of a step at the buffer input, 10 pF | 0.7 us | 0.61 us (ss_hot) | pad_settle, pad_settle |
+| pad within 1% of a step at the buffer input, 100 pF | 3 us | 2.60 us (ff_hot) | pad_settle, pad_settle_tester |
 
-At typical the signed error over the 30 samples has a mean of -0.16 dB and a sigma of 0.24 dB at 0.95 GHz, and a mean of 0.01 dB and a sigma of 0.31 dB at 2.0 GHz. At ss_hot the readings above the pedestal are only 16 to 27 mV, so the same pad offset costs more, and the mean is -0.85 dB with a sigma of 0.39 dB in both bands. Mismatch was not run at ss_cold and ff_cold. Taken with the sigma of ss_hot, 3 sigma there would come to about 2.2 dB at ss_cold, which is an estimate and not a run.
+The read benches follow the same steps. Test and band follow the supply from power-up, V_off is averaged over the last 50 ns before the tone starts 10 us after the ramp, and V_on over 0.65 to 0.7 us after the tone starts, with 10 pF on the pad.
+
+At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.3019 V. The expected pad voltage at -25 dBm is 0.3357 V in the low band and 0.3288 V in the high band (run S), which convert to 12.56 dB and 11.57 dB against S21 of 12.69 and 11.49 dB at the band centres.
+
+| Accuracy of the read gain against S21 | 0.95 GHz, one reading | 0.95 GHz, two readings | 2.0 GHz, one reading | 2.0 GHz, two readings | Run |
+|---|---|---|---|---|---|
+| tt, nominal devices | 0.12 dB (reads low) | 0.12 dB | 0.08 dB (reads high) | 0.09 dB | S |
+| ss_hot, nominal devices | 0.53 dB (low) | 0.69 dB | 0.46 dB (low) | 0.61 dB | S |
+| ss_cold, nominal devices | 0.95 dB (high) | 0.81 dB | 1.08 dB (high) | 0.94 dB | S |
+| ff_cold, nominal devices | 0.31 dB (high) | 0.38 dB | 0.65 dB (high) | 0.75 dB | S |
+| ff_hot, nominal devices | 0.93 dB (low) | 0.83 dB | 0.91 dB (low) | 0.80 dB | S |
+| tt, worst of 30 samples | 0.84 dB | 0.23 dB | 0.85 dB | 0.20 dB | S |
+| ss_hot, worst of 30 samples | 1.62 dB | 0.79 dB | 1.57 dB | 0.72 dB | M |
+| ss_hot, signed mean and sigma of 30 samples | -0.63 and 0.43 dB | -0.69 and 0.05 dB | -0.57 and 0.41 dB | -0.62 and 0.05 dB | M |
+| ff_hot, worst of 30 samples | 1.93 dB | 0.94 dB | 2.04 dB | 0.92 dB | M |
+| ff_hot, signed mean and sigma of 30 samples | -1.04 and 0.41 dB | -0.83 and 0.05 dB | -1.03 and 0.44 dB | -0.81 and 0.05 dB | M |
+
+The limits are 1.5 dB at typical and 2.5 dB at every corner for one reading (the specification), and 1.0 dB for two readings (project rows). Run M's worst samples are taken from doc/read-mismatch.md, which also gives the mean magnitude plus 3 sigma. Mismatch was not run at ss_cold and ff_cold. The two-reading error spreads little over the samples, because the pad offset cancels between the readings, and what is left is the corner's own error, mostly the detector's temperature term.
+
+The tester's own tolerances enter the reading as follows. R is the reading above the pedestal, V_on - k vdd.
+
+| Tolerance | One reading | Two readings | From |
+|---|---|---|---|
+| source level 0.5 dB off | 0.5 dB, one for one | 0.5 dB, one for one | the formula, gain is V / (S P_in) |
+| vdd reading 10 mV off | 10 log10(1 + 2.5 mV / R): 0.39 dB at tt, 0.50 dB at ff_hot in the high band | none, vdd is not used | the formula, with R from run S |
+| pad load up to 100 pF, with the 3 us wait | under 1% of the reading, 0.04 dB | the same | run S, pad_settle at 100 pF |
+| pad load over 100 pF, or a shorter wait at 100 pF | not characterised | not characterised | |
+
+The detector's slope falls as 1/T (design notes, section The detector slope over temperature), and neither procedure corrects it. A tester at a known temperature T may scale S by 300.15 K / (T + 273.15 K), which the detector cell follows within about 0.1 dB from -20 to 85 C. That correction is an estimate from the cell alone and is not part of the signed-off procedure.
 
 ## Limits of what was simulated
 
 - The core is extracted with capacitance only. Wire resistance, substrate coupling and the coils' own layout are not modelled, and the coils are lumped models with a Q of exactly 10 at 0.95 and 2.0 GHz.
-- The bias block and the buffer are schematics with estimated wire loads between blocks. Pads, ESD devices, bond wires and the package are not modelled.
-- The four corners above carry the figures. Four crossings outside them (slow and cold at 1.32 V, fast and hot at 1.08 V, and the passives set against the transistors) were run once with each block's shortest bench on the first buffer (`make crossings`, whose last table is kept beside its configuration). There the nominal pad offset read -3.42 mV at ff, 85 C and 1.08 V, outside the plus or minus 3 mV that the crossings hold it to, and the read error 1.91 dB at 0.95 GHz and 1.99 dB at 2.0 GHz. The crossings were not rerun with the present buffer and slope.
-- Mismatch was run for the pad offset and the test read at tt and for the test read at ss_hot, 30 samples each with fixed seeds.
-- S-parameters and stability cover 0.5 to 3 GHz only. Supply rejection and blocking were not simulated. The 1 dB compression point and the linearity at the band edges come from the model only.
+- The bias block and the buffer are schematics with estimated wire loads between blocks. Pads, ESD devices, bond wires and the package are not modelled, and the pad load is a plain capacitor.
+- The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, settling, pad and one-reading read benches (run X), and every row held there. The two-reading error was not judged at the crossings.
+- Mismatch was run for the pad offset and the test read at tt, and for the test read at ss_hot and ff_hot, 30 samples each with fixed seeds. It was not run at ss_cold or ff_cold.
+- The resistor corners move rppd and MIM together with the kit's corner files. The pad settling rows use a step at the buffer input, not a tone through the detector.
+- S-parameters and stability cover 0.5 to 3 GHz only. Supply rejection and blocking were not simulated. The 1 dB compression point and the linearity at the band edges come from the model only, from a parameter fit made before the present bias block and buffer (run R).
 - Noise comes from .noise at the operating point. The transistor input IP3 was run at tt in the high band only.
-- The read benches take the pad 3.55 us after the supply ramp ends, which is shorter than the 4.12 us that the core current takes to settle to 1% in the high band at ss_cold. The tester waits longer than was simulated.
-- The settling times of the tester procedure come from a schematic deck that is not in the repository (run T).
-- The model's detector runs only at 0.95 GHz in the model bench, and its slope is fitted at each corner. It does not carry the published slope's read error.
+- The model's detector runs only at 0.95 GHz in the model bench, and its slope is fitted at each corner. It does not carry the published slope's read error. The model is judged at the band centres only.

@@ -82,7 +82,7 @@ The drawn core holds 1.9 dB of margin on s21_hi, and signoff/gailna_core.toml ho
 
 ## Whole-circuit bench
 
-- **func read the high band before the bias had settled at ss_cold (8.40 dB against 9.46 dB of S21).** Fix: one burst after each event, with the band switched both ways. We measured the settling of the core current after each event with a deck of our own at the four corners (schematic, not committed). The worst times to 1% and to 0.3% are 4.12 and 4.86 us after the end of a 1 us supply ramp in the high band (ss_cold), 3.32 and 3.96 us in the low band (ss_cold), 3.55 and 4.23 us after a change to the low band (ss_hot), and 3.57 and 4.29 us after a change to the high band (ss_cold). Each func burst starts at least 1.4 times the 1% time after its event.
+- **func read the high band before the bias had settled at ss_cold (8.40 dB against 9.46 dB of S21).** Fix: one burst after each event, with the band switched both ways. We measured the settling of the core current after each event with a deck of our own at the four corners (schematic, not committed at the time; benches/settle.sp now does this at every corner, see Operating range). The worst times to 1% and to 0.3% are 4.12 and 4.86 us after the end of a 1 us supply ramp in the high band (ss_cold), 3.32 and 3.96 us in the low band (ss_cold), 3.55 and 4.23 us after a change to the low band (ss_hot), and 3.57 and 4.29 us after a change to the high band (ss_cold). Each func burst starts at least 1.4 times the 1% time after its event.
 - **Computed measures failed in func.** In ngspice 45 a `.meas ... param=` line fails on its second evaluation after a tran run from .control. Fix: control-mode meas with .csparam for the burst times.
 
 ## Schematic against extracted
@@ -98,11 +98,28 @@ The README gives each locked row on the extracted core (`signoff run signoff/gai
 
 ## Crossings
 
-`make crossings` runs the shortest bench of each block (sp_lo and sp_hi for the input stage and load bank, startup for the bias, pm, offset and the two read benches for the detector and buffer) on the extracted core at four crossings outside the locked corners: ss at -20 C and 1.32 V, ff at 85 C and 1.08 V, ss with the bcs passives at 85 C and 1.08 V, and ff with the wcs passives at -20 C and 1.32 V. Its configuration is crossings/crossings.toml, outside signoff/, so CI does not run it, and crossings/results.md holds its last table.
+`make crossings` runs each block's shortest bench (sp_lo and sp_hi for the input stage and load bank, startup, settle and headroom for the bias, pm, pad_settle, offset and the two read benches for the detector and buffer) on the extracted core at 28 crossings outside the locked corners: every combination of ss, ff, sf and fs with 1.08 or 1.32 V, -20 or 85 C and bcs or wcs passives that the five corners leave out. Its configuration is crossings/crossings.toml, outside signoff/, so CI does not run it, and crossings/results.md with crossings/values.csv holds its last table. The read benches are defined once in benches/read.toml, which the crossings and the sign-off configuration both include, so the read windows cannot drift apart again.
 
-- **Test read at ff, 85 C and 1.08 V missed its 2.5 dB row** (2.78 dB at 0.95 GHz and 5.73 dB at 2.0 GHz) on the first buffer. The buffer alone read -20 mV of offset there with its inputs tied, because the output device's gate falls with temperature while the fixed level shift in the load mirror does not, and the stacked load sat near triode. Fix: the single-device load and the vdd/5 pedestal of the buffer's second pass. The same crossing now reads 1.91 and 1.99 dB. The case stays as the rows read_lo and read_hi of crossings/crossings.toml at that crossing. It is not a row of signoff/gailna.toml, because the two read runs take about 9 minutes of CPU each on the extracted core and were the last runs to finish, which put the sign-off run at 24 minutes.
-- **Nominal pad offset of -3.42 mV at ff, 85 C and 1.08 V**, against 1.2 mV or less at the other crossings. The crossings configuration holds it to plus or minus 3 mV as its own stand-in for the specification's sigma row, so it prints as missed. It is the buffer's systematic offset at that corner, and it is carried by the read rows above.
-- Every other row is met at every crossing: s21_hi at 10.17 dB or more, S11 at -10.3 dB or less, Re(Zin) 32.2 to 47.8 ohm, start-up and settling met, buffer phase margin 62.8 degrees or more.
+- **The crossings could not read the pad.** The crossings' own copy of the read benches read the pad over 5.3 to 5.5 us, after the shortened read benches had ended at 4.6 us, so meas::mean failed and no read row was judged. The figures quoted from that configuration (-3.42 mV of nominal offset and 1.91 / 1.99 dB of read error at ff, 85 C and 1.08 V) belonged to the first buffer. Fix: the shared benches/read.toml.
+- **Test read at ff, 85 C and 1.08 V on the first buffer** (2.78 dB at 0.95 GHz and 5.73 dB at 2.0 GHz). The buffer alone read -20 mV of offset there with its inputs tied, because the output device's gate fell with temperature while the fixed level shift of the load mirror did not. That was mended in the second pass and the corner is now the locked ff_hot.
+
+The last run (`make crossings` on the design as committed, 3 jobs) met every row at every crossing. The least figures:
+
+| Row | Least or greatest | Crossing |
+|---|---|---|
+| s21_lo, s21_hi | 10.67 dB, 9.82 dB | sf, 1.08 V, 85 C, wcs; fs, 1.08 V, -20 C, wcs |
+| s11_lo, s11_hi | -11.64 dB, -9.99 dB | ss, 1.32 V, -20 C, bcs; ff, 1.08 V, -20 C, bcs |
+| Re(Zin) | 32.0 to 47.8 ohm | ss, 1.32 V, -20 C, wcs; sf, 1.08 V, -20 C, wcs |
+| headroom, bias loop and regulator | 53.4 mV (xcasb) | sf, 1.08 V, -20 C, wcs, high band |
+| headroom, buffer / load | 53.7 mV / 77.8 mV | ff, 1.08 V, 85 C, bcs; ff, 1.32 V, 85 C, wcs |
+| settling after power-up / to high band / to low band | 4.63 / 3.87 / 3.26 us | sf, 1.08 V, -20 C, wcs; ff, 1.32 V, 85 C, wcs |
+| buffer phase margin, 10 pF / 100 pF | 55.7 / 67.4 deg | sf, 1.32 V, 85 C, bcs; ff, 1.32 V, 85 C, bcs |
+| pad settling, 10 pF / 100 pF | 0.601 / 2.600 us | sf, 1.08 V, 85 C, wcs; ff, 1.32 V, 85 C, wcs |
+| nominal pad offset | -1.19 mV | ff, 1.32 V, 85 C, bcs |
+| read error, one reading, 0.95 / 2.0 GHz | 1.22 / 1.08 dB | ff, 1.08 V, 85 C, bcs; ss, 1.32 V, -20 C, wcs |
+| start-up core current, low / high band | 7.88 / 1.21 mA | ss, 1.32 V, -20 C, wcs |
+
+The crossings hold the one-reading read rows only. The two-reading figures are printed by the same read benches (err_two_db in each run's post.log) but no crossing row judges them.
 
 ## Bench CPU time
 
@@ -118,8 +135,10 @@ CPU seconds of one ngspice run at tt on one thread with the extracted core. The 
 | pm | 3.0 | iip3 | 177 |
 | vcas_pm | 9.9 | headroom | 4.6 |
 | model | 248 (83 s of wall time) | slope | 415 (about 220 s of wall time) |
+| settle (both band_sel runs) | 53.5 | read_lo, tone 10 us after the ramp | 58 |
+| read_hi, tone 10 us after the ramp | 114 | | |
 
-The extracted core holds 284 devices (each finger of M1, M2 and the detector pairs is its own device) and 233 parasitic capacitors, and sp_lo, power and pm take 5.5, 8.5 and 2.5 times their CPU time on the first cut's schematic (1.1, 2.3 and 1.2 s there). The read benches end 0.6 us after their tone starts, and func holds three 60 ns bursts.
+The settle and the later read figures are user times of `signoff sim` with one job at tt, taken with the bias block of the third pass and the tone held 0.6 us. The read benches now hold the tone 0.7 us, which was not timed on its own. The extracted core holds 284 devices (each finger of M1, M2 and the detector pairs is its own device) and 233 parasitic capacitors, and sp_lo, power and pm take 5.5, 8.5 and 2.5 times their CPU time on the first cut's schematic (1.1, 2.3 and 1.2 s there). The read benches end 0.6 us after their tone starts, and func holds three 60 ns bursts.
 
 - **Sign-off run near 30 minutes of wall time.** With 30 samples of each read bench, `make signoff` took 189 minutes of CPU, and the slope bench, started last and run one band after the other, added 6 minutes of its own at the end. The planted faults then ran one after another for 7 minutes, most of it the model bench at the four corners. The read samples alone take about 95 minutes of CPU. A shorter tone does not help, because at 0.4 us the pad still reads 0.35 dB low at ss_hot and 0.29 dB low at ss_cold (same runs, read 0.2 us earlier), and KLU gave the same CPU time on read_hi (156 s both ways, one run each). Fix: the slope bench and the model bench run their long transients in parallel, each ngspice on one thread in a folder of its own, and the slope rows come first among the project rows, so the slope bench starts with the first benches. At tt the model bench now takes 83 s of wall time and the slope bench about 220 s, with the same figures (`signoff sim signoff/gailna.toml model slope --corner tt -j 2`). `bash .ci/run` on a clean clone then took 22 min 42 s of wall time and 152 minutes of CPU on 8 cores, of which the spec step of signoff/gailna.toml took 1157 s and the three faults 175 s.
 - **The reading above V_0 spans 18.5 to 72.7 mV at tt** for 53 to 106 mV at rfout, short of the 25 to 100 mV that the offset budget assumed (slope runs of benches/slope.sp at tt, schematic, on the first buffer). The buffer gain is close to its ceiling, and the detector gives about 2.3 V per V squared at rfout. The read rows are met, and the weakest reading carries more mismatch error than planned.
@@ -242,7 +261,7 @@ The tester procedure waits 10 us after power-up and 10 us after a band change, a
 | ff_cold | 1.88 | 2.37 | 2.40 | 1.67 |
 | ff_hot | 2.20 | 3.61 | 3.52 | 1.92 |
 
-These are from `signoff sim signoff/gailna.toml settle` on the bias block of the third pass with the second-pass buffer. The sign-off run's figures are in the datasheet.
+These are from `signoff sim signoff/gailna.toml settle` on the bias block of the third pass with the second-pass buffer. In the sign-off run S, on the buffer of the third pass, the worst times are 4.86 us after power-up (ss_hot, low band), 3.81 us to the high band (ff_hot) and 3.31 us to the low band (ss_cold), and the 28 crossings read at most 4.63 us.
 
 - **The read was taken before the bias settled.** The read benches raised test at 1.5 us and read the pad 4.55 to 4.6 us into the run, while the core current takes 4.17 us after the ramp to settle to 1% in the high band at ss_cold. Fix: test and band follow the supply, the tone starts 10 us after the ramp as in the procedure, V_off is read over the last 50 ns before the tone and V_on over 0.55 to 0.6 us after it starts. The one-reading error at ss_cold moved from 0.99 and 1.00 dB to 1.01 and 1.14 dB.
 - **The extra 7 us before the tone runs on the 5.37 ns step.** read_lo gained about 10 s of CPU at tt (48 to 58 s) and read_hi stayed near 115 s. A 50 ns maximum step saved only 5 to 6 s a run and moved the pad by 50 to 70 uV (0.006 to 0.008 dB), because it changes the step history into the tone, so the step was kept.
@@ -258,3 +277,22 @@ The one-reading error of a sample is its nominal error plus 10 log10(1 + offset 
 - **Wider divider units** would take 0.27 mV of a 1.99 mV total down by half, about 0.02 mV, for four times their area and capacitance. Not tried.
 
 The settling checks above used a step deck outside the repository at the five corners, and the sigmas of the rejected sizes are scaled from the budget, not simulated. With no buffer offset at all, the detector's 1.61 mV would still leave the worst ff_hot sample near 1.7 dB, so what is left to gain lies in the drawn detector (replica and squaring pair area, or conversion gain) and in the slope's temperature term, not in the buffer. The replica pair is not bound by the port load, and four times its area would take the detector share down by about 20%; it was not drawn in this pass.
+
+`make read-mismatch` (run M of the README, 30 samples each at ss_hot and ff_hot on the design as committed, doc/read-mismatch.md) read a worst one-reading error of 1.62 and 1.57 dB at ss_hot and 1.93 and 2.04 dB at ff_hot (0.95 and 2.0 GHz), every sample inside the 2.5 dB aim, with readings of 15.6 to 28.6 mV above the pedestal. The worst two-reading samples read 0.79, 0.72, 0.94 and 0.92 dB, with a sigma of about 0.05 dB, because the offset cancels between the readings. The sign-off run S read 2.19 mV of offset sigma, 0.84 and 0.85 dB as the worst one-reading samples at tt and 0.23 and 0.20 dB as the worst two-reading samples.
+
+### The detector slope over temperature
+
+The detector's output is the common-source shift of a weak-inversion pair, about (w1 / (w1 + w2)) v^2 / (4 n Ut) with w1 / (w1 + w2) = 80/180, so its slope falls as 1/T and does not depend on the tail current. On the detector cell alone (tt models, an ideal tail current, a 60 mV tone at 2 GHz, a deck outside the repository) the slope of det_p - det_n reads:
+
+| Tail current | -20 C (V/V^2) | 27 C (V/V^2) | 85 C (V/V^2) |
+|---|---|---|---|
+| 5 uA | 2.817 | 2.398 | 2.007 |
+| 10 uA | 2.748 | 2.355 | 1.985 |
+| 20 uA | 2.545 | 2.203 | 1.870 |
+| 30 uA | 2.328 | 2.028 | 1.728 |
+
+At 10 uA that is +0.67 dB at -20 C and -0.74 dB at 85 C against 27 C, close to pure 1/T (+0.74 and -0.77 dB). Splitting the nominal two-reading error of each corner into that temperature term and the rest (LNA transient gain against S21, -0.06 to +0.07 dB, and the remainder) showed the hot corners to be almost all temperature: ss_hot read -0.70 / -0.63 dB (0.95 / 2.0 GHz) and ff_hot -0.84 / -0.81 dB, with a process and passive remainder of about 0.1 dB. The cold corners carry 0.1 to 0.3 dB more: ss_cold read +0.80 / +0.93 dB and ff_cold +0.40 / +0.77 dB. These are runs of read_lo and read_hi on the bias block of the third pass and the buffer of the third pass with the 0.6 us tone.
+
+- **The detector's bias cannot hold it.** The PMOS half unit gives the pairs 5 to 10 uA over the corners, which moves the slope by about 2%. Moderate inversion only lowers the slope: holding it flat would need about 50 uA at -20 C, 30 uA at 27 C and 5 uA or less at 85 C, a tenfold current falling at about 2.2% per kelvin, and the slope would then follow the process as well. This route was left at the analysis.
+- **Attempt: a gain tilted with temperature.** The buffer's feedback resistance was made 0.8 rsil (+3100 ppm/K) and 0.2 rppd, four 38 kohm rsil units a side between a divider tap and the pair input, with the divider cut to 25.5 kohm units for a 38 kohm Thevenin resistance, and the input resistor xr1p a 21 kohm rhigh (-2300 ppm/K), 0.3 of the input resistance with the detector's 49 kohm rppd. The gain stayed about 2.8 and its tilt came to about +3000 ppm/K. Because the kit's corners move the three sheets together, the ratio stays within 0.1 dB of typical at the bcs and wcs corners at 27 C. With the slope republished (S = 600.57 V/W, k = 0.25118) the nominal two-reading errors were 0.13 / 0.08 dB at tt, 0.06 / 0.01 dB at ss_hot, 0.18 / 0.31 dB at ss_cold, 0.51 / 0.14 dB at ff_cold and 0.19 / 0.16 dB at ff_hot, and the one-reading errors 0.58 dB or less (from the same transients reread with the new S and k). The hot corners moved by the predicted +0.70 dB, while ss_cold moved -0.57 dB against -0.72 dB predicted and ff_cold -0.86 dB against -0.58 dB, which was not explained. The offset sigma at tt rose from 2.19 to 2.37 mV and the rsil took about 11,000 um^2.
+- **Why it was backed out.** On the pad settling bench the buffer with the rsil chain took 0.65 to 0.80 us to come within 1% of a step at 10 pF over the five corners, against 0.40 to 0.61 us before and the tester's 0.7 us wait, and xcff was not retuned. The cancellation also rests on rsil, rppd and rhigh tracking, which the kit's corners assume. If their sheets vary on their own, with a third of each corner span as one sigma, the gain would spread by about 0.2 dB sigma (0.6 dB at 3 sigma), an estimate that was not simulated, where the all-rppd ratio has no such term. The design keeps the all-rppd gain, and the 0.5 dB aim for the two-reading procedure is not met at the corners away from tt. Holding the slope in the circuit would take a current-mode detector with a tail that rises as T squared, or a gain cell set by the ratio of a PTAT current to a current of the same resistor that does not rise with T. The tester can instead scale S by 300 K / T at a known test temperature, which the datasheet gives as a correction outside the procedure.

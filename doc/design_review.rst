@@ -25,7 +25,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - DR3
      - A 1.5 to 3 mA high-band current puts Re(Zin) at 60 to 110 ohm and S11 near -7.5 dB at ff_cold.
      - serious
-     - The band pin steps M1's current about sixfold (10.3 mA and 1.6 mA at tt) in repeated mirror units, two always on and twelve switched; the mirror device is a 1/44 copy of M1 behind a copy of the cascode.
+     - The band pin steps M1's current about sixfold (10.2 mA and 1.6 mA at tt) in repeated mirror units, two always on and twelve switched; the mirror device is a 1/44 copy of M1 behind a copy of the cascode, its diode closed through a level shift.
      - sp_lo and sp_hi, project rows zin_re_lo and zin_re_hi: 32.6 to 38.3 ohm and 45.2 to 48.0 ohm over the four corners.
    * - DR4
      - LG + LS of 11 to 13 nH lets S11 pass -8 dB at 2.15 GHz once the capacitance moves 10%.

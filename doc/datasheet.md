@@ -46,10 +46,10 @@ The layout picture is drawn from build/layout/gailna_core.gds by `make layout-pn
 
 | band | test | Mode | Gate bank | Load bank | Core current, tt | pad |
 |---|---|---|---|---|---|---|
-| 1 | 0 | low band | Cex2 in | CD2 and C_OUT2 in, R1 out | 10.32 mA | pulled low |
-| 1 | 1 | low band, test read | Cex2 in | CD2 and C_OUT2 in, R1 out | 10.32 mA | k vdd + S P_out |
-| 0 | 0 | high band | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.61 mA | pulled low |
-| 0 | 1 | high band, test read | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.61 mA | k vdd + S P_out |
+| 1 | 0 | low band | Cex2 in | CD2 and C_OUT2 in, R1 out | 10.18 mA | pulled low |
+| 1 | 1 | low band, test read | Cex2 in | CD2 and C_OUT2 in, R1 out | 10.18 mA | k vdd + S P_out |
+| 0 | 0 | high band | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.59 mA | pulled low |
+| 0 | 1 | high band, test read | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.59 mA | k vdd + S P_out |
 
 The core currents are the startup bench's readings 20 us after a supply ramp from a zero state (run S, extracted). Both pins are static. They may be changed while the part is powered, and the settling times after such a change are given under the tester procedure.
 

@@ -264,6 +264,7 @@ The tester procedure waits 10 us after power-up and 10 us after a band change, a
 These are from `signoff sim signoff/gailna.toml settle` on the bias block of the third pass with the second-pass buffer. In the sign-off run S, on the buffer of the third pass, the worst times are 4.86 us after power-up (ss_hot, low band), 3.81 us to the high band (ff_hot) and 3.31 us to the low band (ss_cold), and the 28 crossings read at most 4.63 us.
 
 - **The read was taken before the bias settled.** The read benches raised test at 1.5 us and read the pad 4.55 to 4.6 us into the run, while the core current takes 4.17 us after the ramp to settle to 1% in the high band at ss_cold. Fix: test and band follow the supply, the tone starts 10 us after the ramp as in the procedure, V_off is read over the last 50 ns before the tone and V_on over 0.55 to 0.6 us after it starts. The one-reading error at ss_cold moved from 0.99 and 1.00 dB to 1.01 and 1.14 dB.
+- **The pad was not within 1% of its step by 0.6 us at ss_hot.** The pad settling bench (benches/pad_settle.sp, a 10 mV step in series with det_p) read 0.614 us to 1% at ss_hot with 10 pF, so a 0.6 us wait did not hold at every corner. Fix: the read benches hold the tone 0.7 us and read V_on over 0.65 to 0.7 us, and the datasheet's wait after the tone is 0.7 us with up to 10 pF and 3 us with up to 100 pF, each a project row on that bench. The slope bench still holds its first level 0.6 us, which the same bench shows to be within 1% at tt (0.54 us).
 - **The extra 7 us before the tone runs on the 5.37 ns step.** read_lo gained about 10 s of CPU at tt (48 to 58 s) and read_hi stayed near 115 s. A 50 ns maximum step saved only 5 to 6 s a run and moved the pad by 50 to 70 uV (0.006 to 0.008 dB), because it changes the step history into the tone, so the step was kept.
 - **The pedestal moves with the corner.** At ff_hot the pad without the tone sat at 0.2130 V against a computed k vdd of 0.2157 V, which costs the one-reading conversion up to 0.5 dB there. meas/read.tcl also prints the gain from the two readings, (V_on - V_off) / (S P_in) with the same S, and project rows hold that error to 1.0 dB at every corner with nominal devices and over the 30 samples at tt. Over 30 samples at tt in the low band the two-reading error was at most 0.19 dB against 0.68 dB for one reading (second-pass buffer).
 

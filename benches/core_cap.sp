@@ -10,8 +10,8 @@
 * SUPPLY, MODE AND BIAS
 * vbias and vcas take their high-band values at tt from the full circuit, since lna_bias is not part of this block.
 vsup vdd 0 {vdd}
-vlo band_lo 0 0
-vhi band_hi 0 {vdd}
+vlo sel_lo 0 0
+vhi lift_lo 0 {vdd}
 vbias vbias 0 0.48
 vcas vcas 0 0.75
 idet vdd ibias_det 10u
@@ -21,7 +21,7 @@ xlg lg_out g coil l=7.7n
 xls s 0 coil l=1.3n
 rsrc rfin 0 50
 rload rfout 0 50
-xdut rfin lg_out g s d rfout vbias vcas band_lo band_hi ibias_det det_p det_n vdd 0 gailna_core
+xdut rfin lg_out g s d rfout vbias vcas sel_lo lift_lo ibias_det det_p det_n vdd 0 gailna_core
 
 * DRAIN PROBE
 * An ideal choke feeds d and a 1 V test source drives it through a large capacitor, so

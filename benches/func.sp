@@ -17,6 +17,8 @@
 vsup vdd 0 pwl(0 0 1u {vdd})
 vband band_drive 0 pwl(0 0 {to_lo} 0 {to_lo+1n} {vdd} {to_hi} {vdd} {to_hi+1n} 0)
 rband band_drive band 1k
+vmid mid_drive 0 0
+rmid mid_drive mid 1k
 vtest test_drive 0 0
 rtest test_drive test 1k
 
@@ -31,7 +33,7 @@ vback1 t4 t5 dc 0 sin(0 {emf} 2.0e9 {back_on})
 vback2 t5 0 dc 0 sin(0 {-emf} 2.0e9 {back_on+burst})
 rsrc emf rfin 50
 rload rfout 0 50
-xdut rfin rfout pad band test vdd 0 gailna
+xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 * CORE CURRENT AT EACH BURST

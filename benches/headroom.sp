@@ -3,20 +3,22 @@ gailna headroom of the bias loop and the test buffer
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2 band_sel=1
+.param vdd=1.2 band_sel=1 mid_sel=0
 .options method=gear reltol=1e-4
 
 * SUPPLY AND STATIC PINS
 vsup vdd 0 {vdd}
 vband band_drive 0 {band_sel*vdd}
 rband band_drive band 1k
+vmid mid_drive 0 {mid_sel*vdd}
+rmid mid_drive mid 1k
 vtest test_drive 0 {vdd}
 rtest test_drive test 1k
 
 * TERMINATIONS
 rsrc rfin 0 50
 rload rfout 0 50
-xdut rfin rfout pad band test vdd 0 gailna
+xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 * Each margin is Vds less the PSP saturation voltage vdss, both read from the device.
@@ -36,7 +38,7 @@ cpad pad 0 10p
 op
 let room=v(vdd)-v(xdut.vcas)
 let error=v(xdut.xbias.mir_d)-v(xdut.xbias.cas_target)
-let band_lo_on=v(xdut.band_lo)/v(vdd)
+let band_lo_on=v(xdut.sel_lo)/v(vdd)
 let core_ma=1000*(i(l.xdut.xld.lcoil)+@r.xdut.xld.rpar[i])
 
 * BIAS LOOP

@@ -13,6 +13,8 @@
 vsup vdd 0 {vdd}
 vband band_drive 0 0
 rband band_drive band 1k
+vmid mid_drive 0 0
+rmid mid_drive mid 1k
 vtest test_drive 0 0
 rtest test_drive test 1k
 
@@ -22,7 +24,7 @@ vf1 emf mid dc 0 sin(0 {emf} 1.99e9)
 vf2 mid 0 dc 0 sin(0 {emf} 2.01e9)
 rsrc emf rfin 50
 rload rfout 0 50
-xdut rfin rfout pad band test vdd 0 gailna
+xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 * The step is 1/40 of the period at 2.03 GHz, and no truncation-error step falls below it after the

@@ -10,6 +10,8 @@
 vsup vdd 0 {vdd}
 vband band_drive 0 0
 rband band_drive band 1k
+vmid mid_drive 0 0
+rmid mid_drive mid 1k
 vtest test_drive 0 0
 rtest test_drive test 1k
 
@@ -19,7 +21,7 @@ rtest test_drive test 1k
 vsrc emf 0 dc 0 ac 1
 rsrc emf rfin 50 noisy=0
 rload rfout 0 50 noisy=0
-xdut rfin rfout pad band test vdd 0 gailna
+xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 .control

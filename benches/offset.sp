@@ -11,13 +11,15 @@
 vsup vdd 0 pwl(0 0 1u {vdd})
 vband band_drive 0 pwl(0 0 1u {vdd})
 rband band_drive band 1k
+vmid mid_drive 0 0
+rmid mid_drive mid 1k
 vtest test_drive 0 pwl(0 0 1u {vdd})
 rtest test_drive test 1k
 
 * TERMINATIONS
 rsrc rfin 0 50
 rload rfout 0 50
-xdut rfin rfout pad band test vdd 0 gailna
+xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 .tran 10n 10u uic

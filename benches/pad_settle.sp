@@ -12,11 +12,13 @@
 vsup vdd 0 {vdd}
 vband band_drive 0 {vdd}
 rband band_drive band 1k
+vmid mid_drive 0 0
+rmid mid_drive mid 1k
 vtest test_drive 0 {vdd}
 rtest test_drive test 1k
 
 * BLOCKS
-xbias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd 0 lna_bias
+xbias band mid test vbias vcas sel_lo sel_hi sel_mid lift_lo test_on ibias_det ibias_buf vdd 0 lna_bias
 xdet rfout ibias_det det_p det_n vdd 0 lna_det
 rport rfout 0 50
 xbuf det_step det_n out out pad ibias_buf test_on vdd 0 lna_buf

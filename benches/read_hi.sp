@@ -13,6 +13,8 @@
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vband band_drive 0 0
 rband band_drive band 1k
+vmid mid_drive 0 0
+rmid mid_drive mid 1k
 vtest test_drive 0 dc 0 pwl(0 0 1u {vdd})
 rtest test_drive test 1k
 
@@ -24,7 +26,7 @@ rtest test_drive test 1k
 vtone emf 0 dc 0 ac 1 sin(0 {emf} {ftone} {tone_on})
 rsrc emf rfin 50
 rload rfout 0 50
-xdut rfin rfout pad band test vdd 0 gailna
+xdut rfin rfout pad band mid test vdd 0 gailna
 .param cload=10p
 cpad pad 0 {cload}
 

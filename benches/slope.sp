@@ -10,6 +10,8 @@
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vband band_drive 0 dc {band_sel*vdd} pwl(0 0 1u {band_sel*vdd})
 rband band_drive band 1k
+vmid mid_drive 0 0
+rmid mid_drive mid 1k
 vtest test_drive 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rtest test_drive test 1k
 
@@ -22,7 +24,7 @@ venvelope envelope 0 pwl(0 0 {t1} 0 {t1+2n} {emf1} {t2} {emf1} {t2+2n} {emf2})
 btone emf 0 v=v(envelope)*sin(2*pi*ftone*(time-t1))
 rsrc emf rfin 50
 rload rfout 0 50
-xdut rfin rfout pad band test vdd 0 gailna
+xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 * STEP CONTROL

@@ -10,13 +10,15 @@
 vsup vdd 0 {vdd}
 vband band_drive 0 0
 rband band_drive band 1k
+vmid mid_drive 0 0
+rmid mid_drive mid 1k
 vtest test_drive 0 0
 rtest test_drive test 1k
 
 * PORTS
 v1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 v2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-xdut rfin rfout pad band test vdd 0 gailna
+xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 .control

@@ -3,20 +3,22 @@
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2 band_sel=1 test_sel=1
+.param vdd=1.2 band_sel=1 mid_sel=0 test_sel=1
 .options method=gear
 
 * SUPPLY AND STATIC PINS
 vsup vdd 0 pwl(0 0 1u {vdd})
 vband band_drive 0 pwl(0 0 1u {band_sel*vdd})
 rband band_drive band 1k
+vmid mid_drive 0 pwl(0 0 1u {mid_sel*vdd})
+rmid mid_drive mid 1k
 vtest test_drive 0 pwl(0 0 1u {test_sel*vdd})
 rtest test_drive test 1k
 
 * TERMINATIONS
 rsrc rfin 0 50
 rload rfout 0 50
-xdut rfin rfout pad band test vdd 0 gailna
+xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 * CORE CURRENT

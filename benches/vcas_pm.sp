@@ -14,15 +14,17 @@ cascode-gate regulator loop gain by Tian's method
 vsup vdd 0 {vdd}
 vband band_drive 0 {band_sel*vdd}
 rband band_drive band 1k
+vmid mid_drive 0 0
+rmid mid_drive mid 1k
 vtest test_drive 0 0
 rtest test_drive test 1k
 
 * BLOCKS AS IN THE TOP CELL
-xcore rfin lg_out g s d rfout vbias vcas band_lo band_hi ibias_det det_p det_n vdd 0 gailna_core
+xcore rfin lg_out g s d rfout vbias vcas sel_lo lift_lo ibias_det det_p det_n vdd 0 gailna_core
 xlg lg_out g coil l=7.7n
 xls s 0 coil l=1.3n
 xld vdd d coil l=9.5n
-xbias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd 0 lna_bias
+xbias band mid test vbias vcas sel_lo sel_hi sel_mid lift_lo test_on ibias_det ibias_buf vdd 0 lna_bias
 xbuf det_p det_n buf_out buf_out pad ibias_buf test_on vdd 0 lna_buf
 xwvbias vbias 0 cparasitic c=60f
 xwvcas vcas 0 cparasitic c=60f

@@ -3,8 +3,8 @@
 .include lna_bias.sp
 .include lna_buf.sp
 
-.subckt gailna rfin rfout pad band test vdd vss
-xcore rfin lg_out g s d rfout vbias vcas band_lo band_hi ibias_det det_p det_n vdd vss gailna_core
+.subckt gailna rfin rfout pad band mid test vdd vss
+xcore rfin lg_out g s d rfout vbias vcas sel_lo lift_lo ibias_det det_p det_n vdd vss gailna_core
 
 * COILS
 xlg lg_out g coil l=7.7n                      $ LG + LS at 9 nH holds S11 over the MIM corners
@@ -12,7 +12,7 @@ xls s vss coil l=1.3n                         $ sets the real part with the band
 xld vdd d coil l=8n                           $ with CD1 and the drawn drain capacitance, peaks the high band near 2 GHz
 
 * BIAS AND TEST READ
-xbias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd vss lna_bias
+xbias band mid test vbias vcas sel_lo sel_hi sel_mid lift_lo test_on ibias_det ibias_buf vdd vss lna_bias
 xbuf det_p det_n buf_out buf_out pad ibias_buf test_on vdd vss lna_buf
 
 * WIRE LOADS BETWEEN BLOCKS

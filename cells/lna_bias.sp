@@ -1,10 +1,26 @@
-.subckt lna_bias band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd vss
+.subckt lna_bias band mid test vbias vcas sel_lo sel_hi sel_mid lift_lo test_on ibias_det ibias_buf vdd vss
 
-* BAND AND TEST DECODING
-xbandn_p band_hi band vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the nmos width for a mid-rail threshold
-xbandn_n band_hi band vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ loads are 10 kohm switch gate resistors and two internal gates
-xbandl_p band_lo band_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ second stage gives band_lo a full swing
-xbandl_n band_lo band_hi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ small, drives only 10 kohm gate resistors
+* MODE DECODING
+* One line per mode and a rail of its own that lifts the off low-band switch drains.
+* mid selects the middle mode whatever band is.
+xbandn_p band_n band vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the nmos width for a mid-rail threshold
+xbandn_n band_n band vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives internal gates only
+xmidn_p mid_n mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the band inverter
+xmidn_n mid_n mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as the band inverter
+xlift_pa lift_lo band vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand of band and mid_n, high unless the low band is on
+xlift_pb lift_lo mid_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ nand pull-up
+xlift_na lift_lo band lift_x vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked pair, twice the inverter width
+xlift_nb lift_x mid_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ stacked pair
+xsello_p sel_lo lift_lo vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ low-band line, drives 10 kohm switch gate resistors
+xsello_n sel_lo lift_lo vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ low-band line
+xselhi_pa selhi_x band vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ nor of band and mid, stacked pull-up twice as wide
+xselhi_pb sel_hi mid selhi_x vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ stacked pull-up
+xselhi_na sel_hi band vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nor pull-down
+xselhi_nb sel_hi mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ nor pull-down
+xselmid_p sel_mid mid_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ middle-mode line, buffered from the pin
+xselmid_n sel_mid mid_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ middle-mode line
+xlon_p lo_n sel_lo vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ low-band select of the mirror switch, apart from the lift rail
+xlon_n lo_n sel_lo vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives one internal gate
 xtestn_p test_n test vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the band inverter
 xtestn_n test_n test vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as the band inverter
 xteston_p test_on test_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the band inverter
@@ -71,7 +87,11 @@ xmirp10 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp11 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 xmirp12 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
 * Twelve switched units on top of two give a step near 6.5 in M1's current, short of the unit ratio of 7, because the source loss of LS and M2's lower drain resistance move M1 apart from xmirn in the two bands.
-xmirsw mir_top band_hi mir_lo vdd sg13_lv_pmos w=120u l=0.13u ng=24 $ drops about 10 mV at 240 uA, mir_lo goes to vdd when off
+xmirsw mir_top lo_n mir_lo vdd sg13_lv_pmos w=120u l=0.13u ng=24 $ drops about 10 mV at 240 uA, mir_lo goes to vdd when off
+xmirm1 mir_mid gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ three switched units for the middle mode, five in all
+xmirm2 mir_mid gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ middle-mode unit
+xmirm3 mir_mid gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ middle-mode unit
+xmirswm mir_top mid_n mir_mid vdd sg13_lv_pmos w=30u l=0.13u ng=6 $ a quarter of xmirsw for a quarter of its current
 xmirc mir_top vcas mir_d vss sg13_lv_nmos w=5u l=0.13u ng=1 $ replica of M2, 1/40
 xmirn mir_d vbias vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror device, copy of M1, 1/44
 xmirl mir_top vbias vss rppd w=0.5u l=107u $ 55 kohm at 1/8 unit, mir_top sits 0.09 to 0.15 V above vbias, enough for xmirc and not too much for the units
@@ -97,8 +117,10 @@ xcasr2 cas_pu vcas vss rppd w=0.5u l=672u $ 690 kohm in all puts the vcas pole n
 xcascap vcas vss cap_cmim w=36u l=36u $ 1.9 pF, dominant pole of the regulator and RF ground for M2's gate
 xtgtp cas_target gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit into the target divider
 xtgtr1 cas_target cas_tmid vss rppd w=0.5u l=47.6u $ 24 kohm, high-band target near 0.22 V
-xtgtr2 cas_tmid vss vss rppd w=0.5u l=13.6u $ 6.9 kohm more, low-band target near 0.28 V, under the vcas ceiling at ss and 1.08 V
-xtgtsw cas_tmid band_hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ shorts xtgtr2 in the high band
+xtgtr2 cas_tmid cas_tlow vss rppd w=0.5u l=6.8u $ 3.5 kohm, middle-mode target
+xtgtr3 cas_tlow vss vss rppd w=0.5u l=6.8u $ 3.5 kohm more, low-band target near 0.28 V, under the vcas ceiling at ss and 1.08 V
+xtgtsw cas_tmid sel_hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ shorts xtgtr2 and xtgtr3 in the high band
+xtgtswm cas_tlow sel_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ shorts xtgtr3 in the middle mode
 
 * DETECTOR AND BUFFER BIAS
 xdetp ibias_det gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit, about 10 uA

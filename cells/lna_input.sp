@@ -1,4 +1,4 @@
-.subckt lna_input rfin lg_out g s d vbias vcas band_lo band_hi vdd vss
+.subckt lna_input rfin lg_out g s d vbias vcas sel_lo lift_lo vdd vss
 
 * DC BLOCK AND GATE BIAS
 xcin1 rfin lg_out cap_cmim w=57.7u l=57.7u     $ 8 x 5 pF, keeps C_IN out of the low-band real part
@@ -19,6 +19,6 @@ xm2 d vcas dm1 vss sg13_lv_nmos w=200u l=0.13u ng=40 $ smaller drops M1 into tri
 xcex1 g s cap_cmim w=5.5u l=5.5u               $ 45 fF, trims the high-band resonance
 xcex2 g cex2_b cap_cmim w=45u l=45u            $ 3.0 pF, low-band resonance with LG + LS
 xsw0 cex2_b sw0_g s vss sg13_lv_nmos w=130u l=0.13u ng=26 $ about 5.5 ohm on, 85 fF off
-xrsw0 band_lo sw0_g vss rppd w=0.5u l=19u      $ 10 kohm gate feed
-xrcex2 band_hi cex2_b vss rppd w=0.5u l=38u    $ lifts the off switch's drain, no current when on
+xrsw0 sel_lo sw0_g vss rppd w=0.5u l=19u      $ 10 kohm gate feed
+xrcex2 lift_lo cex2_b vss rppd w=0.5u l=38u    $ lifts the off switch's drain, no current when on
 .ends lna_input

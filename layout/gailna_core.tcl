@@ -388,7 +388,7 @@ mos sw3 {bottom}
 mos sw1 {top}
 
 # CONTROL AND GROUND BUSES
-# Metal3 along the bottom edge: vss, band_hi, band_lo; each resistor's lower end drops to its bus in Metal2.
+# Metal3 along the bottom edge: vss, lift_lo, sel_lo; each resistor's lower end drops to its bus in Metal2.
 set xend [expr {[R r1] + 3}]
 set yvss $ybus
 set yhi [expr {$ybus + 2}]
@@ -397,8 +397,8 @@ wire m3 1.0 $xvss $yvss $xend $yvss
 wire m3 1.0 $x0 $yhi $xend $yhi
 wire m3 1.0 $x0 $ylo $xend $ylo
 pin vss m3 [expr {$x0 + 2}] $yvss
-pin band_hi m3 [expr {$x0 + 2}] $yhi
-pin band_lo m3 [expr {$x0 + 2}] $ylo
+pin lift_lo m3 [expr {$x0 + 2}] $yhi
+pin sel_lo m3 [expr {$x0 + 2}] $ylo
 
 proc tobus {inst yb} {
     lassign [rend $inst b 2] x y

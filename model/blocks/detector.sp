@@ -8,6 +8,8 @@
 vsup vdd 0 {vdd}
 vband band_drive 0 {band_sel*vdd}
 rband band_drive band 1k
+vmid mid_drive 0 0
+rmid mid_drive mid 1k
 vtest test_drive 0 {vdd}
 rtest test_drive test 1k
 
@@ -17,7 +19,7 @@ rsrc rfin 0 50
 vtone emf 0 dc 0 sin(0 {amplitude} {ftone} {tone_on})
 rdrive emf rfout 50
 rload rfout 0 50
-xdut rfin rfout pad band test vdd 0 gailna
+xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 .control

@@ -7,54 +7,85 @@ if {[llength $argv] < 4} {
 }
 set edges [lassign $argv path vdd]
 
-# The file holds time and core current, then time and the band pin, as wrdata writes them.
-# The first window follows power-up, and each later one a band change, named by where the band pin went.
+# Logic level of a pin at time t, 1 or 0, or an error between the rails.
+proc pin_level {path times levels vdd pin t} {
+    set level [meas::value_at $times $levels $t]
+    if {$level > 0.9 * $vdd} {
+        return 1
+    } elseif {$level < 0.1 * $vdd} {
+        return 0
+    }
+    error "$path: the $pin pin reads [format %.4g $level] V at $t s, at neither rail"
+}
+
+# mid selects the middle mode whatever band is.
+proc mode_name {band mid} {
+    if {$mid} {
+        return mid
+    }
+    expr {$band ? "lo" : "hi"}
+}
+
+# The file holds time and core current, time and vcas, time and the band pin, time and the mid pin,
+# as wrdata writes them. The first window follows power-up and is named by the mode it powers up in,
+# each later one by the modes before and after its change. A window settles when both the core current
+# and vcas have, so the later of the two is its figure.
 try {
     set vdd [meas::number vdd $vdd]
     if {$vdd <= 0.0} {
         error "vdd must be positive, got $vdd"
     }
     set rows [meas::read_table $path]
-    meas::require_columns $path $rows 4
+    meas::require_columns $path $rows 8
     set times {}
     set core {}
+    set vcas {}
     set band {}
+    set mid {}
     set line 0
     foreach row $rows {
         incr line
-        lassign $row t current t_band level
-        if {$t != $t_band} {
-            error "$path: line $line: the two time columns disagree"
+        lassign $row t current t_vcas cascode t_band band_level t_mid mid_level
+        if {$t != $t_vcas || $t != $t_band || $t != $t_mid} {
+            error "$path: line $line: the time columns disagree"
         }
         lappend times $t
         lappend core $current
-        lappend band $level
+        lappend vcas $cascode
+        lappend band $band_level
+        lappend mid $mid_level
     }
     meas::require_rising $path $times time
 
+    set edges [lmap t $edges {meas::number "window edge" $t}]
+    meas::require_rising "window edges" $edges "edge"
+    if {[lindex $edges 0] < [lindex $times 0] || [lindex $edges end] > [lindex $times end]} {
+        error "$path: windows $edges s reach outside the data [lindex $times 0] to [lindex $times end] s"
+    }
+
     set figures {}
-    set state {}
+    set mode {}
     foreach t1 [lrange $edges 0 end-1] t2 [lrange $edges 1 end] {
-        set level [meas::value_at $times $band [meas::number "window end" $t2]]
-        if {$level > 0.9 * $vdd} {
-            set next 1
-        } elseif {$level < 0.1 * $vdd} {
-            set next 0
+        set next [mode_name [pin_level $path $times $band $vdd band $t2] [pin_level $path $times $mid $vdd mid $t2]]
+        if {$mode eq ""} {
+            set name up_$next
+        } elseif {$next eq $mode} {
+            error "$path: the mode stays $mode in the window $t1 to $t2 s"
         } else {
-            error "$path: the band pin reads [format %.4g $level] V at $t2 s, at neither rail"
-        }
-        if {$state eq ""} {
-            set name up
-        } elseif {$next == $state} {
-            error "$path: the band pin did not change in the window $t1 to $t2 s"
-        } else {
-            set name [expr {$next ? "to_lo" : "to_hi"}]
+            set name ${mode}_to_$next
         }
         if {[dict exists $figures $name]} {
             error "$path: two windows give settle_${name}_us"
         }
-        dict set figures $name [meas::settle_time $times $core $t1 $t2 0.01]
-        set state $next
+        set seconds 0.0
+        foreach what {"core current" vcas} values [list $core $vcas] {
+            if {[catch {meas::settle_time $times $values $t1 $t2 0.01} result]} {
+                error "$path: settle_${name}_us: $what $result"
+            }
+            set seconds [expr {max($seconds, $result)}]
+        }
+        dict set figures $name $seconds
+        set mode $next
     }
 } on error message {
     puts stderr $message

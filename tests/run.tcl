@@ -718,54 +718,128 @@ tcltest::test settle-3 {a slow approach and a drifting tail fail} -body {
     list $slow $drift $outside
 } -result {failed failed failed}
 
-# Power-up in the low band, then to the high band at 21 us and back at 41 us. Each window holds its
-# end sample, so the band pin changes just after the boundary, as in the deck.
+# Each window gives the core current and vcas their own exponential approach, and the band and mid
+# pins their levels in volts. Each window holds its end sample, so the pins change just after the
+# boundary, as in the deck.
 proc write_settle {path windows} {
     set channel [open $path w]
-    lassign $windows t0 t1 from_value to_value tau level
-    puts $channel [format " %.10e  %.8e  %.10e  %.8e " $t0 $from_value $t0 $level]
-    foreach {t0 t1 from_value to_value tau level} $windows {
-        lassign [approach $t0 $t1 $from_value $to_value $tau] times values
-        foreach t [lrange $times 1 end] v [lrange $values 1 end] {
-            puts $channel [format " %.10e  %.8e  %.10e  %.8e " $t $v $t $level]
+    lassign $windows t0 t1 core_from core_to core_tau vcas_from vcas_to vcas_tau band mid
+    puts $channel [format " %.10e  %.8e  %.10e  %.8e  %.10e  %.8e  %.10e  %.8e " \
+        $t0 $core_from $t0 $vcas_from $t0 $band $t0 $mid]
+    foreach {t0 t1 core_from core_to core_tau vcas_from vcas_to vcas_tau band mid} $windows {
+        lassign [approach $t0 $t1 $core_from $core_to $core_tau] times core
+        lassign [approach $t0 $t1 $vcas_from $vcas_to $vcas_tau] times vcas
+        foreach t [lrange $times 1 end] i [lrange $core 1 end] v [lrange $vcas 1 end] {
+            puts $channel [format " %.10e  %.8e  %.10e  %.8e  %.10e  %.8e  %.10e  %.8e " \
+                $t $i $t $v $t $band $t $mid]
         }
     }
     close $channel
 }
 
+# Power-up in the low band, then low to high, high to middle, middle to low, low to middle, middle to
+# high and high to low. Core current and vcas take turns at being the slower one.
 set settle_windows {
-    1e-6 21e-6 0.0 1e-3 1e-6 1.2
-    21e-6 41e-6 1e-3 2e-3 0.5e-6 0.0
-    41e-6 61e-6 2e-3 1e-3 0.8e-6 1.2
+    1e-6   21e-6  0.0    6e-3   1.0e-6 0.0  1.0  0.5e-6 1.2 0.0
+    21e-6  41e-6  6e-3   0.6e-3 0.3e-6 1.0  0.77 1.0e-6 0.0 0.0
+    41e-6  61e-6  0.6e-3 3.5e-3 0.5e-6 0.77 0.87 0.8e-6 0.0 1.2
+    61e-6  81e-6  3.5e-3 6e-3   0.4e-6 0.87 1.0  1.5e-6 1.2 0.0
+    81e-6  101e-6 6e-3   3.5e-3 0.6e-6 1.0  0.87 0.2e-6 1.2 1.2
+    101e-6 121e-6 3.5e-3 0.6e-3 0.7e-6 0.87 0.77 2.0e-6 0.0 0.0
+    121e-6 141e-6 0.6e-3 6e-3   0.9e-6 0.77 1.0  0.3e-6 1.2 0.0
+}
+set settle_edges {1e-6 21e-6 41e-6 61e-6 81e-6 101e-6 121e-6 141e-6}
+
+# An approach from a to b reaches 1% of b after tau ln(|a - b| / 0.01 |b|); each window reads the later one.
+proc settle_expected {from_value to_value tau} {
+    expr {1e6 * $tau * log(abs($from_value - $to_value) / (0.01 * abs($to_value)))}
 }
 
-tcltest::test settle-4 {settle.tcl names each window by the band pin} -body {
+tcltest::test settle-4 {settle.tcl names each window by its modes and takes the later of core current and vcas} -body {
     write_settle [scratch core.txt] $::settle_windows
-    lassign [command settle.tcl [scratch core.txt] 1.2 1e-6 21e-6 41e-6 61e-6] code output errors
+    lassign [command settle.tcl [scratch core.txt] 1.2 {*}$::settle_edges] code output errors
+    set printed [figures_of $output]
+    set misses {}
+    foreach {name expected} [list \
+        settle_up_lo_us [settle_expected 0.0 6e-3 1.0e-6] \
+        settle_lo_to_hi_us [settle_expected 1.0 0.77 1.0e-6] \
+        settle_hi_to_mid_us [settle_expected 0.6e-3 3.5e-3 0.5e-6] \
+        settle_mid_to_lo_us [settle_expected 0.87 1.0 1.5e-6] \
+        settle_lo_to_mid_us [settle_expected 6e-3 3.5e-3 0.6e-6] \
+        settle_mid_to_hi_us [settle_expected 0.87 0.77 2.0e-6] \
+        settle_hi_to_lo_us [settle_expected 0.6e-3 6e-3 0.9e-6]] {
+        lappend misses {*}[miss $name [dict get $printed $name] $expected 0.01]
+    }
+    concat $code [list $errors] [dict keys $printed] $misses
+} -result {0 {} settle_up_lo_us settle_lo_to_hi_us settle_hi_to_mid_us settle_mid_to_lo_us settle_lo_to_mid_us settle_mid_to_hi_us settle_hi_to_lo_us}
+
+# The middle mode powers up with either band level, and a change of the band pin alone leaves it.
+tcltest::test settle-5 {power-up in the middle mode with the band pin low} -body {
+    set windows {
+        1e-6  21e-6 0.0    3.5e-3 1.0e-6 0.0  0.87 0.5e-6 0.0 1.2
+        21e-6 41e-6 3.5e-3 0.6e-3 0.3e-6 0.87 0.77 1.0e-6 0.0 0.0
+    }
+    write_settle [scratch core_mid.txt] $windows
+    lassign [command settle.tcl [scratch core_mid.txt] 1.2 1e-6 21e-6 41e-6] code output errors
     set printed [figures_of $output]
     concat $code [list $errors] [dict keys $printed] \
-        [miss settle_up_us [dict get $printed settle_up_us] 4.6052 0.01] \
-        [miss settle_to_hi_us [dict get $printed settle_to_hi_us] [expr {0.5 * log(50.0)}] 0.01] \
-        [miss settle_to_lo_us [dict get $printed settle_to_lo_us] [expr {0.8 * log(100.0)}] 0.01]
-} -result {0 {} settle_up_us settle_to_hi_us settle_to_lo_us}
+        [miss settle_up_mid_us [dict get $printed settle_up_mid_us] [settle_expected 0.0 3.5e-3 1.0e-6] 0.01] \
+        [miss settle_mid_to_hi_us [dict get $printed settle_mid_to_hi_us] [settle_expected 0.87 0.77 1.0e-6] 0.01]
+} -result {0 {} settle_up_mid_us settle_mid_to_hi_us}
 
-tcltest::test settle-5 {missing, garbled and unchanged band exit 1} -body {
-    set windows [lreplace $::settle_windows 11 11 1.2]
-    write_settle [scratch core_same.txt] $windows
-    set windows [lreplace $::settle_windows 11 11 0.6]
-    write_settle [scratch core_middle.txt] $windows
+tcltest::test settle-6 {missing, garbled, unchanged mode, slow vcas and bad windows exit 1} -body {
+    set runs {}
+    lappend runs [list [case missing.txt] 1.2 {*}$::settle_edges] {no such file}
+    lappend runs [list [case settle_core_abc.txt] 1.2 0.0 1e-6 3e-6] {"abc" is not a number}
+
+    # Band pin alone, as the two-mode deck wrote it
     write_settle [scratch core.txt] $::settle_windows
-    lmap arguments [list \
-        [list [case missing.txt] 1.2 1e-6 21e-6 41e-6 61e-6] \
-        [list [case settle_core_abc.txt] 1.2 0.0 1e-6 3e-6] \
-        [list [scratch core_same.txt] 1.2 1e-6 21e-6 41e-6 61e-6] \
-        [list [scratch core_middle.txt] 1.2 1e-6 21e-6 41e-6 61e-6] \
-        [list [scratch core.txt] 1.2 1e-6 21e-6 41e-6 71e-6] \
-        [list [scratch core.txt] 1.2 1e-6]] {
-        lassign [command settle.tcl {*}$arguments] code output errors
-        list $code [expr {$errors ne ""}] $output
+    set channel [open [scratch core_four.txt] w]
+    foreach row [meas::read_table [scratch core.txt]] {
+        puts $channel [join [lrange $row 0 1] "  "]\ \ [join [lrange $row 4 5] "  "]
     }
-} -result [lrepeat 6 {1 1 {}}]
+    close $channel
+    lappend runs [list [scratch core_four.txt] 1.2 {*}$::settle_edges] {4 columns where 8 are expected}
+
+    # Time columns that part
+    set lines [split [string trim [read_file [scratch core.txt]]] \n]
+    set row [regexp -all -inline {\S+} [lindex $lines 500]]
+    lset row 2 [expr {[lindex $row 2] + 1e-9}]
+    write_file [scratch core_times.txt] [join [lreplace $lines 500 500 [join $row "  "]] \n]\n
+    lappend runs [list [scratch core_times.txt] 1.2 {*}$::settle_edges] {time columns disagree}
+
+    # High band held from 41 to 61 us
+    write_settle [scratch core_same.txt] [lreplace $::settle_windows 28 29 0.0 0.0]
+    lappend runs [list [scratch core_same.txt] 1.2 {*}$::settle_edges] {mode stays hi}
+
+    # Band pin changes while mid holds the middle mode
+    write_settle [scratch core_band_only.txt] [lreplace $::settle_windows 38 39 1.2 1.2]
+    lappend runs [list [scratch core_band_only.txt] 1.2 {*}$::settle_edges] {mode stays mid}
+
+    # Band and mid pins between the rails
+    write_settle [scratch core_band_middle.txt] [lreplace $::settle_windows 18 18 0.6]
+    lappend runs [list [scratch core_band_middle.txt] 1.2 {*}$::settle_edges] {band pin reads 0.6 V}
+    write_settle [scratch core_mid_middle.txt] [lreplace $::settle_windows 29 29 0.6]
+    lappend runs [list [scratch core_mid_middle.txt] 1.2 {*}$::settle_edges] {mid pin reads 0.6 V}
+
+    # vcas still climbing after the core current has settled
+    write_settle [scratch core_slow_vcas.txt] [lreplace $::settle_windows 37 37 5e-6]
+    lappend runs [list [scratch core_slow_vcas.txt] 1.2 {*}$::settle_edges] {settle_mid_to_lo_us: vcas not settled}
+
+    # The same change twice
+    set windows [concat $::settle_windows {141e-6 161e-6 6e-3 0.6e-3 0.3e-6 1.0 0.77 1.0e-6 0.0 0.0}]
+    write_settle [scratch core_twice.txt] $windows
+    lappend runs [list [scratch core_twice.txt] 1.2 {*}$::settle_edges 161e-6] {two windows give settle_lo_to_hi_us}
+
+    lappend runs [list [scratch core.txt] 1.2 {*}[lrange $::settle_edges 0 end-1] 161e-6] {outside the data}
+    lappend runs [list [scratch core.txt] 1.2 1e-6] {usage}
+    lappend runs [list [scratch core.txt] -1.2 {*}$::settle_edges] {vdd must be positive}
+
+    lmap {arguments message} $runs {
+        lassign [command settle.tcl {*}$arguments] code output errors
+        list $code [string match *$message* $errors] $output
+    }
+} -result [lrepeat 13 {1 1 {}}]
 
 # Two readings: 40 mV between the pad with and without the tone with S = 1000 V/W is 40 uW, which from
 # -25 dBm is 11.02 dB. The one reading against the 0.204 V pedestal gives 11.99 dB.

@@ -1,12 +1,9 @@
 cascode-gate regulator loop gain by Tian's method
-.include ../cells/coil.sp
-.include ../cells/gailna_core.sp
-.include ../cells/lna_bias.sp
-.include ../cells/lna_buf.sp
+.include ../cells/gailna.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2 band_sel=1
+.param vdd=1.2 band_sel=1 mid_sel=0
 .param vi=1 ii=0
 .options method=gear reltol=1e-4
 
@@ -14,45 +11,35 @@ cascode-gate regulator loop gain by Tian's method
 vsup vdd 0 {vdd}
 vband band_drive 0 {band_sel*vdd}
 rband band_drive band 1k
-vmid mid_drive 0 0
+vmid mid_drive 0 {mid_sel*vdd}
 rmid mid_drive mid 1k
 vtest test_drive 0 0
 rtest test_drive test 1k
 
-* BLOCKS AS IN THE TOP CELL
-xcore rfin lg_out g s d rfout vbias vcas sel_lo lift_lo ibias_det det_p det_n vdd 0 gailna_core
-xlg lg_out g coil l=7.7n
-xls s 0 coil l=1.3n
-xld vdd d coil l=9.5n
-xbias band mid test vbias vcas sel_lo sel_hi sel_mid lift_lo test_on ibias_det ibias_buf vdd 0 lna_bias
-xbuf det_p det_n buf_out buf_out pad ibias_buf test_on vdd 0 lna_buf
-xwvbias vbias 0 cparasitic c=60f
-xwvcas vcas 0 cparasitic c=60f
-xwdetp det_p 0 cparasitic c=40f
-xwdetn det_n 0 cparasitic c=40f
-xwpad pad 0 cparasitic c=80f
+* TERMINATIONS
 rsrc rfin 0 50
 rload rfout 0 50
+xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 * LOOP BREAK
-* The loop is cut between the replica drain xbias.mir_d and the sense gate xbias.cas_sense. The
-* injection source sits across the feed resistor between them, which it overrides, so the resistor
-* carries no current of the loop. The first run injects a series voltage, the second a current
-* into the gate side.
-vinj xbias.cas_sense xbias.mir_d dc 0 ac {vi}
-iinj 0 xbias.cas_sense dc 0 ac {ii}
+* The loop is cut in the instance of the top cell, between the replica drain xdut.xbias.mir_d and
+* the sense gate xdut.xbias.cas_sense. The injection source sits across the feed resistor between
+* them, which it overrides, so the resistor carries no current of the loop. The first run injects
+* a series voltage, the second a current into the gate side.
+vinj xdut.xbias.cas_sense xdut.xbias.mir_d dc 0 ac {vi}
+iinj 0 xdut.xbias.cas_sense dc 0 ac {ii}
 
 .control
 op
 let vdd_dc=v(vdd)
-let vcas_dc=v(vcas)
-let sense_dc=v(xbias.mir_d)
-let target_dc=v(xbias.cas_target)
+let vcas_dc=v(xdut.vcas)
+let sense_dc=v(xdut.xbias.mir_d)
+let target_dc=v(xdut.xbias.cas_target)
 set op_run=$curplot
 ac dec 50 1 1e9
-let vout=v(xbias.mir_d)
-let vin=v(xbias.cas_sense)
+let vout=v(xdut.xbias.mir_d)
+let vin=v(xdut.xbias.cas_sense)
 set voltage_run=$curplot
 
 alterparam vi=0

@@ -105,3 +105,14 @@ slope: layout
 read-mismatch: layout
 	-signoff sim signoff/gailna.toml read_lo read_hi --corner ss_hot,ff_hot --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
 	tclsh tools/read_mismatch.tcl $(MISMATCH_OUT) 30 doc/read-mismatch.md ss_hot 1.08 ff_hot 1.08
+
+# Core-current sigma by device group over the mismatch set at tt, in each mode, outside CI
+.PHONY: budget
+BUDGET_JOBS ?= 4
+BUDGET_SETS := band_sel_1.0_mid_sel_0.0 band_sel_0.0_mid_sel_0.0 band_sel_0.0_mid_sel_1.0
+
+budget: layout
+	rm -rf build/budget
+	signoff sim signoff/gailna.toml headroom --corner tt --samples 30 --at band_sel=0,1 --at mid_sel=0,1 -j $(BUDGET_JOBS) --out build/budget > /dev/null
+	@for set in $(BUDGET_SETS); do echo "## $$set"; \
+	  tclsh tools/mismatch_budget.tcl build/budget/spec/headroom/tt_$${set}_sample_1 tools/bias_groups.txt core_ma 30 $(BUDGET_JOBS) build/budget/groups_$$set || exit 1; done

@@ -31,28 +31,34 @@ epd pair_d 0 xdut.d 0 1
 epc pair_c 0 xdut.vcas 0 1
 epg pair_g 0 xdut.g 0 1
 eps pair_s 0 xdut.s 0 1
-xsm2 pair_d pair_c pair_m 0 sg13_lv_nmos w=25u l=0.13u ng=5
-xsm1 pair_m pair_g pair_s 0 sg13_lv_nmos w=55u l=0.13u ng=11
+xsm2 pair_d pair_c pair_m 0 sg13_lv_nmos w=25u l=0.13u ng=5 mm_ok=0
+xsm1 pair_m pair_g pair_s 0 sg13_lv_nmos w=55u l=0.13u ng=11 mm_ok=0
 * The DC current from src_det reaches the buffer through xrfd and then xr1p, two equal rppd units, so
 * src_det lies as far above det_p as det_p above the buffer node inp (the same for src_rep and det_n).
 btd tail_det_d 0 v=2*v(xdut.det_p)-v(xdut.xbuf.inp)
 btr tail_rep_d 0 v=2*v(xdut.det_n)-v(xdut.xbuf.inn)
 etg tail_g 0 xdut.ibias_det 0 1
-xstd tail_det_d tail_g 0 0 sg13_lv_nmos w=8u l=8u ng=1
-xstr tail_rep_d tail_g 0 0 sg13_lv_nmos w=8u l=8u ng=1
+xstd tail_det_d tail_g 0 0 sg13_lv_nmos w=8u l=8u ng=1 mm_ok=0
+xstr tail_rep_d tail_g 0 0 sg13_lv_nmos w=8u l=8u ng=1 mm_ok=0
 
 * Each margin is Vds less the PSP saturation voltage vdss, both read from the device or its sense copy.
 * Devices held to the rule:
 *   core_mv: M1 and M2, through the copy of the pair
 *   det_mv: detector tails (xmtd1 xmtd2 on src_det, xmtr1 xmtr2 on src_rep)
-*   bias_mv: constant-gm loop (xgmp1 xgmpl xgmp2 xgmc1 xgmn1 xgms xgmc2 xgmn2 xgcp xgcn), mirror (xmirp0,
-*     xmirp0b, xmirpl, xmirp1 to xmirp12 in the low band only, xmirm1 to xmirm3 in the middle mode only,
-*     xmirc xmirn xmirs), regulator and target (as reg_mv, xtgtp), detector and buffer bias sources (xdetp xbufp)
-*   reg_mv: cascode-gate regulator (xcasa xcasb xcasmd xcasm xcasd xcass)
+*   bias_mv: constant-gm loop (xgmp1 xgmpl xgmp2 xgmc1 xgmn1 xgms xgmc2 xgmn2 xgcp xgcn), level-shift
+*     sinks (xshp xshd xgms xmirs), mirror units (xmirp0 to xmirp15, xmirpl, xmirp16 to xmirp27 in the low
+*     band only, xmirm1 to xmirm9 in the middle mode only), mirror fingers and their cascodes (group A
+*     always, group B in the middle and high modes, group C in the high band), regulator and target
+*     (as reg_mv, xtgtp), detector and buffer bias sources (xdetp xbufp)
+*   reg_mv: cascode-gate regulator (xcasa xcasb xcasmd xcasm, and the top device of each shunt stack,
+*     xcasd1 and xcass1)
 *   buf_mv: buffer bias (xmref xmsink xmpref xmtail), pair (xmpa xmna xmnb xmpb), load (as load_mv),
 *     output stage (xmout xmsrc)
 *   load_mv: buffer load mirror (xmla xmlb)
-* Not held: switches in triode by design (mode and test decoding, xmirsw, xmirswm, xtgtsw, xtgtswm, xbufsw,
+* Not held: the lower devices of the shunt stacks (xcasd2 to xcasd4, xcass2 to xcass4), which form one long
+* channel with the top device and sit in triode by design, the mirror groups outside their modes, whose
+* cascode gates are at vss, the cascode gate switches (xgateb*, xgatec*),
+* switches in triode by design (mode and test decoding, xmirsw, xmirswm, xtgtsw, xtgtswm, xbufsw,
 * xbufpd, xswtop, xpoff, xout1off, xpull), the start-up branch, whose sense and kick are logic levels once
 * the loop runs, and the switched mirror units outside their own mode, where their switch is off and they
 * carry no current.
@@ -91,7 +97,7 @@ foreach dev xcasa xcasb
     set reg_dev=$dev
   end
 end
-foreach dev xcasmd xcasm xcasd xcass
+foreach dev xcasmd xcasm xcasd1 xcass1
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss])
   if m < reg_mv
     let reg_mv=m
@@ -101,7 +107,7 @@ end
 
 let bias_mv=reg_mv
 set bias_dev=$reg_dev
-foreach dev xgmp1 xgmpl xgmp2 xgcp xmirp0 xmirp0b xmirpl xtgtp xdetp xbufp
+foreach dev xgmp1 xgmpl xgmp2 xgcp xshp xmirp0 xmirp1 xmirp2 xmirp3 xmirp4 xmirp5 xmirp6 xmirp7 xmirp8 xmirp9 xmirp10 xmirp11 xmirp12 xmirp13 xmirp14 xmirp15 xmirpl xtgtp xdetp xbufp
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
   if m < bias_mv
     let bias_mv=m
@@ -109,7 +115,7 @@ foreach dev xgmp1 xgmpl xgmp2 xgcp xmirp0 xmirp0b xmirpl xtgtp xdetp xbufp
   end
 end
 if band_lo_on > 0.5
-  foreach dev xmirp1 xmirp2 xmirp3 xmirp4 xmirp5 xmirp6 xmirp7 xmirp8 xmirp9 xmirp10 xmirp11 xmirp12
+  foreach dev xmirp16 xmirp17 xmirp18 xmirp19 xmirp20 xmirp21 xmirp22 xmirp23 xmirp24 xmirp25 xmirp26 xmirp27
     let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
     if m < bias_mv
       let bias_mv=m
@@ -118,7 +124,7 @@ if band_lo_on > 0.5
   end
 end
 if mid_on > 0.5
-  foreach dev xmirm1 xmirm2 xmirm3
+  foreach dev xmirm1 xmirm2 xmirm3 xmirm4 xmirm5 xmirm6 xmirm7 xmirm8 xmirm9
     let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
     if m < bias_mv
       let bias_mv=m
@@ -126,11 +132,29 @@ if mid_on > 0.5
     end
   end
 end
-foreach dev xgmc1 xgmn1 xgms xgmc2 xgmn2 xgcn xmirc xmirn xmirs
+foreach dev xgmc1 xgmn1 xgms xgmc2 xgmn2 xgcn xshd xmirs xmirca1 xmirca2 xmirca3 xmirca4 xmirna1 xmirna2 xmirna3 xmirna4
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss])
   if m < bias_mv
     let bias_mv=m
     set bias_dev=$dev
+  end
+end
+if band_lo_on < 0.5
+  foreach dev xmircb1 xmircb2 xmircb3 xmircb4 xmircb5 xmircb6 xmircb7 xmirnb1 xmirnb2 xmirnb3 xmirnb4 xmirnb5 xmirnb6 xmirnb7
+    let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss])
+    if m < bias_mv
+      let bias_mv=m
+      set bias_dev=$dev
+    end
+  end
+end
+if band_lo_on < 0.5 and mid_on < 0.5
+  foreach dev xmircc1 xmircc2 xmircc3 xmircc4 xmircc5 xmirnc1 xmirnc2 xmirnc3 xmirnc4 xmirnc5
+    let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss])
+    if m < bias_mv
+      let bias_mv=m
+      set bias_dev=$dev
+    end
   end
 end
 
@@ -158,8 +182,9 @@ end
 let out_mv=1000*(@n.xdut.xbuf.xmout.nsg13_lv_nmos[vds]-@n.xdut.xbuf.xmout.nsg13_lv_nmos[vdss])
 
 * The loop must run, with the replica drain on its target and vcas below vdd, or the margins are not the working ones.
-* The pair copy must carry an eighth of the core current, or it no longer matches the core.
-if core_ma > 0.3 and abs(error) < 0.03 and room > 0.005 and abs(copy_ratio-1) < 0.01
+* The pair copy must carry an eighth of the core current within 5%, or it no longer matches the core. The
+* copies hold no mismatch of their own, so over the mismatch set they stand for the nominal pair.
+if core_ma > 0.3 and abs(error) < 0.03 and room > 0.005 and abs(copy_ratio-1) < 0.05
   print core_mv
   echo limiting core device $core_dev
   print m1_mv

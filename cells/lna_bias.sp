@@ -27,26 +27,31 @@ xteston_p test_on test_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as the band in
 xteston_n test_on test_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as the band inverter
 
 * CONSTANT GM LOOP
-* The diode of xgmn1 is closed through a level shift, so that its cascode xgmc1 sits between gm_top and gm_d1
-* rather than under the gate voltage of xgmn1, which at ff and 85 C is too low to hold both in saturation.
+* The gm pair is long, because at L=0.13 the 2 nm per-instance length spread moves the threshold by about 4 mV
+* as well as the area term. With both long the loop current still follows 1/R and the pmos units carry it.
+* The diode of xgmn1 is closed through a source follower, so that its cascode xgmc1 sits between gm_top and gm_d1.
+* The follower takes its current from vdd, so no level-shift current leaves the diode and its sink need not match.
 xgmp1 gm_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ pmos unit, l=3u for supply rejection, W/L 16 keeps vgp high enough for xgmc2
-xgmpl gm_top gm_pgate vdd vdd sg13_lv_pmos w=6u l=3u ng=1 $ 1/8 unit, returns the current that xgms draws from the diode
 xgmp2 gm_pgate gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ diode of every pmos unit in the block
-xgmc1 gm_top gm_cas gm_d1 vss sg13_lv_nmos w=5u l=0.5u ng=1 $ holds xgmn1 near M1's drain voltage
-xgmn1 gm_d1 gm_gate vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ gm device, 1/44 of M1 at M1's high-band current density
-xgml gm_top gm_gate vss rppd w=0.5u l=165u $ 85 kohm at 1/8 unit, gm_top sits 0.14 to 0.17 V above gm_gate
-xgmlc gm_top gm_gate cap_cmim w=20u l=20u $ 0.6 pF, closes the diode directly above the loop's bandwidth
-xgms gm_gate gm_gate vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ 1/8 of xgmn1, draws the level-shift current
+xgmc1 gm_top gm_cas gm_d1 vss sg13_lv_nmos w=5u l=0.5u ng=1 $ cascode of xgmn1
+xgmn1 gm_d1 gm_gate vss vss sg13_lv_nmos w=40u l=4u ng=4 $ gm device, 160 um2 for 0.3 mV threshold sigma
+xgmf vdd gm_top gm_gate vss sg13_lv_nmos w=0.6u l=2u ng=1 $ follower, its Vgs lifts gm_top clear of xgmc1 when fast and hot
+xgms gm_gate shift_d vss vss sg13_lv_nmos w=2.8u l=0.7u ng=1 $ follower sink, copy of xshd
 xgmc2 gm_pgate gm_cas gm_d2 vss sg13_lv_nmos w=10u l=1u ng=2 $ long, so the supply-following vgp barely moves gm_d2
-xgmn2 gm_d2 gm_gate gm_src vss sg13_lv_nmos w=40u l=0.13u ng=8 $ four gm devices, loop ratio 4
-xgmr gm_src vss vss rppd w=2u l=23.2u $ 3.0 kohm sets the unit current near 18 uA, M1 at 0.8 mA in the high band
+xgmn2 gm_d2 gm_gate gm_src vss sg13_lv_nmos w=160u l=4u ng=16 $ four gm devices, loop ratio 4
+xgmr gm_src gm_srl vss rppd w=2u l=14.3u $ rppd half
+xgmrs gm_srl vss vss rsil w=1u l=264u $ rsil half
 xgcp gm_cas gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ one unit into the loop cascode bias
 xgcn gm_cas gm_cas gm_casr vss sg13_lv_nmos w=5u l=0.5u ng=1 $ copy of xgmc1, so gm_d1 follows gm_casr
-xgcr1 gm_casr gm_cr1 vss rppd w=2u l=23.2u $ xgmr units, 4.2 of them put gm_casr near 0.22 V
+xgcr1 gm_casr gm_cr1 vss rppd w=2u l=23.2u $ 3 kohm units, 4.7 of them put gm_casr near 0.24 V
 xgcr2 gm_cr1 gm_cr2 vss rppd w=2u l=23.2u $ xgmr unit
 xgcr3 gm_cr2 gm_cr3 vss rppd w=2u l=23.2u $ xgmr unit
 xgcr4 gm_cr3 gm_cr4 vss rppd w=2u l=23.2u $ xgmr unit
-xgcr5 gm_cr4 vss vss rppd w=2u l=4.6u $ fifth of a unit
+xgcr5 gm_cr4 vss vss rppd w=2u l=16.2u $ 0.7 of a unit, gm_d2 clear of xgmn2's saturation voltage when slow and hot
+
+* LEVEL-SHIFT SINKS
+xshp shift_d gm_pgate vdd vdd sg13_lv_pmos w=6u l=3u ng=1 $ 1/8 unit, matched to the return xmirpl
+xshd shift_d shift_d vss vss sg13_lv_nmos w=2.8u l=0.7u ng=1 $ 2 um2, short enough to keep a threshold that holds the diode clear of its saturation voltage
 
 * START-UP
 * The kick sense mirrors the loop pmos, so it reads zero current even when gm_gate has floated up with the loop cascodes off.
@@ -68,36 +73,108 @@ xsucap su_sense vss cap_cmim w=8u l=8u $ 96 fF
 xsukcap su_kick vss cap_cmim w=8u l=8u $ 96 fF
 xsucas vcas su_sense vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds vcas at vdd until the loop runs
 
-* BAND-STEPPED MIRROR
-* The units feed mir_top, which closes the mirror diode onto vbias through a level shift. A cascode on the
-* diode under vbias itself does not fit at ff and 85 C, where vbias is lowest and the drain target highest.
-xmirp0 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit always on
-xmirp0b mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ second unit, two put M1 near 1.6 mA in the high band for gain
+* MODE-STEPPED MIRROR
+* 23.5 units feed mir_top in every mode, a few more in the middle and low modes, and the mode sets how many
+* fingers of the mirror take them.
+* Each finger is a copy of one finger of M1 (5/0.13 um), so the mirror runs at M1's density in each mode and
+* spreads the per-instance length error over many instances. The high band, with the highest gm/Id in M1,
+* takes the widest mirror. The replica drain of the always-on group is the regulator's sense.
+xmirp0 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ 23.5 units always on, 415 uA
+xmirp1 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp2 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp3 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp4 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp5 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp6 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp7 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp8 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp9 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp10 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp11 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp12 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp13 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp14 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp15 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp16 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp17 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp18 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp19 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp20 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp21 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp22 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
+xmirp23 mir_top gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit
 xmirpl mir_top gm_pgate vdd vdd sg13_lv_pmos w=6u l=3u ng=1 $ 1/8 unit, returns the current that xmirs draws from vbias
-xmirp1 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ twelve switched units, 14 in all for the low band
-xmirp2 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp3 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp4 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp5 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp6 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp7 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp8 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp9 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp10 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp11 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-xmirp12 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ switched unit
-* Twelve switched units on top of two give a step near 6.5 in M1's current, short of the unit ratio of 7, because the source loss of LS and M2's lower drain resistance move M1 apart from xmirn in the two bands.
-xmirsw mir_top lo_n mir_lo vdd sg13_lv_pmos w=120u l=0.13u ng=24 $ drops about 10 mV at 240 uA, mir_lo goes to vdd when off
-xmirm1 mir_mid gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ three switched units for the middle mode, five in all
-xmirm2 mir_mid gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ middle-mode unit
-xmirm3 mir_mid gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ middle-mode unit
-xmirswm mir_top mid_n mir_mid vdd sg13_lv_pmos w=30u l=0.13u ng=6 $ a quarter of xmirsw for a quarter of its current
-xmirc mir_top vcas mir_d vss sg13_lv_nmos w=5u l=0.13u ng=1 $ replica of M2, 1/40
-xmirn mir_d vbias vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ mirror device, copy of M1, 1/44
-xmirl mir_top vbias vss rppd w=0.5u l=107u $ 55 kohm at 1/8 unit, mir_top sits 0.09 to 0.15 V above vbias, enough for xmirc and not too much for the units
+xmirlo1 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ four units more in the low band, M1 near 10.2 mA
+xmirlo2 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ low-band unit
+xmirlo3 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ low-band unit
+xmirlo4 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ low-band unit
+xmirsw mir_top lo_n mir_lo vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ drops about 10 mV at 70 uA, mir_lo goes to vdd when off
+xmirm1 mir_mid gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ one unit more in the middle mode, M1 near 3.6 mA
+xmirswm mir_top mid_n mir_mid vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ a quarter of xmirsw for a quarter of its current
+xmirl mir_top vbias vss rppd w=0.5u l=107u $ 55 kohm at 1/8 unit, mir_top sits 0.09 to 0.15 V above vbias
 xmirlc mir_top vbias cap_cmim w=20u l=20u $ 0.6 pF, closes the diode directly above the loop's bandwidth
-xmirs vbias gm_gate vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1 $ 1/8 of xgmn1, draws the level-shift current
+xmirs vbias shift_d vss vss sg13_lv_nmos w=2.8u l=0.7u ng=1 $ level-shift sink, copy of xshd
 xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbias
+* Group A, four fingers, on in every mode: 1/22 of M1 in the low band
+xmirca1 mir_top vcas mir_d vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ share of one M2 finger, M2/M1 = 200/440
+xmirca2 mir_top vcas mir_d vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmirca3 mir_top vcas mir_d vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmirca4 mir_top vcas mir_d vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmirna1 mir_d vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ copy of one M1 finger
+xmirna2 mir_d vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirna3 mir_d vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirna4 mir_d vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+* Group B, seven fingers, on in the middle and high modes: eleven in all, 1/8 of M1 near 3.6 mA in the middle mode
+xmircb1 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode, gate switched with the mode
+xmircb2 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircb3 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircb4 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircb5 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircb6 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircb7 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmirnb1 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnb2 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnb3 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnb4 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnb5 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnb6 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnb7 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+* Group C, thirteen fingers, on in the high band: 24 in all, 1/3.7 of M1 near 1.6 mA
+xmircc1 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode, gate switched with the mode
+xmircc2 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc3 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc4 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc5 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc6 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc7 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc8 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc9 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc10 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc11 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc12 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc13 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmirnc1 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc2 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc3 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc4 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc5 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc6 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc7 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc8 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc9 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc10 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc11 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc12 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+xmirnc13 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
+* An off group's cascode gate is pulled to vss, so its fingers take no current and their drains sit at vss.
+xgateb_n cas_b lo_n vcas vss sg13_lv_nmos w=1u l=0.13u ng=1 $ passes vcas to group B, no DC current
+xgateb_p cas_b sel_lo vcas vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pmos half, passes vcas above the nmos half's reach
+xgateb_off cas_b sel_lo vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ group B off in the low band
+xhin_p hi_n sel_hi vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ complement of sel_hi for group C
+xhin_n hi_n sel_hi vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives internal gates only
+xgatec_n cas_c sel_hi vcas vss sg13_lv_nmos w=1u l=0.13u ng=1 $ passes vcas to group C
+xgatec_p cas_c hi_n vcas vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ pmos half
+xgatec_off cas_c hi_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ group C off outside the high band
 
 * CASCODE GATE REGULATOR
 * In the low band at ss and 1.08 V, vcas sits only 40 to 50 mV below vdd, where no pull-up transistor stays saturated.
@@ -110,8 +187,16 @@ xcasa cas_mir cas_sense cas_tail cas_tail sg13_lv_pmos w=4u l=2u ng=1 $ pmos pai
 xcasb cas_ref cas_target cas_tail cas_tail sg13_lv_pmos w=4u l=2u ng=1 $ matched to xcasa
 xcasmd cas_mir cas_mir vss vss sg13_lv_nmos w=4.5u l=3u ng=1 $ pair load, l=3u keeps enough threshold that the diode stays clear of its saturation voltage when fast and hot
 xcasm cas_ref cas_mir vss vss sg13_lv_nmos w=4.5u l=3u ng=1 $ its output resistance sets most of the loop gain
-xcasd cas_ref cas_ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 50 nA to 1 uA, short for a high threshold, holds cas_ref above xcasm's saturation voltage
-xcass vcas cas_ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ shunt, 1:1 with xcasd
+* The shunt and its diode run at 50 nA to 1 uA and need the high threshold of L=0.13, so each is a stack of four
+* short devices with one gate, which keeps that threshold and spreads the threshold error over four instances.
+xcasd1 cas_ref cas_ref cas_rd1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ diode stack, four times the width of one 0.3/0.13 device over four lengths
+xcasd2 cas_rd1 cas_ref cas_rd2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ diode stack
+xcasd3 cas_rd2 cas_ref cas_rd3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ diode stack
+xcasd4 cas_rd3 cas_ref vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ diode stack, holds cas_ref above xcasm's saturation voltage
+xcass1 vcas cas_ref cas_rs1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ shunt stack, 1:1 with the diode stack
+xcass2 cas_rs1 cas_ref cas_rs2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ shunt stack
+xcass3 cas_rs2 cas_ref cas_rs3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ shunt stack
+xcass4 cas_rs3 cas_ref vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ shunt stack
 xcasr1 vdd cas_pu vss rppd w=0.5u l=672u $ pull-up unit, 345 kohm
 xcasr2 cas_pu vcas vss rppd w=0.5u l=672u $ 690 kohm in all puts the vcas pole near 100 kHz
 xcascap vcas vss cap_cmim w=36u l=36u $ 1.9 pF, dominant pole of the regulator and RF ground for M2's gate

@@ -1136,6 +1136,45 @@ tcltest::test mismatch-3 {a missing sample, a garbled figure, an unknown corner 
     lappend results [lindex [mismatch_record $run ss_hot] 0]
 } -result {1 1 1 1}
 
+# MISMATCH BUDGET
+
+source [file join $root tools mismatch_budget.tcl]
+
+tcltest::test budget-1 {sigma over mean of a known set, unequal values in both orders} -body {
+    set misses {}
+    foreach values {{9.0 10.0 11.0 14.0} {14.0 11.0 10.0 9.0}} {
+        lassign [budget::stats $values] mean sigma percent
+        lappend misses {*}[miss mean $mean 11.0 1e-9]
+        lappend misses {*}[miss sigma $sigma 2.160247 1e-6]
+        lappend misses {*}[miss percent $percent 19.63861 1e-4]
+    }
+    set misses
+} -result {}
+
+tcltest::test budget-2 {devices outside the group lose their mismatch, those inside and the capacitors keep it} -body {
+    set text [read_file [case budget_cells.spice]]
+    set groups [budget::read_groups [case budget_groups.txt]]
+    set out [budget::netlist_for $text [dict get $groups pair]]
+    list [regexp -line {^xa .* mm_ok=0$} $out] [regexp -line {^xb .*mm_ok=0} $out] \
+        [regexp -line {^xload .* mm_ok=0$} $out] [regexp -line {^xcap .*mm_ok} $out] \
+        [regexp -line {^x1 .* mm_ok=0$} $out]
+} -result {0 0 1 0 1}
+
+tcltest::test budget-3 {a seed is replaced once, and a deck with none or two fails} -body {
+    list [budget::with_seed ".option seed=1 reltol=1e-4\n.end" 17] \
+        [fails {budget::with_seed ".option reltol=1e-4" 2}] \
+        [fails {budget::with_seed ".option seed=1\n.option seed=2" 2}]
+} -result [list ".option seed=17 reltol=1e-4\n.end" failed failed]
+
+tcltest::test budget-4 {a missing or garbled figure, a group file without instances and one sample fail} -body {
+    list [fails {budget::figure_in "core_ma = 1.5" bias_mv}] \
+        [fails {budget::figure_in "core_ma = abc" core_ma}] \
+        [budget::figure_in "x\n core_ma = 1.5e-3\n" core_ma] \
+        [fails {budget::read_groups [case budget_groups_bad.txt]}] \
+        [fails {budget::read_groups [case missing_groups.txt]}] \
+        [fails {budget::stats {1.0}}]
+} -result {failed failed 0.0015 failed failed failed}
+
 # SUMMARY
 
 set passed $tcltest::numTests(Passed)

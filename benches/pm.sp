@@ -25,8 +25,8 @@ xbuf det_p det_n out fb pad ibias_buf test_on vdd 0 lna_buf
 cpad pad 0 {cload}
 
 * LOOP BREAK
-* The loop is cut between out and fb, inside the isolation resistor, so the pad and its load
-* stay on the loop. The first run injects a series voltage, the second a current into fb, and
+* The loop is cut between out and fb, ahead of the isolation resistor and the fast-path capacitor,
+* so both feedback paths, the pad and its load stay on the loop. The first run injects a series voltage, the second a current into fb, and
 * the two give the loop gain with both sides of the cut loaded.
 vinj fb out dc 0 ac {vi}
 iinj 0 fb dc 0 ac {ii}
@@ -56,8 +56,8 @@ let loop_deg=cph(loop)*180/pi
 meas ac ugf when loop_db=0
 meas ac phase_ugf find loop_deg at=ugf
 
-* The pad must sit near the pedestal k = 1/4 and on the loop output, with no current in the
-* isolation resistor, or the operating point is not the working one.
+* The pad must sit near the pedestal k = 1/4 and on the loop output, with only the gain network's
+* current in the isolation resistor, or the operating point is not the working one.
 let ratio={$op_run}.pad_dc/{$op_run}.vdd_dc
 let drop=abs({$op_run}.pad_dc-{$op_run}.out_dc)
 if ratio > 0.15 and ratio < 0.35 and drop < 1e-3

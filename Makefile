@@ -94,7 +94,10 @@ model-records: model
 .PHONY: slope read-mismatch
 SLOPE_RUN := $(SIGNOFF_OUT)/slope/spec/slope/tt
 MISMATCH_OUT := $(SIGNOFF_OUT)/read-mismatch
+MISMATCH_CROSSING_OUT := $(SIGNOFF_OUT)/read-mismatch-crossing
 MISMATCH_JOBS ?= 3
+MISMATCH_SAMPLES ?= 30
+MISMATCH_RECORD ?= doc/read-mismatch.md
 
 # The slope bench of signoff/gailna.toml makes the runs, and its points are refitted and published.
 slope: layout
@@ -102,6 +105,9 @@ slope: layout
 	tclsh meas/slope.tcl $(SLOPE_RUN)/points.txt benches/slope.inc
 	mkdir -p build/slope && cp $(SLOPE_RUN)/points.txt build/slope/points.txt
 
+# ff, 1.08 V, 85 C with bcs passives is a crossing, so its samples come from the crossings file.
 read-mismatch: layout
-	-signoff sim signoff/gailna.toml read_lo read_hi --corner ss_hot,ff_hot --samples 30 -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
-	tclsh tools/read_mismatch.tcl $(MISMATCH_OUT) 30 doc/read-mismatch.md ss_hot 1.08 ff_hot 1.08
+	-signoff sim signoff/gailna.toml read_lo read_hi --corner ss_hot,ff_hot --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_OUT)
+	-signoff sim crossings/crossings.toml read_lo read_hi --corner ff_1v08_hot_bcs --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) --out $(MISMATCH_CROSSING_OUT)
+	tclsh tools/read_mismatch.tcl $(MISMATCH_OUT) $(MISMATCH_SAMPLES) $(MISMATCH_RECORD) ss_hot 1.08 ff_hot 1.08 \
+	  --crossings $(MISMATCH_CROSSING_OUT) ff_1v08_hot_bcs 1.08

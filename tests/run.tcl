@@ -1062,6 +1062,36 @@ tcltest::test mismatch-3 {a missing sample, a garbled figure, an unknown corner 
     lappend results [lindex [mismatch_record $run ss_hot] 0]
 } -result {1 1 1 1}
 
+tcltest::test mismatch-4 {a crossing read from its own runs, with the limits of the crossings file} -body {
+    set run [scratch mismatch_main]
+    set crossing [scratch mismatch_crossing]
+    write_mismatch_run $run ff_hot {0.1 0.2 -0.3} {0.1 0.2 0.3}
+    write_mismatch_run $crossing ff_1v08_hot_bcs {-2.6 -2.2 -1.0} {-1.0 -2.2 -0.4}
+    lassign [mismatch_record $run ff_hot 1.08 --crossings $crossing ff_1v08_hot_bcs 1.08] status text
+    set section [string range $text [string first "## ff_1v08_hot_bcs, 1.08 V" $text] end]
+    list $status \
+        [regexp {signoff/gailna.toml read_lo read_hi --corner ff_hot --samples 3` and `signoff sim crossings/crossings.toml read_lo read_hi --corner ff_1v08_hot_bcs --samples 3`} $text] \
+        [lrange [record_row $section 0.95 "one reading"] 10 11] \
+        [lrange [record_row $section 0.95 "two readings"] 10 11] \
+        [lrange [record_row $section 2.0 "two readings"] 3 4] \
+        [lindex [record_row $text 0.95 "one reading"] 11]
+} -result {0 1 {2.5 1} {1.0 2} {1.100 2} 0}
+
+tcltest::test mismatch-5 {an unknown crossing, a crossing at the wrong supply, runs in the wrong folder and a bare flag exit 1} -body {
+    set results {}
+    set run [scratch mismatch_crossing_bad]
+    write_mismatch_run $run ss_hot {0.1 0.2 0.3} {0.1 0.2 0.3}
+    write_mismatch_run $run ff_1v08_hot_bcs {0.1 0.2 0.3} {0.1 0.2 0.3}
+    set empty [scratch mismatch_crossing_empty]
+    file mkdir $empty
+    lappend results [lindex [mismatch_record $run ss_hot 1.08 --crossings $run nokit_1v08_hot_bcs 1.08] 0]
+    lappend results [lindex [mismatch_record $run ss_hot 1.08 --crossings $run ff_1v08_hot_bcs 1.32] 0]
+    lappend results [lindex [mismatch_record $run ss_hot 1.08 --crossings $empty ff_1v08_hot_bcs 1.08] 0]
+    lappend results [lindex [mismatch_record $run ss_hot 1.08 --crossings $run] 0]
+    lappend results [lindex [mismatch_record $run ss_hot 1.08 ff_1v08_hot_bcs 1.08] 0]
+    lappend results [lindex [mismatch_record $run ss_hot 1.08 --crossings $run ff_1v08_hot_bcs 1.08] 0]
+} -result {1 1 1 1 1 0}
+
 # SUMMARY
 
 set passed $tcltest::numTests(Passed)

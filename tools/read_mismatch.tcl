@@ -1,18 +1,101 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] meas meas.tcl]
 
-set usage "usage: tclsh tools/read_mismatch.tcl RUN_DIR SAMPLES OUT_FILE CORNER VDD \[CORNER VDD ...\]"
-if {[llength $argv] < 5 || [llength $argv] % 2 == 0} {
+set usage "usage: tclsh tools/read_mismatch.tcl RUN_DIR SAMPLES OUT_FILE CORNER VDD \[CORNER VDD ...\] \[--crossings RUN_DIR CORNER VDD \[CORNER VDD ...\]\]"
+set split [lsearch -exact $argv --crossings]
+set main [expr {$split < 0 ? $argv : [lrange $argv 0 [expr {$split - 1}]]}]
+set crossing [expr {$split < 0 ? {} : [lrange $argv [expr {$split + 1}] end]}]
+if {[llength $main] < 5 || [llength $main] % 2 == 0
+        || ($split >= 0 && ([llength $crossing] < 3 || [llength $crossing] % 2 == 0))} {
     puts stderr $usage
     exit 1
 }
-set run [lindex $argv 0]
-set count [lindex $argv 1]
-set out_file [lindex $argv 2]
-set corners [lrange $argv 3 end]
+set run [lindex $main 0]
+set count [lindex $main 1]
+set out_file [lindex $main 2]
 set root [file dirname [file dirname [file normalize [info script]]]]
+set crossings_file [file join $root crossings crossings.toml]
 set limits {tt 1.5 ss_hot 2.5 ss_cold 2.5 ff_cold 2.5 ff_hot 2.5}
 set two_limit 1.0
 set bands {read_lo 0.95 read_hi 2.0}
+
+# Corner, supply, run folder, configuration and limits of each section
+set sections {}
+foreach {corner vdd} [lrange $main 3 end] {
+    lappend sections [dict create corner $corner vdd $vdd run $run config signoff/gailna.toml]
+}
+foreach {corner vdd} [lrange $crossing 1 end] {
+    lappend sections [dict create corner $corner vdd $vdd run [lindex $crossing 0] \
+        config crossings/crossings.toml]
+}
+
+# Tables of a TOML file, each a dict of its keys with the table's header as _table. Every line
+# must be a comment, a header or a one-line key = value; a quoted value loses its quotes.
+proc toml_tables {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set tables {}
+    set table {_table {}}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[+([\w.]+)\]+$} $line -> header]} {
+            lappend tables $table
+            set table [dict create _table $header]
+        } elseif {[regexp {^(\w+) = "([^"]*)"$} $line -> key value]
+                || [regexp {^(\w+) = (\S.*)$} $line -> key value]} {
+            dict set table $key $value
+        } else {
+            error "$path:$number: unparsed line: $line"
+        }
+    }
+    lappend tables $table
+}
+
+# Supply and one- and two-reading limits of each bench at a crossing, from the crossings file
+proc crossing_limits {path corner} {
+    set tables [toml_tables $path]
+    set vdd ""
+    foreach table $tables {
+        if {[dict get $table _table] eq "corner" && [dict exists $table name]
+                && [dict get $table name] eq $corner && [dict exists $table vdd]} {
+            set vdd [meas::number "vdd of $corner" [dict get $table vdd]]
+        }
+    }
+    if {$vdd eq ""} {
+        error "$path: no crossing $corner"
+    }
+    set found [dict create vdd $vdd]
+    foreach table $tables {
+        if {[dict get $table _table] ne "spec" || ![dict exists $table figure]
+                || ![dict exists $table max]} {
+            continue
+        }
+        # A row held to some corners, some parameters or samples is not the crossing's nominal row
+        if {[llength [dict keys $table corners]] + [llength [dict keys $table at]]
+                + [llength [dict keys $table samples]] + [llength [dict keys $table stretch]] > 0} {
+            continue
+        }
+        if {[regexp {^(read_lo|read_hi)\.(err_db|err_two_db)$} [dict get $table figure] -> bench figure]} {
+            dict set found $bench $figure [meas::number "max of [dict get $table name]" [dict get $table max]]
+        }
+    }
+    foreach bench {read_lo read_hi} {
+        foreach figure {err_db err_two_db} {
+            if {![dict exists $found $bench $figure]} {
+                error "$path: no row of $bench.$figure"
+            }
+        }
+    }
+    return $found
+}
 
 proc figures {path} {
     if {![file isfile $path]} {
@@ -66,12 +149,31 @@ try {
         error "SAMPLES must be an integer of 2 or more"
     }
     set slope [meas::read_slope [file join $root benches slope.inc]]
-    foreach {corner vdd} $corners {
-        meas::number vdd $vdd
-        if {![dict exists $limits $corner]} {
-            error "no read limit for corner $corner"
+    set checked {}
+    foreach section $sections {
+        set corner [dict get $section corner]
+        set vdd [meas::number vdd [dict get $section vdd]]
+        if {$corner in [lmap done $checked {dict get $done corner}]} {
+            error "corner $corner is given twice"
         }
+        if {[dict get $section config] eq "signoff/gailna.toml"} {
+            if {![dict exists $limits $corner]} {
+                error "no read limit for corner $corner"
+            }
+            foreach bench {read_lo read_hi} {
+                dict set section limit $bench err_db [dict get $limits $corner]
+                dict set section limit $bench err_two_db $two_limit
+            }
+        } else {
+            set found [crossing_limits $crossings_file $corner]
+            if {abs([dict get $found vdd] - $vdd) > 1e-9} {
+                error "crossing $corner runs at [dict get $found vdd] V, not $vdd V"
+            }
+            dict set section limit [dict remove $found vdd]
+        }
+        lappend checked $section
     }
+    set sections $checked
 } on error message {
     puts stderr $message
     exit 1
@@ -81,10 +183,11 @@ try {
 # A sample without a result is recorded as missing and makes the run fail after the document is written.
 set missing 0
 set results {}
-foreach {corner vdd} $corners {
+foreach section $sections {
+    set corner [dict get $section corner]
     dict for {bench frequency} $bands {
         for {set sample 1} {$sample <= $count} {incr sample} {
-            set path [file join $run spec $bench ${corner}_sample_$sample post.log]
+            set path [file join [dict get $section run] spec $bench ${corner}_sample_$sample post.log]
             if {[catch {figures $path} values]} {
                 puts stderr $values
                 dict set results $corner $bench $sample {}
@@ -97,15 +200,24 @@ foreach {corner vdd} $corners {
 }
 
 # DOCUMENT
-set names [dict keys [dict create {*}$corners]]
+set commands {}
+foreach config {signoff/gailna.toml crossings/crossings.toml} {
+    set names [lmap section $sections {
+        expr {[dict get $section config] eq $config ? [dict get $section corner] : [continue]}
+    }]
+    if {[llength $names]} {
+        lappend commands "`signoff sim $config read_lo read_hi --corner [join $names ,] --samples $count`"
+    }
+}
 set lines {}
-lappend lines "Generated by make read-mismatch (tools/read_mismatch.tcl) from `signoff sim signoff/gailna.toml read_lo read_hi --corner [join $names ,] --samples $count` on the extracted core. Do not edit."
+lappend lines "Generated by make read-mismatch (tools/read_mismatch.tcl) from [join $commands " and "] on the extracted core. Do not edit."
 lappend lines ""
 lappend lines "# Test read over the mismatch set"
 lappend lines ""
 lappend lines "Each sample is one mismatch draw with its own seed, read with the published slope S = [format %.5g [dict get $slope S]] V/W and k = [format %.5g [dict get $slope k]]. The one-reading error is the gain read as (V_on - k vdd) / (S P_in) less the transistor S21, and the two-reading error the gain read as (V_on - V_off) / (S P_in) less S21. The signed error is read less S21. The reading is V_on less k vdd."
-foreach {corner vdd} $corners {
-    set limit [dict get $limits $corner]
+foreach section $sections {
+    set corner [dict get $section corner]
+    set vdd [dict get $section vdd]
     lappend lines ""
     lappend lines "## $corner, $vdd V"
     lappend lines ""
@@ -113,7 +225,9 @@ foreach {corner vdd} $corners {
     lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
     dict for {bench frequency} $bands {
         set pedestal [expr {[dict get $slope k] * $vdd}]
-        foreach {procedure gain_name error_name row_limit} [list one gain_read_db err_db $limit two gain_two_db err_two_db $two_limit] {
+        set one_limit [dict get $section limit $bench err_db]
+        set two_limit [dict get $section limit $bench err_two_db]
+        foreach {procedure gain_name error_name row_limit} [list one gain_read_db err_db $one_limit two gain_two_db err_two_db $two_limit] {
             set errors {}
             set signed {}
             set readings {}
@@ -158,7 +272,7 @@ foreach {corner vdd} $corners {
                 append row " no result | | | |"
                 continue
             }
-            set mark [expr {[dict get $values err_db] > $limit ? " (over)" : ""}]
+            set mark [expr {[dict get $values err_db] > [dict get $section limit $bench err_db] ? " (over)" : ""}]
             set two ""
             if {[dict exists $values err_two_db]} {
                 set two [format %.3f [dict get $values err_two_db]]
@@ -175,6 +289,6 @@ puts $channel [join $lines \n]
 close $channel
 
 if {$missing} {
-    puts stderr "$missing of [expr {[llength $corners] * $count}] runs gave no result"
+    puts stderr "$missing of [expr {[llength $sections] * [dict size $bands] * $count}] runs gave no result"
     exit 1
 }

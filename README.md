@@ -90,7 +90,7 @@ These targets run outside CI, and each writes a record that is committed:
 | Target | Runs | Record |
 |---|---|---|
 | `make slope` | the slope bench at tt on the extracted core | benches/slope.inc (S and k), and its points in build/slope/points.txt |
-| `make read-mismatch` | read_lo and read_hi with 30 mismatch samples at ss_hot and at ff_hot, one- and two-reading errors | doc/read-mismatch.md |
+| `make read-mismatch` | read_lo and read_hi with 30 mismatch samples at ss_hot, at ff_hot and at the crossing ff_1v08_hot_bcs (from the crossings file), one- and two-reading errors; `MISMATCH_SAMPLES` and `MISMATCH_RECORD` give a shorter trial its own count and file | doc/read-mismatch.md |
 | `make model-records` | the model bench at tt, then two-tone IIP3 and 1 dB compression at the band edges and centres, and a 2^16-point two-tone spectrum in each mode, on the model | doc/model-records.md |
 | `make plots` | the S-parameter and NF sweeps of the extracted core, then the datasheet plots (`PLOTS=detector`, `read_corners`, `read_mismatch` or `spectrum` draw the others from the runs above, with `PLOT_ARGS` naming their inputs) | doc/plots |
 | `make crossings` | each block's shortest bench, the headroom, settling and pad benches and the read benches at 28 crossings of process (ss, ff, sf, fs), supply end, temperature end and passive side | crossings/results.md and crossings/values.csv |

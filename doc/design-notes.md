@@ -297,3 +297,34 @@ At 10 uA that is +0.67 dB at -20 C and -0.74 dB at 85 C against 27 C, close to p
 - **The detector's bias cannot hold it.** The PMOS half unit gives the pairs 5 to 10 uA over the corners, which moves the slope by about 2%. Moderate inversion only lowers the slope: holding it flat would need about 50 uA at -20 C, 30 uA at 27 C and 5 uA or less at 85 C, a tenfold current falling at about 2.2% per kelvin, and the slope would then follow the process as well. This route was left at the analysis.
 - **Attempt: a gain tilted with temperature.** The buffer's feedback resistance was made 0.8 rsil (+3100 ppm/K) and 0.2 rppd, four 38 kohm rsil units a side between a divider tap and the pair input, with the divider cut to 25.5 kohm units for a 38 kohm Thevenin resistance, and the input resistor xr1p a 21 kohm rhigh (-2300 ppm/K), 0.3 of the input resistance with the detector's 49 kohm rppd. The gain stayed about 2.8 and its tilt came to about +3000 ppm/K. Because the kit's corners move the three sheets together, the ratio stays within 0.1 dB of typical at the bcs and wcs corners at 27 C. With the slope republished (S = 600.57 V/W, k = 0.25118) the nominal two-reading errors were 0.13 / 0.08 dB at tt, 0.06 / 0.01 dB at ss_hot, 0.18 / 0.31 dB at ss_cold, 0.51 / 0.14 dB at ff_cold and 0.19 / 0.16 dB at ff_hot, and the one-reading errors 0.58 dB or less (from the same transients reread with the new S and k). The hot corners moved by the predicted +0.70 dB, while ss_cold moved -0.57 dB against -0.72 dB predicted and ff_cold -0.86 dB against -0.58 dB, which was not explained. The offset sigma at tt rose from 2.19 to 2.37 mV and the rsil took about 11,000 um^2.
 - **Why it was backed out.** On the pad settling bench the buffer with the rsil chain took 0.65 to 0.80 us to come within 1% of a step at 10 pF over the five corners, against 0.40 to 0.61 us before and the tester's 0.7 us wait, and xcff was not retuned. The cancellation also rests on rsil, rppd and rhigh tracking, which the kit's corners assume. If their sheets vary on their own, with a third of each corner span as one sigma, the gain would spread by about 0.2 dB sigma (0.6 dB at 3 sigma), an estimate that was not simulated, where the all-rppd ratio has no such term. The design keeps the all-rppd gain, and the 0.5 dB aim for the two-reading procedure is not met at the corners away from tt. Holding the slope in the circuit would take a current-mode detector with a tail that rises as T squared, or a gain cell set by the ratio of a PTAT current to a current of the same resistor that does not rise with T. The tester can instead scale S by 300 K / T at a known test temperature, which the datasheet gives as a correction outside the procedure.
+
+## Mismatch and three modes
+
+The bias block was rebuilt so that the core current holds over the 30-sample mismatch set and steps for three modes (low band, high band and the middle mode selected by mid). Figures in this section come from `signoff sim signoff/gailna.toml headroom` with 30 samples at tt on the extracted core with the schematic bias block, buffer and coils, and the sigma of the core current by device group from tools/mismatch_budget.tcl (`make budget`). That tool turns the mismatch off (mm_ok = 0) on every device outside one group and reruns the 30 seeds, so each group's figure is its own spread with the same seeds. Note that a sigma over 30 samples has a standard error near 13%, and every change of the netlist reorders the random draws, so the same design can read 2.2% on one draw and 2.8% on the next.
+
+### Where the spread came from
+
+On the third-pass bias block the core current spread by 10.55% (high band) and 8.45% (low band) of its mean at tt. By group (high / low band, %):
+
+| Group | Devices | High band | Low band |
+|---|---|---|---|
+| gm pair | xgmn1 (1.3 um2) | 5.66 | 5.82 |
+| gm pair | xgmn2 (5.2 um2) | 4.34 | 4.20 |
+| mirror device | xmirn (1.3 um2) | 6.10 | 3.34 |
+| level-shift sinks | xgms, xmirs (0.16 um2) | 3.00 | 2.68 |
+| core | M1, M2 and the drawn core | 1.02 | 0.55 |
+| replica cascode | xmirc | 0.50 | 0.25 |
+| loop PMOS, units, cascodes, resistors | | under 0.5 each | under 0.5 each |
+
+- **The per-instance length error.** The kit draws a 2 nm length sigma for each instance, and at l = 0.13 um the threshold falls steeply with length. Splitting xmirn into two 5 um instances took its share from 6.10 to 5.05% (high band) and from 3.34 to 2.68% (low band) at the same area, so about half of the spread of a single short device is this term, worth roughly 4 mV of threshold per instance, beside the area term.
+- **The level-shift sinks subtracted from the diode.** xgms drew the level-shift current from the diode of xgmn1 and a 1/8 PMOS unit returned it, so the difference of two unmatched minimum devices went straight into the loop's reference current.
+
+### Changes
+
+- **Long gm pair.** xgmn1 is 40/4 um and xgmn2 four times that, so the pair's threshold error is about 0.35 mV and the length error has no grip. In the low band this took the loop's share from 6.8% to 0.66%. Long devices here have a threshold near 0.2 V against 0.45 V at l = 0.13 um, so the loop sits in weak inversion, its current follows kT/q over R, and with an all-rppd resistor the core current rose by 5 to 16% at the hot corners and fell by up to 11% at ff_cold against the third pass. Fix: the loop resistor is half rppd and half rsil (+3100 ppm/K), which brings the corners back within 6% of the third pass except ff_hot, where the current is 8 to 11% lower because the long pair no longer follows the short devices' process shift.
+- **Mode-stepped mirror of M1 fingers.** The mirror is made of copies of one M1 finger (5/0.13 um), each its own instance under its own share of an M2 finger (2.27/0.13 um, M2/M1 = 200/440, so the replica cascode now scales as the mirror device does). The mode sets how many fingers take the current: four in the low band, eleven in the middle mode and 24 in the high band, where M1 has the highest gm/Id. 23.5 PMOS units always feed the mirror, one more in the middle mode and four more in the low band. The off groups have their cascode gates pulled to vss through a transmission gate from vcas. Half-width fingers (2.5 um) were tried for more instances at the same current, and they raised the core current by 22% (high band) and 14% (low band) through the narrow-width threshold, so they would not track M1 over the corners. Not kept.
+- **Level shift by a follower.** The diode of xgmn1 closes through a source follower (0.6/2 um from vdd), so no shift current leaves the diode, and the follower's sink need not match anything. The mirror keeps its resistive shift, whose sink is now a copy of a diode fed by a 1/8 unit and whose error is a part in 800 of the mirror current. The sinks and their diode are 2.8/0.7 um: at 4/1 um the diode kept only 39.5 mV above its saturation voltage at ff_hot, and at 8/2 um in weak inversion it fell below it.
+- **Stacked shunt reference.** xcasd and xcass run at 50 nA to 1 uA and need the threshold of l = 0.13 um to hold cas_ref above xcasm's saturation voltage. A stack of two long diodes (4/1 um) spread cas_ref from 0.12 V (ff_hot, low band, xcasm in triode) to 0.59 V (ss_cold, high band, xcasb at 16 mV). Fix: each is a stack of four 1.2/0.13 um devices with one gate, which behaves as one 0.3/0.13 um device within 10 mV and spreads its threshold error over four instances (about 9 mV against 16.5 mV sigma for the single device, 60 seeds on a diode alone, a deck outside the repository).
+
+### Result
+

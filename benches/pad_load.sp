@@ -4,7 +4,7 @@ gailna pad shift under a tester's DC load
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2 band_sel=1 mid_sel=0
-.param rgnd=1e15 rvdd=1e15
+.param rmeter=1e6 gnd_on=0 vdd_on=0
 .options method=gear reltol=1e-4
 
 * SUPPLY AND STATIC PINS
@@ -23,8 +23,9 @@ xdut rfin rfout pad band mid test vdd 0 gailna
 cpad pad 0 10p
 
 * METER
-rmeter_gnd pad 0 {rgnd}
-rmeter_vdd pad vdd {rvdd}
+* A meter that is off is left in place at 1e15 ohm, so each operating point has the same netlist.
+rmeter_gnd pad 0 {rmeter+(1-gnd_on)*1e15}
+rmeter_vdd pad vdd {rmeter+(1-vdd_on)*1e15}
 
 .control
 set num_threads=1
@@ -33,14 +34,14 @@ let pad_open=v(pad)
 let vdd_dc=v(vdd)
 set open_run=$curplot
 
-alterparam rgnd=1e6
+alterparam gnd_on=1
 reset
 op
 let pad_gnd=v(pad)
 set gnd_run=$curplot
 
-alterparam rgnd=1e15
-alterparam rvdd=1e6
+alterparam gnd_on=0
+alterparam vdd_on=1
 reset
 op
 let pad_vdd=v(pad)

@@ -26,8 +26,10 @@ xbuf det_p det_n out out pad ibias_buf test_on vdd 0 lna_buf
 cpad pad 0 {cload}
 
 * TONE
-* The amplifier's output port at -13 dBm, a reading near the low end of its span, switched on
-* at 1 us into the detector's own input, so the step passes its squaring pairs and RF filter.
+* The output port at -13 dBm, a -25 dBm tone through 12 dB of gain, is switched on at 1 us
+* into the detector's own input, so the step passes its squaring pairs and RF filter. The tone
+* runs at 200 MHz, far above the 2 MHz input coupling and the 3 MHz RF filter. A 2.0 GHz tone
+* gave the same settling within 1 ns at tt and takes ten times as long.
 vtone emf 0 dc 0 sin(0 {emf} {ftone} 1u)
 rsrc emf rfout 50
 rport rfout 0 50

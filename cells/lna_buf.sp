@@ -29,7 +29,7 @@ xout1off out1 test_off vss vss sg13_lv_nmos w=0.5u l=0.13u   $ holds the output 
 * OUTPUT STAGE
 xmout out out1 vss vss sg13_lv_nmos w=30u l=1u ng=3         $ W/L 30 at 120 uA, near the load diode's density, so its Vgs tracks the diode's over temperature
 xmsrc out pbias vdd vdd sg13_lv_pmos w=240u l=1u ng=24       $ 120 uA, twelve times the PMOS reference, so the gm of xmout holds a 1 Mohm pad load to 0.04 mV
-xcc out1 comp cap_cmim w=30u l=30u                          $ 1.35 pF Miller capacitor, loop crossover near 2 MHz
+xcc out1 comp cap_cmim w=26u l=26u                          $ 1.01 pF Miller capacitor, crossover near 2.6 MHz at tt, which the pad no longer slows
 xrz comp out vss rppd w=0.5u l=5u                           $ 2.6 kohm, above 1/gm of xmout, zero in the left half plane
 
 * PAD ISOLATION

@@ -69,7 +69,7 @@ One inductively degenerated cascode covers 0.85 to 1.05 GHz and 1.85 to 2.15 GHz
                          |         |                        |
                       M1 gate      |      M2 cascode ------ d --||--+------+-- rfout (50 ohm)
                       M1 source ---+----- s                   C_OUT |      |
-                                          |              C_OUT2--SW3 +      +--||-- detector + replica --> buffer --5k--> pad
+                                          |              C_OUT2--SW3 +      +--||-- detector + replica --> buffer --1k--> pad
                                           LS 1.3 nH                                                         (to 100 pF)
                                           |
                                          vss
@@ -131,7 +131,7 @@ The project needs `signoff`, the sign-off command of this flow, with ngspice 45,
 |---|---|
 | rfin | RF input, 50 ohm source, DC-blocked on chip |
 | rfout | RF output into a 50 ohm port |
-| pad | test reading through 5 kohm into up to 100 pF, held low when test is 0 |
+| pad | test reading through 1 kohm into up to 100 pF and 200 kohm or more DC, held low when test is 0 |
 | band | 1 selects the low band, 0 the high band |
 | test | 1 turns the buffer on |
 | vdd, vss | supply, 1.08 to 1.32 V |

@@ -18,7 +18,7 @@ The coils are off the drawn core and are modelled as lumped inductors with a Q o
                         LS 1.3 nH to vss                                         |
                                              +-----------------------------------+
                                              v
-                                    detector + replica --det_p, det_n--> buffer --5k--> pad (to 100 pF)
+                                    detector + replica --det_p, det_n--> buffer --1k--> pad (to 100 pF)
                                                                            ^
  band, test --> bias: constant gm on rppd, start-up, band-stepped mirror,  |
                 vcas regulator --> vbias, vcas, band_lo, band_hi, test_on -+
@@ -36,7 +36,7 @@ The layout picture is drawn from build/layout/gailna_core.gds by `make layout-pn
 |---|---|---|
 | rfin | RF input | 50 ohm source, DC-blocked on chip by C_IN |
 | rfout | RF output | drives a 50 ohm load through C_OUT (and C_OUT2 in the low band) |
-| pad | DC output | test reading through a 5 kohm on-chip resistor, into up to 100 pF, pulled low when test is 0 |
+| pad | DC output | test reading through a 1 kohm on-chip resistor, into up to 100 pF and a DC load of 200 kohm or more, pulled low when test is 0 |
 | band | static CMOS input | 1 selects the low band, 0 the high band |
 | test | static CMOS input | 1 turns the detector buffer on |
 | vdd | supply | 1.08 to 1.32 V |
@@ -61,6 +61,7 @@ The core currents are the startup bench's readings 20 us after a supply ramp fro
 | Temperature | -20 | 27 | 85 | C |
 | Source and load impedance | | 50 | | ohm |
 | Pad load, tester and probe card | | 10 | 100 | pF |
+| Pad DC load to vss or vdd, meter | 200 | | | kohm |
 | Tone for the test read | | -25 | | dBm |
 
 The characteristics below are given at five corners. Passive corners move with the process, except at ff_hot, where fast devices meet the wcs passives at the hot end of the low supply.
@@ -106,10 +107,11 @@ Typ is the tt corner, and min and max are taken over the five corners. "Extracte
 | Core current within 1% after a band change | to the high band | 2.52 | 3.08 | 3.81 | us | at most 10 (project row) | extracted | S |
 | Core current within 1% after a band change | to the low band | 1.85 | 2.50 | 3.31 | us | at most 10 (project row) | extracted | S |
 | Gain from power-up, worse band | -30 dBm tones, band switched both ways | 11.07 | 11.46 | 11.46 | dB | at least 8 | extracted | S |
-| Buffer phase margin | 10 pF on the pad, test 1 | 58.4 | 61.1 | 65.1 | deg | at least 45 | extracted | S |
-| Buffer phase margin | 100 pF on the pad, test 1 | 68.3 | 71.6 | 75.1 | deg | at least 45 (project row) | extracted | S |
-| Pad within 1% of a step | 10 pF on the pad | 0.40 | 0.54 | 0.61 | us | at most 0.7 (project row) | schematic buffer | S |
-| Pad within 1% of a step | 100 pF on the pad | 2.09 | 2.33 | 2.60 | us | at most 3 (project row) | schematic buffer | S |
+| Buffer phase margin | 10 pF on the pad, test 1 | 59.6 | 62.7 | 66.9 | deg | at least 45 | schematic | B |
+| Buffer phase margin | 100 pF on the pad, test 1 | 57.9 | 59.3 | 64.7 | deg | at least 45 (project row) | schematic | B |
+| Pad within 1% after the tone starts | 10 pF on the pad | 0.41 | 0.49 | 0.49 | us | at most 0.7 (project row) | schematic | B |
+| Pad within 1% after the tone starts | 100 pF on the pad | 1.86 | 2.14 | 2.15 | us | at most 3 (project row) | schematic | B |
+| Pad shift under a DC load | 1 Mohm to vss or vdd, worse of the two, each band | 0.029 | 0.033 | 0.039 | mV | at most 0.1 (project row) | extracted | B |
 | vcas regulator phase margin | each band | 86.3 | 86.8 (band 1), 89.5 (band 0) | 90.3 | deg | at least 45 | extracted | S |
 | vcas regulator loop gain | each band, 10 Hz | 21.8 | 27.0 (band 1), 25.4 (band 0) | 28.2 | dB | at least 20 (project row) | extracted | S |
 | Pad offset, sigma | zero input, test 1, 30 samples at tt | | 2.19 | | mV | at most 3 at tt | extracted | S |
@@ -126,17 +128,21 @@ Typ is the tt corner, and min and max are taken over the five corners. "Extracte
 
 The read over the mismatch set is given under the tester procedure.
 
-The power limit of the specification holds at typical only, and run S measures power there alone. The pad settling rows are run on the bias block, detector and buffer as schematics with a step in series with det_p, since the detector's response to a tone is a step at that node. The model matches the transistor S21 so closely at the centres because its gain is fitted there, and its NF equals the transistor NF at each centre by construction of its noise source. The model's detector slope moves with the corner as the transistors' does, while the tester uses the one slope published at typical, so the read error at the corners comes from the transistor runs above.
+The power limit of the specification holds at typical only, and run S measures power there alone. The buffer rows of run B are run on the bias block, detector and buffer as schematics. The pad settling bench switches a 200 MHz tone on at rfout, so the detector's squaring pairs and RF filter are part of the step, and a 2.0 GHz tone gives the same settling within 1 ns at tt. The model matches the transistor S21 so closely at the centres because its gain is fitted there, and its NF equals the transistor NF at each centre by construction of its noise source. The model's detector slope moves with the corner as the transistors' does, while the tester uses the one slope published at typical, so the read error at the corners comes from the transistor runs above.
 
 ## Runs
 
 | Run | Command | Netlist | CPU time |
 |---|---|---|---|
+| B | `signoff sim signoff/gailna.toml pm pad_settle --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at cload=10p,100p -j 2` and `signoff sim signoff/gailna.toml pad_load --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, with the present buffer | schematic (pm, pad_settle), extracted core (pad_load) | about 9 minutes of wall time on two jobs |
+| L | `signoff sim signoff/gailna.toml pad_load --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at band_sel=1 --at rmeter=2e5,3.9e5 -j 2` | extracted core | under 1 minute |
 | S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the five corners with 30 mismatch samples at tt, the model bench at each corner and the slope bench at tt | extracted core, model | 225 minutes of CPU and 84 minutes of wall time on three jobs, on a machine shared with runs M and X |
 | M | `make read-mismatch`, read_lo and read_hi with 30 samples at ss_hot and at ff_hot (doc/read-mismatch.md) | extracted core | three jobs for about 90 minutes of wall time, on the same shared machine |
 | X | `make crossings`, 28 crossings outside the five corners (crossings/results.md) | extracted core | three jobs for about 85 minutes of wall time, on the same shared machine |
 | R | `make model-records`, model bench at tt, then two-tone, compression and 2^16-point spectra on the model (doc/model-records.md), from an earlier parameter fit with the second-pass bias block and buffer | model | 11 minutes |
 | P | `make plots`, S-parameter runs and NF sweeps at the five corners (plots/plots.toml), with the read plots drawn from run S | extracted core | about 1 minute of wall time on six jobs |
+
+Run S was made with the earlier buffer, which took its feedback ahead of a 5 kohm isolation resistor and had a 1.35 pF Miller capacitor. The buffer rows above come from run B with the present buffer, and the other rows of run S, the read and the published slope among them, have not been rerun with it.
 
 ## Curves
 
@@ -183,15 +189,15 @@ The steps are:
 6. Remove the tone, set band to 0 and wait at least 10 us.
 7. Repeat steps 2 to 5 at 2.0 GHz.
 
-The waits hold at every corner in run S:
+The waits hold at every corner in runs S and B:
 
 | Wait | Stated | Worst in run S | Bench, row |
 |---|---|---|---|
 | core current within 1% after power-up | 10 us | 4.86 us (ss_hot, low band) | settle, settle_up |
 | core current within 1% after a change to the high band | 10 us | 3.81 us (ff_hot) | settle, settle_to_hi |
 | core current within 1% after a change to the low band | 10 us | 3.31 us (ss_cold) | settle, settle_to_lo |
-| pad within 1% of a step at the buffer input, 10 pF | 0.7 us | 0.61 us (ss_hot) | pad_settle, pad_settle |
-| pad within 1% of a step at the buffer input, 100 pF | 3 us | 2.60 us (ff_hot) | pad_settle, pad_settle_tester |
+| pad within 1% after the tone starts, 10 pF | 0.7 us | 0.49 us (tt, run B) | pad_settle, pad_settle |
+| pad within 1% after the tone starts, 100 pF | 3 us | 2.15 us (ss_hot, run B) | pad_settle, pad_settle_tester |
 
 The read benches follow the same steps. Test and band follow the supply from power-up, V_off is averaged over the last 50 ns before the tone starts 10 us after the ramp, and V_on over 0.65 to 0.7 us after the tone starts, with 10 pF on the pad.
 
@@ -218,8 +224,11 @@ The tester's own tolerances enter the reading as follows. R is the reading above
 |---|---|---|---|
 | source level 0.5 dB off | 0.5 dB, one for one | 0.5 dB, one for one | the formula, gain is V / (S P_in) |
 | vdd reading 10 mV off | 10 log10(1 + 2.5 mV / R): 0.39 dB at tt, 0.50 dB at ff_hot in the high band | none, vdd is not used | the formula, with R from run S |
-| pad load up to 100 pF, with the 3 us wait | under 1% of the reading, 0.04 dB | the same | run S, pad_settle at 100 pF |
+| pad load up to 100 pF, with the 3 us wait | under 1% of the reading, 0.04 dB | the same | run B, pad_settle at 100 pF |
+| DC load on the pad of 200 kohm or more, to vss or vdd | under 0.2 mV, 1% of the smallest reading (21 mV at ff_hot, 2.0 GHz), 0.04 dB | the same | run L, pad_load |
 | pad load over 100 pF, or a shorter wait at 100 pF | not characterised | not characterised | |
+
+The buffer takes its DC feedback at the pad, behind the 1 kohm isolation resistor, so a meter's DC load costs only the loop gain's share. With 1 Mohm the pad moves at most 0.039 mV to vdd and 0.013 mV to vss (ss_hot, run B). The shift scales as 1/R, and with 200 kohm it is at most 0.19 mV (ss_hot, to vdd), under 1% of the smallest reading, while with 390 kohm it is 0.100 mV (ss_hot, run L). The least DC load on the pad is therefore 200 kohm to either rail. A load to vdd moves the pad about three times as far as one to vss, because it draws that much more current at the pedestal near 0.3 V.
 
 The detector's slope falls as 1/T (design notes, section The detector slope over temperature), and neither procedure corrects it. A tester at a known temperature T may scale S by 300.15 K / (T + 273.15 K), which the detector cell follows within about 0.1 dB from -20 to 85 C. That correction is an estimate from the cell alone and is not part of the signed-off procedure.
 
@@ -229,7 +238,7 @@ The detector's slope falls as 1/T (design notes, section The detector slope over
 - The bias block and the buffer are schematics with estimated wire loads between blocks. Pads, ESD devices, bond wires and the package are not modelled, and the pad load is a plain capacitor.
 - The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, settling, pad and one-reading read benches (run X), and every row held there. The two-reading error was not judged at the crossings.
 - Mismatch was run for the pad offset and the test read at tt, and for the test read at ss_hot and ff_hot, 30 samples each with fixed seeds. It was not run at ss_cold or ff_cold.
-- The resistor corners move rppd and MIM together with the kit's corner files. The pad settling rows use a step at the buffer input, not a tone through the detector.
+- The resistor corners move rppd and MIM together with the kit's corner files. The pad settling rows use a 200 MHz tone into the detector, not a tone at the band centre through the amplifier.
 - S-parameters and stability cover 0.5 to 3 GHz only. Supply rejection and blocking were not simulated. The 1 dB compression point and the linearity at the band edges come from the model only, from a parameter fit made before the present bias block and buffer (run R).
 - Noise comes from .noise at the operating point. The transistor input IP3 was run at tt in the high band only.
 - The model's detector runs only at 0.95 GHz in the model bench, and its slope is fitted at each corner. It does not carry the published slope's read error. The model is judged at the band centres only.

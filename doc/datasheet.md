@@ -142,7 +142,7 @@ The power limit of the specification holds at typical only, and run S measures p
 | R | `make model-records`, model bench at tt, then two-tone, compression and 2^16-point spectra on the model (doc/model-records.md), from an earlier parameter fit with the second-pass bias block and buffer | model | 11 minutes |
 | P | `make plots`, S-parameter runs and NF sweeps at the five corners (plots/plots.toml), with the read plots drawn from run S | extracted core | about 1 minute of wall time on six jobs |
 
-Run S was made with the earlier buffer, which took its feedback ahead of a 5 kohm isolation resistor and had a 1.35 pF Miller capacitor. The buffer rows above come from run B with the present buffer, and the other rows of run S, the read and the published slope among them, have not been rerun with it.
+Run S was made with the earlier buffer, which took its feedback ahead of a 5 kohm isolation resistor and had a 1.35 pF Miller capacitor. The buffer rows above come from run B with the present buffer, and the other rows of run S, the read and the published slope among them, have not been rerun with it. The read benches with nominal devices at tt and ff_hot (`signoff sim signoff/gailna.toml read_hi read_lo --corner tt,ff_hot -j 2`, extracted core) read within 0.02 dB of run S with the present buffer, one reading and two (0.08 and 0.92 dB at 2.0 GHz, 0.13 and 0.94 dB at 0.95 GHz, one reading, tt and ff_hot).
 
 ## Curves
 

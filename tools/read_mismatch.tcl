@@ -79,8 +79,13 @@ proc crossing_limits {path corner} {
             continue
         }
         # A row held to some corners, some parameters or samples is not the crossing's nominal row
-        if {[llength [dict keys $table corners]] + [llength [dict keys $table at]]
-                + [llength [dict keys $table samples]] + [llength [dict keys $table stretch]] > 0} {
+        set narrowed 0
+        foreach key {corners at samples stretch} {
+            if {[dict exists $table $key]} {
+                set narrowed 1
+            }
+        }
+        if {$narrowed} {
             continue
         }
         if {[regexp {^(read_lo|read_hi)\.(err_db|err_two_db)$} [dict get $table figure] -> bench figure]} {

@@ -9,7 +9,7 @@ xrcd2 lift_lo cd2_b vss rppd w=0.5u l=38u             $ 20 kohm, lifts the off s
 
 * HIGH-BAND DAMPING
 xr1 d r1_b vss rppd w=2u l=100u                $ R1, about 13 kohm, mild damping only
-xsw1 r1_b sw1_g vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ on in the high band, R1 carries no DC
+xsw1 r1_b sw1_g vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ on while sel_lo is low (high band and middle mode), R1 carries no DC
 xrsw1 sel_lo sw1_g vss rppd w=0.5u l=19u              $ 10 kohm gate feed
 
 * OUTPUT COUPLING

@@ -45,17 +45,17 @@ xstr tail_rep_d tail_g 0 0 sg13_lv_nmos w=8u l=8u ng=1 mm_ok=0
 * Devices held to the rule:
 *   core_mv: M1 and M2, through the copy of the pair
 *   det_mv: detector tails (xmtd1 xmtd2 on src_det, xmtr1 xmtr2 on src_rep)
-*   bias_mv: constant-gm loop (xgmp1 xgmpl xgmp2 xgmc1 xgmn1 xgms xgmc2 xgmn2 xgcp xgcn), level-shift
-*     sinks (xshp xshd xgms xmirs), mirror units (xmirp0 to xmirp15, xmirpl, xmirp16 to xmirp27 in the low
-*     band only, xmirm1 to xmirm9 in the middle mode only), mirror fingers and their cascodes (group A
-*     always, group B in the middle and high modes, group C in the high band), regulator and target
-*     (as reg_mv, xtgtp), detector and buffer bias sources (xdetp xbufp)
-*   reg_mv: cascode-gate regulator (xcasa xcasb xcasmd xcasm, and the top device of each shunt stack,
-*     xcasd1 and xcass1)
+*   bias_mv: constant-gm loop (xgmp1 xgmp2 xgmc1 xgmn1 xgmc2 xgmn2 xgcp xgcn), its follower and the
+*     follower's sink (xgmf xgms), level-shift reference and mirror sink (xshp xshd xmirs), mirror units
+*     (xmirp0 to xmirp23, xmirpl, xmirlo1 to xmirlo4 in the low band only, xmirm1 in the middle mode only),
+*     mirror fingers and their cascodes (group A always, group B in the middle and high modes, group C in
+*     the high band), regulator and target (as reg_mv, xtgtp), detector and buffer bias sources (xdetp xbufp)
+*   reg_mv: cascode-gate regulator (xcasa xcasb xcasmd xcasm, and the top device of each stack,
+*     xcasd1, xcass1 and xcass5)
 *   buf_mv: buffer bias (xmref xmsink xmpref xmtail), pair (xmpa xmna xmnb xmpb), load (as load_mv),
 *     output stage (xmout xmsrc)
 *   load_mv: buffer load mirror (xmla xmlb)
-* Not held: the lower devices of the shunt stacks (xcasd2 to xcasd4, xcass2 to xcass4), which form one long
+* Not held: the lower devices of the stacks (xcasd2 to xcasd4, xcass2 to xcass4, xcass6 to xcass8), which form one long
 * channel with the top device and sit in triode by design, the mirror groups outside their modes, whose
 * cascode gates are at vss, the cascode gate switches (xgateb*, xgatec*),
 * switches in triode by design (mode and test decoding, xmirsw, xmirswm, xtgtsw, xtgtswm, xbufsw,
@@ -97,7 +97,7 @@ foreach dev xcasa xcasb
     set reg_dev=$dev
   end
 end
-foreach dev xcasmd xcasm xcasd1 xcass1
+foreach dev xcasmd xcasm xcasd1 xcass1 xcass5
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss])
   if m < reg_mv
     let reg_mv=m
@@ -107,7 +107,7 @@ end
 
 let bias_mv=reg_mv
 set bias_dev=$reg_dev
-foreach dev xgmp1 xgmpl xgmp2 xgcp xshp xmirp0 xmirp1 xmirp2 xmirp3 xmirp4 xmirp5 xmirp6 xmirp7 xmirp8 xmirp9 xmirp10 xmirp11 xmirp12 xmirp13 xmirp14 xmirp15 xmirpl xtgtp xdetp xbufp
+foreach dev xgmp1 xgmp2 xgcp xshp xmirp0 xmirp1 xmirp2 xmirp3 xmirp4 xmirp5 xmirp6 xmirp7 xmirp8 xmirp9 xmirp10 xmirp11 xmirp12 xmirp13 xmirp14 xmirp15 xmirp16 xmirp17 xmirp18 xmirp19 xmirp20 xmirp21 xmirp22 xmirp23 xmirpl xtgtp xdetp xbufp
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
   if m < bias_mv
     let bias_mv=m
@@ -115,7 +115,7 @@ foreach dev xgmp1 xgmpl xgmp2 xgcp xshp xmirp0 xmirp1 xmirp2 xmirp3 xmirp4 xmirp
   end
 end
 if band_lo_on > 0.5
-  foreach dev xmirp16 xmirp17 xmirp18 xmirp19 xmirp20 xmirp21 xmirp22 xmirp23 xmirp24 xmirp25 xmirp26 xmirp27
+  foreach dev xmirlo1 xmirlo2 xmirlo3 xmirlo4
     let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
     if m < bias_mv
       let bias_mv=m
@@ -124,7 +124,7 @@ if band_lo_on > 0.5
   end
 end
 if mid_on > 0.5
-  foreach dev xmirm1 xmirm2 xmirm3 xmirm4 xmirm5 xmirm6 xmirm7 xmirm8 xmirm9
+  foreach dev xmirm1
     let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_pmos[vdss])
     if m < bias_mv
       let bias_mv=m
@@ -132,7 +132,7 @@ if mid_on > 0.5
     end
   end
 end
-foreach dev xgmc1 xgmn1 xgms xgmc2 xgmn2 xgcn xshd xmirs xmirca1 xmirca2 xmirca3 xmirca4 xmirna1 xmirna2 xmirna3 xmirna4
+foreach dev xgmc1 xgmn1 xgmf xgms xgmc2 xgmn2 xgcn xshd xmirs xmirca1 xmirca2 xmirna1 xmirna2 xmirna3 xmirna4
   let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss])
   if m < bias_mv
     let bias_mv=m
@@ -140,7 +140,7 @@ foreach dev xgmc1 xgmn1 xgms xgmc2 xgmn2 xgcn xshd xmirs xmirca1 xmirca2 xmirca3
   end
 end
 if band_lo_on < 0.5
-  foreach dev xmircb1 xmircb2 xmircb3 xmircb4 xmircb5 xmircb6 xmircb7 xmirnb1 xmirnb2 xmirnb3 xmirnb4 xmirnb5 xmirnb6 xmirnb7
+  foreach dev xmircb1 xmircb2 xmircb3 xmirnb1 xmirnb2 xmirnb3 xmirnb4 xmirnb5 xmirnb6 xmirnb7
     let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss])
     if m < bias_mv
       let bias_mv=m
@@ -149,7 +149,7 @@ if band_lo_on < 0.5
   end
 end
 if band_lo_on < 0.5 and mid_on < 0.5
-  foreach dev xmircc1 xmircc2 xmircc3 xmircc4 xmircc5 xmirnc1 xmirnc2 xmirnc3 xmirnc4 xmirnc5
+  foreach dev xmircc1 xmircc2 xmircc3 xmircc4 xmircc5 xmircc6 xmirnc1 xmirnc2 xmirnc3 xmirnc4 xmirnc5 xmirnc6 xmirnc7 xmirnc8 xmirnc9 xmirnc10 xmirnc11 xmirnc12 xmirnc13
     let m=1000*(@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.xbias.{$dev}.nsg13_lv_nmos[vdss])
     if m < bias_mv
       let bias_mv=m

@@ -79,6 +79,9 @@ xsucas vcas su_sense vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds vcas at vdd 
 * Each finger is a copy of one finger of M1 (5/0.13 um), so the mirror runs at M1's density in each mode and
 * spreads the per-instance length error over many instances. The high band, with the highest gm/Id in M1,
 * takes the widest mirror. The replica drain of the always-on group is the regulator's sense.
+* Each group's cascode is 200/440 of its fingers' width, as M2 is of M1, cut into instances of 4.5 to 5.3 um
+* near M2's 5 um finger: at 2.27 um the narrow-width threshold put vcas 17 mV higher than M2 needs, which
+* the regulator could not give at ss, 1.08 V and 85 C in the low band.
 xmirp0 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ 23.5 units always on, 415 uA
 xmirp1 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
 xmirp2 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
@@ -116,22 +119,16 @@ xmirlc mir_top vbias cap_cmim w=20u l=20u $ 0.6 pF, closes the diode directly ab
 xmirs vbias shift_d vss vss sg13_lv_nmos w=2.8u l=0.7u ng=1 $ level-shift sink, copy of xshd
 xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbias
 * Group A, four fingers, on in every mode: 1/22 of M1 in the low band
-xmirca1 mir_top vcas mir_d vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ share of one M2 finger, M2/M1 = 200/440
-xmirca2 mir_top vcas mir_d vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmirca3 mir_top vcas mir_d vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmirca4 mir_top vcas mir_d vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmirca1 mir_top vcas mir_d vss sg13_lv_nmos w=4.545u l=0.13u ng=1 $ 9.09 um in two, 200/440 of the four fingers, near M2's 5 um finger
+xmirca2 mir_top vcas mir_d vss sg13_lv_nmos w=4.545u l=0.13u ng=1 $ cascode
 xmirna1 mir_d vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ copy of one M1 finger
 xmirna2 mir_d vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
 xmirna3 mir_d vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
 xmirna4 mir_d vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
 * Group B, seven fingers, on in the middle and high modes: eleven in all, 1/8 of M1 near 3.6 mA in the middle mode
-xmircb1 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode, gate switched with the mode
-xmircb2 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircb3 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircb4 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircb5 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircb6 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircb7 mir_top cas_b mir_db vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircb1 mir_top cas_b mir_db vss sg13_lv_nmos w=5.303u l=0.13u ng=1 $ 15.9 um in three, 200/440 of seven fingers, gate switched with the mode
+xmircb2 mir_top cas_b mir_db vss sg13_lv_nmos w=5.303u l=0.13u ng=1 $ cascode
+xmircb3 mir_top cas_b mir_db vss sg13_lv_nmos w=5.303u l=0.13u ng=1 $ cascode
 xmirnb1 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
 xmirnb2 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
 xmirnb3 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
@@ -140,19 +137,12 @@ xmirnb5 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
 xmirnb6 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
 xmirnb7 mir_db vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
 * Group C, thirteen fingers, on in the high band: 24 in all, 1/3.7 of M1 near 1.6 mA
-xmircc1 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode, gate switched with the mode
-xmircc2 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc3 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc4 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc5 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc6 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc7 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc8 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc9 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc10 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc11 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc12 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
-xmircc13 mir_top cas_c mir_dc vss sg13_lv_nmos w=2.27u l=0.13u ng=1 $ cascode
+xmircc1 mir_top cas_c mir_dc vss sg13_lv_nmos w=4.924u l=0.13u ng=1 $ 29.5 um in six, 200/440 of thirteen fingers, gate switched with the mode
+xmircc2 mir_top cas_c mir_dc vss sg13_lv_nmos w=4.924u l=0.13u ng=1 $ cascode
+xmircc3 mir_top cas_c mir_dc vss sg13_lv_nmos w=4.924u l=0.13u ng=1 $ cascode
+xmircc4 mir_top cas_c mir_dc vss sg13_lv_nmos w=4.924u l=0.13u ng=1 $ cascode
+xmircc5 mir_top cas_c mir_dc vss sg13_lv_nmos w=4.924u l=0.13u ng=1 $ cascode
+xmircc6 mir_top cas_c mir_dc vss sg13_lv_nmos w=4.924u l=0.13u ng=1 $ cascode
 xmirnc1 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
 xmirnc2 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
 xmirnc3 mir_dc vbias vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ M1 finger
@@ -193,10 +183,14 @@ xcasd1 cas_ref cas_ref cas_rd1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ diode stac
 xcasd2 cas_rd1 cas_ref cas_rd2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ diode stack
 xcasd3 cas_rd2 cas_ref cas_rd3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ diode stack
 xcasd4 cas_rd3 cas_ref vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ diode stack, holds cas_ref above xcasm's saturation voltage
-xcass1 vcas cas_ref cas_rs1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ shunt stack, 1:1 with the diode stack
+xcass1 vcas cas_ref cas_rs1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ shunt stack, a copy of the diode stack
 xcass2 cas_rs1 cas_ref cas_rs2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ shunt stack
 xcass3 cas_rs2 cas_ref cas_rs3 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ shunt stack
 xcass4 cas_rs3 cas_ref vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ shunt stack
+xcass5 vcas cas_ref cas_rs5 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ second shunt stack, twice the diode's current, so more of the pair's difference current reaches vcas
+xcass6 cas_rs5 cas_ref cas_rs6 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ second shunt stack
+xcass7 cas_rs6 cas_ref cas_rs7 vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ second shunt stack
+xcass8 cas_rs7 cas_ref vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ second shunt stack
 xcasr1 vdd cas_pu vss rppd w=0.5u l=672u $ pull-up unit, 345 kohm
 xcasr2 cas_pu vcas vss rppd w=0.5u l=672u $ 690 kohm in all puts the vcas pole near 100 kHz
 xcascap vcas vss cap_cmim w=36u l=36u $ 1.9 pF, dominant pole of the regulator and RF ground for M2's gate

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). A review of the first cut as built added DR12 to DR16, and a review of the finished two-band design added DR17 to DR22. Each row gives the failing case, its severity, the fix and the run that covers it. Results are figures from ``signoff run signoff/gailna.toml`` (``make signoff``, run S of the README) with the extracted core unless a row names another run, and the README's table gives the full set.
+The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). A review of the first cut as built added DR12 to DR16, a review of the finished two-band design added DR17 to DR22, and a review of the operating range over mismatch, on a tester and for the third mode added DR23 to DR28. Each row gives the failing case, its severity, the fix and the run that covers it. Results are figures from ``signoff run signoff/gailna.toml`` (``make signoff``, run S of the README) with the extracted core unless a row names another run, and the README's table gives the full set.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A 50 ohm load on the drain caps high-band S21 near 8 dB (25 mS from the source EMF with LS 1 nH).
      - serious
      - The output network presents a high load at the drain in the high band (LD 8 nH with the drawn drain capacitance and CD1, C_OUT 0.38 pF, R1 13 kohm) and a low load in the low band.
-     - sp_hi on the extracted core, row s21_hi: met at every corner, lowest 9.91 dB at ss_cold.
+     - sp_hi on the extracted core, row s21_hi: met at every corner, lowest 9.60 dB at ff_hot.
    * - DR2
      - A detector on the drain sees a band-dependent multiple of the port voltage, so one slope leaves about 2.3 dB between bands.
      - serious
      - lna_det senses rfout through its own coupling capacitor.
-     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.10 dB and 0.09 dB.
+     - read_lo and read_hi at tt, rows read_lo_tt and read_hi_tt: 0.13 dB and 0.09 dB.
    * - DR3
      - A 1.5 to 3 mA high-band current puts Re(Zin) at 60 to 110 ohm and S11 near -7.5 dB at ff_cold.
      - serious
-     - The band pin steps M1's current about sixfold (10.2 mA and 1.6 mA at tt) in repeated mirror units, two always on and twelve switched; the mirror device is a 1/44 copy of M1 behind a copy of the cascode, its diode closed through a level shift.
-     - sp_lo and sp_hi, project rows zin_re_lo and zin_re_hi: 32.6 to 38.3 ohm and 45.2 to 48.0 ohm over the four corners.
+     - The mode steps M1's current about sixfold (9.9 mA and 1.5 mA at tt, 3.4 mA in the middle mode) with a mirror made of copies of M1's fingers, four, eleven or 24 of them on by mode, each under its share of M2's width, fed by 23.5 PMOS units with one more in the middle mode and four more in the low band; the mirror's diode is closed through a level shift.
+     - sp_lo and sp_hi, project rows zin_re_lo and zin_re_hi: 32.7 to 38.1 ohm and 44.9 to 47.9 ohm over the five corners.
    * - DR4
      - LG + LS of 11 to 13 nH lets S11 pass -8 dB at 2.15 GHz once the capacitance moves 10%.
      - serious
      - LG + LS is 9.0 nH (7.7 and 1.3 nH).
-     - sp_hi at every corner, row s11_hi: worst -10.12 dB at ff_cold.
+     - sp_hi at every corner, row s11_hi: worst -10.17 dB at ff_cold.
    * - DR5
      - ngspice does not hold an instance-temperature source resistor at 290 K, so a 4.75 dB NF would read 4.50 dB.
      - serious
@@ -41,22 +41,22 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A 50 to 750 mV reading needs a gain of 15 to 50 from the detector, so the pad offset sigma is 13 to 43 mV.
      - serious
      - The buffer gain from the detector is at most 3, and the offset is budgeted by contributor.
-     - offset, 30 samples at tt, row offset: sigma 2.19 mV. The buffer gain from the detector is about 2.8.
+     - offset, 30 samples at tt, row offset: sigma 1.99 mV. The buffer gain from the detector is about 2.8.
    * - DR7
      - A zero-input level of 10 to 30 mV puts the buffer's pull-down in triode, so low readings compress and the offset reads low.
      - serious
-     - V_0 = k vdd from a matched rppd ratio, published with S. k is now 1/5, because at 1/6 the output device kept only 39 mV above its saturation voltage at ss_hot.
-     - read_lo at ss_hot, row read_lo: 0.71 dB. The headroom bench holds every buffer device 50 mV above its saturation voltage (63.7 mV or more). The DC sweep of the buffer's incremental gain was not run.
+     - V_0 = k vdd from a matched rppd ratio, published with S. k is now 1/4 (two rppd units against six on each side, k = 0.2515 as published), because at 1/6 the output device kept only 39 mV above its saturation voltage at ss_hot, and at 1/5 a short output device moved the pad offset with temperature (design notes, section Buffer, third pass).
+     - read_lo at ss_hot, row read_lo: 0.55 dB. The headroom bench holds every buffer device 50 mV above its saturation voltage (70.6 mV or more, ff_hot). The DC sweep of the buffer's incremental gain was not run.
    * - DR8
      - At -25 dBm the LNA's own compression moves the reading by 0.3 dB or more in one band.
      - serious by the budget sum
      - A budget line of 0.3 dB at tt and 0.4 dB at the corners.
-     - read_hi prints gain_tran_db beside s21_db: 11.54 against 11.54 dB at tt, 11.08 against 11.22 dB at ss_cold.
+     - read_hi prints gain_tran_db beside s21_db: 11.39 against 11.38 dB at tt, 11.13 against 11.15 dB at ss_cold.
    * - DR9
      - The start-up row passes a loop parked at a fraction of its current or a branch that never releases, and the high band and test 0 are never powered from zero.
      - minor
-     - startup prints the 10 us over 20 us ratio and the start-up branch current, and runs in the high band and with test 0; func powers up in the high band.
-     - startup, project rows startup_settle, startup_branch, startup_hi, startup_hi_settle, startup_test0, startup_test0_settle: met at every corner.
+     - startup prints the 10 us over 20 us ratio and the start-up branch current, and runs in the high band, in the middle mode and with test 0; func powers up in the high band.
+     - startup, project rows startup_settle, startup_branch, startup_hi, startup_hi_settle, startup_mid, startup_mid_settle, startup_mid_branch, startup_test0, startup_test0_settle: met at every corner.
    * - DR10
      - A func run that keeps a 2 GHz tone on through start-up and the band switch takes 7 to 15 minutes a corner.
      - minor
@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - LG loss at Q 10 costs about 0.9 dB of NF at 2.0 GHz, not 0.6 dB.
      - minor
      - Budget corrected.
-     - nf_hi, row nf_hi: worst 2.50 dB at ss_hot.
+     - nf_hi, row nf_hi: worst 2.55 dB at ff_hot.
    * - R1
      - A fixed C_OUT cannot give the planned drain loads in both bands, so low-band gain falls short.
      - serious, s21_lo
@@ -76,47 +76,47 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The binding rows are judged on a schematic core, so routing capacitance from gate to source could miss s11_hi with every row green.
      - serious
      - The core is drawn, and signoff/gailna.toml lists gailna_core with its layout, so every locked row is judged with the extracted core at the locked corners and limits. signoff/gailna_core.toml runs DRC, LVS and extraction on it.
-     - ``signoff run signoff/gailna_core.toml``: SIGNOFF PASS. sp_hi on the extracted core, row s11_hi: worst -10.12 dB (ff_cold).
+     - ``signoff run signoff/gailna_core.toml``: SIGNOFF PASS. sp_hi on the extracted core, row s11_hi: worst -10.17 dB (ff_cold).
    * - DR12
      - MIM bottom plates and routing cost the high band its margin: 7.62 dB of s21_hi at ss_cold once the plate estimates were in the schematic.
      - serious
      - Plate and routing estimates in the schematic first, then two mirror units in the high band, LD 8 nH and CD1 32 fF after extraction. The design notes give the analysis and each attempt.
-     - sp_hi on the extracted core, row s21_hi: lowest 9.91 dB at ss_cold, 1.9 dB of margin.
+     - sp_hi on the extracted core, row s21_hi: lowest 9.60 dB at ff_hot, 1.6 dB of margin.
    * - DR13
      - The read rows run nominal devices while the pad offset sigma is about 2 mV, so a 2 sigma sample can break the read rows.
      - serious
      - Closed. The read is judged over the 30-sample mismatch set at tt under the project rows read_lo_mismatch and read_hi_mismatch, and recorded at ss_hot by ``make read-mismatch``. The reading over the offset was not raised. The detector pairs set most of the pad offset (1.8 mV of it through the buffer gain of 2.8, against 1.1 mV from the buffer), so buffer gain raises the reading and the offset alike, and a gain of 4 raised the offset sigma 37%. Larger replica devices in the drawn core are the next step. The buffer loop was made faster, which shortened the read benches, and the slope was refitted on the extracted core. The datasheet states the 3 sigma accuracy.
-     - Run S (``make signoff``), 30 samples at tt: worst 0.84 dB at 0.95 GHz and 0.85 dB at 2.0 GHz. ``make read-mismatch`` at ss_hot: worst 1.62 and 1.57 dB against 2.5 dB. Offset sigma 2.19 mV.
+     - Run S (``make signoff``), 30 samples at tt: worst 0.83 dB at 0.95 GHz and 0.85 dB at 2.0 GHz. ``make read-mismatch`` (run M) at ss_hot: worst RUNM_SSHOT against 2.5 dB. Offset sigma 1.99 mV.
    * - DR14
      - func read the high band before the bias had settled at ss_cold, and never switched from low to high.
      - moderate
      - One burst after each event with the band switched both ways, each burst at least 1.4 times the measured 1% settling time after its event.
-     - func, rows main_function_tt and main_function: worst 11.14 dB (ss_hot). Settling times are in the design notes.
+     - func, rows main_function_tt and main_function: worst 10.78 dB (ff_hot). Settling times are in the README's table (run S).
    * - DR15
      - The vcas regulator had 0.75 dB of loop gain at ss_hot in the low band, and no bench showed its loop.
      - moderate
-     - Resistor pull-up with a diode-driven shunt and a lower low-band target.
-     - vcas_pm in both bands, rows vcas_pm and vcas_loop_gain: at least 63.7 degrees and 23.3 dB.
+     - Resistor pull-up with a diode-driven shunt and a lower low-band target; the shunt is now two stacks beside the diode stack's one, and the mirror's cascodes are cut near M2's finger width (design notes, section Mismatch and three modes).
+     - vcas_pm in both bands and the middle mode, rows vcas_pm, vcas_loop_gain, vcas_pm_mid and vcas_loop_gain_mid: at least 79.3 degrees and 21.3 dB (ss_hot, low band).
    * - DR16
      - The core current was computed from LD's loss typed for 9.5 nH, and the slope was fitted on the schematic.
      - minor
-     - Closed. The benches read both branches of LD from the coil's own elements. The slope bench refits S and k on the extracted core at tt from two levels in each band, and ``make slope`` republishes benches/slope.inc from the same runs. The refit moved S from 630.44 to 591.88 V/W.
-     - sp_lo, sp_hi and startup print core_ma from the coil (0.01% from the typed value at LD 9.5 nH). Run S, rows slope_published and pedestal_published: both under 0.001% against 1%.
+     - Closed. The benches read both branches of LD from the coil's own elements. The slope bench refits S and k on the extracted core at tt from two levels in each band, and ``make slope`` republishes benches/slope.inc from the same runs. The refit moved S from 630.44 to 591.88 V/W, and ``make slope`` has since published 593.13 V/W and k = 0.25157.
+     - sp_lo, sp_hi and startup print core_ma from the coil (0.01% from the typed value at LD 9.5 nH). Run S, rows slope_published and pedestal_published: 0.16% and 0.02% against 1%.
    * - DR17
      - At ff, 1.08 V and 85 C with wcs passives the bias loop had -75 mV of headroom, the regulator 13 mV and the buffer -4 mV, and the high-band reading sat only 17 mV over the pedestal, so the worst of 30 samples read 2.67 dB against 2.5 dB.
      - serious
      - A fifth locked corner, ff_hot. Level-shifted diodes in the constant-gm loop and the M1 mirror, a resistor tail and resized devices in the regulator, a buffer load without level shift, a 10/1 um output device and a pedestal of vdd/4. The buffer's own offset was budgeted and larger pair and load areas were tried and not kept, because they slowed the pad (design notes, section Operating range).
-     - Every row at ff_hot in run S. Headroom rows at the five corners at least 62.0 mV (bias loop), 71.1 mV (regulator), 66.0 mV (buffer) and 74.4 mV (buffer load), all at ff_hot. ``make crossings``, 28 crossings, least headroom 53.4 mV (xcasb, sf, 1.08 V, -20 C, wcs). ``make read-mismatch`` (run M): worst one-reading sample 1.62 dB at ss_hot and 2.04 dB at ff_hot against 2.5 dB.
+     - Every row at ff_hot in run S. Headroom rows at the five corners at least 56.5 mV (bias loop), 69.0 mV (regulator), 70.6 mV (buffer) and 70.6 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: RUNX_HEADROOM. ``make read-mismatch`` (run M): RUNM_WORST.
    * - DR18
      - ``make crossings`` read the pad after the read benches had ended, so its read rows could not run, and the documents quoted the first buffer's figures.
      - moderate
      - The read benches sit in benches/read.toml, which both configurations include, so the windows are given once. The crossings were rerun and their figures replaced.
-     - ``make crossings`` ends with its table, read rows included: one-reading error at most 1.22 dB at 0.95 GHz and 1.08 dB at 2.0 GHz over the 28 crossings, every row met.
+     - ``make crossings`` ends with its table, read rows included: RUNX_READ.
    * - DR19
      - The one-reading procedure rests on the tester's vdd reading (k vdd), on the buffer's systematic offset and on the source level, and the detector's slope falls as 1/T.
      - serious
      - A second reading with test on and the tone off, so the gain is (V_on - V_off) / (S P_in), printed beside the specification's one-reading figure, with project rows. A table of the tester's tolerances. The temperature term was analysed and one attempt made (rsil and rhigh in the buffer's gain network), which reached 0.51 dB but was backed out because it slowed the pad and rests on three resistor sheets tracking.
-     - Run S, rows read_lo_two and read_hi_two: 0.83 and 0.94 dB worst against 1.0 dB, and over 30 samples at tt 0.23 and 0.20 dB, and 0.94 dB at ff_hot in run M. The 0.5 dB aim is not met (design notes, section The detector slope over temperature).
+     - Run S, rows read_lo_two and read_hi_two: 0.84 and 0.94 dB worst against 1.0 dB, and over 30 samples at tt 0.22 and 0.21 dB; RUNM_TWO in run M. The 0.5 dB aim is not met (design notes, section The detector slope over temperature).
    * - DR20
      - The model is judged only at the band centres, where it is fitted. Across the bands its S21 phase is 22 to 44 degrees off, S11 and S22 miss by several dB at some edges, the high-band mode gives 6.6 dB too much gain at 0.95 GHz and its NF is flat.
      - serious
@@ -125,10 +125,40 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - DR21
      - The buffer held only 10 pF, with 25 degrees of phase margin at 100 pF.
      - moderate
-     - A 5 kohm rppd between the loop output and the pad, with the feedback taken from the inner node. The datasheet states a 100 pF maximum and a 3 us wait at that load.
-     - Run S, rows buffer_pm (10 pF) 58.4 deg and buffer_pm_tester (100 pF) 68.3 deg, pad_settle 0.61 us against 0.7 us and pad_settle_tester 2.60 us against 3 us.
+     - An rppd between the loop output and the pad, first 5 kohm with the feedback from the inner node, now 1.05 kohm with the DC feedback from the pad and the fast path from the inner node (DR25). The datasheet states a 100 pF maximum and a 3 us wait at that load.
+     - Run S, rows buffer_pm (10 pF) 59.6 deg and buffer_pm_tester (100 pF) 57.9 deg, pad_settle 0.49 us against 0.7 us and pad_settle_tester 2.15 us against 3 us.
    * - DR22
      - The read benches took the pad 3.55 us after the supply ramp while the core settles in 4.12 us, the settling times came from a deck outside the repository, and the mismatch rows of the datasheet were named for the wrong statistic.
      - moderate
-     - benches/settle.sp measures the core current's 1% settling after power-up and each band change. The read benches follow the procedure's waits (tone 10 us after the ramp, V_off just before it, V_on after 0.7 us). The datasheet's mismatch rows give the worst sample, the signed mean and sigma from doc/read-mismatch.md and run S.
-     - Run S, rows settle_up, settle_to_hi and settle_to_lo: worst 4.86 us (ss_hot, low band, after power-up) against the 10 us wait.
+     - benches/settle.sp measures the 1% settling of the core current and vcas after power-up and each mode change (DR27, DR28). The read benches follow the procedure's waits (tone 10 us after the ramp, V_off just before it, V_on after 0.7 us). The datasheet's mismatch rows give the worst sample, the signed mean and sigma from doc/read-mismatch.md and run S.
+     - Run S, rows settle_up_lo, settle_up_hi, settle_up_mid and the six mode-change rows: worst 6.75 us (ss_hot, power-up in the low band) against the 10 us wait.
+   * - DR23
+     - The bias currents spread over mismatch: the constant-gm devices and the mirror device were 1.3 um2, and over the 30-sample set at tt power in the low band read 11.08 to 14.88 mW against the 14 mW row.
+     - serious
+     - A long constant-gm pair (40/4 and 160/4 um) on a half rppd, half rsil resistor, a follower in place of the loop's level shift, and a mirror made of copies of M1's fingers, four to 24 of them by mode. The budget by device group is in the design notes, section Mismatch and three modes.
+     - Run S, 30 samples at tt: power 11.96 to 13.02 mW (row power_mismatch, at most 14 mW); core-current sigma over mean 2.24% (low band), 2.34% (high band) and 2.46% (middle mode) (rows core_spread_lo, core_spread_hi, core_spread_mid, at most 3%).
+   * - DR24
+     - The level shifts and the regulator's reference rested on 0.04 to 0.16 um2 devices, so over 30 samples the bias and regulator headroom fell to 12 mV, the regulator loop gain to 16.0 dB, and 3 of 30 samples at ss_cold did not regulate.
+     - serious
+     - The loop's shift is a follower that takes no current from the diode, the mirror's shift sink is a 2.8/0.7 um copy of a diode fed by a 1/8 unit, and the regulator's diode and shunt are stacks of four 1.2/0.13 um devices, the shunt two such stacks.
+     - Run S, headroom and vcas_pm with 30 samples at ff_hot and ss_cold in each mode: least bias headroom 50.7 mV, regulator headroom 52.7 mV and loop gain 25.8 dB, all at ff_hot, against 25 mV and 20 dB (rows headroom_bias_mismatch, headroom_regulator_mismatch, vcas_loop_gain_mismatch and their _mid rows); every sample regulates.
+   * - DR25
+     - A DC load on the pad divided the reading, because the buffer's feedback was taken ahead of the 5 kohm isolation resistor: with 1 Mohm the one-reading error at 2.0 GHz rose from 1.06 to 1.35 dB at ff, 1.08 V, 85 C, bcs.
+     - moderate
+     - The DC feedback is taken from the pad and the fast path from the inner node, the output stage runs at 120 uA, the isolation resistor is 1.05 kohm and the Miller capacitor 1.01 pF. The datasheet states the least DC load on the pad, 200 kohm.
+     - Run S, pad_load with 1 Mohm to vss and to vdd, row pad_load: at most 0.041 mV (ff_hot) against 0.1 mV. ``make crossings`` (run X), pad_load row: RUNX_PADLOAD.
+   * - DR26
+     - The two-reading row was not judged at the crossings, where it failed: 1.14 dB at 0.95 GHz at ff, 1.08 V, 85 C, bcs.
+     - moderate
+     - The crossings hold the two-reading rows. The bcs term was found in the detector slope's 1/T and the MIM and resistor corners, with the tail's 1/R worth only 0.01 dB, so it was not mended in the circuit; the crossings that miss are listed in signoff/pending with their figures. ``make read-mismatch`` adds ff, 1.08 V, 85 C, bcs.
+     - ``make crossings`` (run X), rows read_lo_two and read_hi_two: RUNX_TWO. ``make read-mismatch`` (run M) at that crossing: RUNM_BCS.
+   * - DR27
+     - Benches that could not see their claim: headroom left out M1, M2 and the detector tails, settle watched only the core current, pad_settle stepped det_p after the detector's filter, vcas_pm copied the top cell with LD at 9.5 nH, and DR7 gave k = 1/5.
+     - minor
+     - headroom reads M1, M2 and the detector tails through sense copies checked against the core current, and the mirror's cascode scales as its fingers do; settle judges vcas as well; pad_settle switches a tone on at rfout; vcas_pm instantiates the top cell; DR7 gives k = 1/4.
+     - Run S, rows headroom_core and headroom_core_mid (least 80.7 mV, ss_cold, low band) and headroom_detector and headroom_detector_mid (least 74.8 mV, ss_hot); the settle rows (worst 6.75 us); pad_settle and pad_settle_tester (0.49 and 2.15 us); vcas_pm (above).
+   * - DR28
+     - The decoding was two-state: band_lo was the inverse of band_hi, band_hi was also the lift rail of the off low-band drains, and the mirror and regulator had one switched group and two targets.
+     - serious for the third band
+     - The top cell has the pin mid. The decoder gives sel_lo, sel_hi, sel_mid and a lift rail lift_lo of its own, the mirror a group of fingers and one more unit for the middle mode, and the regulator a third target. The middle band's RF path is not built yet, and the core keeps the high band's banks in that mode.
+     - Run S in the middle mode: startup_mid 2.55 mA or more, settle after power-up and to and from each other mode at most 4.67 us, headroom_bias_mid 56.5 mV, headroom_regulator_mid 90.7 mV, vcas_loop_gain_mid 28.2 dB and vcas_pm_mid 80.1 degrees or more.

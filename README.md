@@ -1,6 +1,6 @@
 # gailna
 
-gailna is a dual-band low-noise amplifier for a multi-standard receiver on IHP SG13G2, with a test mode that puts its gain on a DC pad. The table gives the final results. Each figure names its run and says whether it comes from the extracted core, the schematic or the Verilog-A model.
+gailna is a switched multi-band low-noise amplifier for a multi-standard receiver on IHP SG13G2, with a test mode that puts its gain on a DC pad. The low band (0.85 to 1.05 GHz) and the high band (1.85 to 2.15 GHz) are built through every view. The third band (1.42 to 1.62 GHz, pin mid) is built in the bias block, which steps the core current for it, while its RF banks, benches, rows and layout are not built yet, and the core keeps the high band's banks in that mode. The table gives the final results. Each figure names its run and says whether it comes from the extracted core, the schematic or the Verilog-A model.
 
 ## Results
 
@@ -8,38 +8,67 @@ Run S is `make signoff` (`signoff run signoff/gailna.toml`) on the circuit as co
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 lowest, low band | at least 8 dB | 12.10 | 10.49 | 10.61 | 13.36 | 10.96 |
-| S21 lowest, high band | at least 8 dB | 10.61 | 9.87 | 9.85 | 10.04 | 10.03 |
-| S11 highest, low band | at most -8 dB | -12.43 | -12.53 | -12.12 | -11.83 | -12.80 |
-| S11 highest, high band | at most -8 dB | -11.32 | -12.70 | -12.00 | -10.13 | -11.83 |
-| NF at 0.95 GHz | at most 4.5 dB | 1.99 | 2.93 | 2.13 | 1.42 | 2.78 |
-| NF at 2.0 GHz | at most 4.5 dB (3.5 dB stretch at tt) | 2.11 | 2.51 | 1.97 | 1.79 | 2.43 |
-| Read error at 0.95 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.12 | 0.53 | 0.95 | 0.31 | 0.93 |
-| Read error at 2.0 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.08 | 0.46 | 1.08 | 0.65 | 0.91 |
-| Read error at 0.95 GHz, two readings | at most 1.0 dB (project row) | 0.12 | 0.69 | 0.81 | 0.38 | 0.83 |
-| Read error at 2.0 GHz, two readings | at most 1.0 dB (project row) | 0.09 | 0.61 | 0.94 | 0.75 | 0.80 |
-| Whole circuit from power-up, worse band | at least 8 dB | 11.46 | 11.07 | 11.11 | 11.37 | 11.22 |
-| Buffer phase margin, 10 pF | at least 45 deg | 61.1 | 63.3 | 65.1 | 58.4 | 63.3 |
-| Buffer phase margin, 100 pF | at least 45 deg (project row) | 71.6 | 74.3 | 75.1 | 68.3 | 73.9 |
-| Regulator phase margin, worse band | at least 45 deg | 86.8 | 89.7 | 87.6 | 86.3 | 88.2 |
-| Regulator loop gain, worse band | at least 20 dB (project row) | 25.4 | 21.8 | 25.6 | 26.2 | 24.5 |
-| Core current 20 us after a zero-state ramp, low band | at least 1 mA | 10.18 | 9.44 | 7.53 | 10.87 | 10.44 |
-| Headroom, bias loop, worse band | at least 50 mV (project row) | 77.8 | 69.8 | 62.4 | 76.8 | 62.0 |
-| Headroom, regulator, worse band | at least 50 mV (project row) | 143.6 | 130.9 | 76.4 | 144.5 | 71.1 |
-| Headroom, buffer, worse band | at least 50 mV (project row) | 127.3 | 72.3 | 133.1 | 158.9 | 66.0 |
-| Headroom, buffer load, worse band | at least 50 mV (project row) | 148.6 | 126.1 | 201.8 | 158.9 | 74.4 |
-| Core current to 1% after power-up, worse band | at most 10 us (project row) | 3.39 | 4.86 | 4.84 | 2.48 | 3.91 |
-| Core current to 1% after a change to the high band | at most 10 us (project row) | 3.08 | 3.73 | 3.68 | 2.52 | 3.81 |
-| Core current to 1% after a change to the low band | at most 10 us (project row) | 2.50 | 3.20 | 3.31 | 1.85 | 3.11 |
-| Pad to 1% of a step, 10 pF | at most 0.7 us (project row) | 0.54 | 0.61 | 0.40 | 0.46 | 0.57 |
-| Pad to 1% of a step, 100 pF | at most 3 us (project row) | 2.33 | 2.57 | 2.55 | 2.09 | 2.60 |
+| S21 lowest, low band | at least 8 dB | 12.04 | 10.48 | 10.67 | 13.36 | 10.59 |
+| S21 lowest, high band | at least 8 dB | 10.51 | 9.80 | 9.84 | 9.96 | 9.60 |
+| S11 highest, low band | at most -8 dB | -12.37 | -12.53 | -12.23 | -11.85 | -12.22 |
+| S11 highest, high band | at most -8 dB | -11.40 | -12.79 | -12.03 | -10.17 | -12.08 |
+| NF at 0.95 GHz | at most 4.5 dB | 2.00 | 2.93 | 2.12 | 1.42 | 2.84 |
+| NF at 2.0 GHz | at most 4.5 dB (3.5 dB stretch at tt) | 2.14 | 2.54 | 1.98 | 1.81 | 2.55 |
+| Read error at 0.95 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.13 | 0.55 | 0.94 | 0.35 | 0.94 |
+| Read error at 2.0 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.09 | 0.48 | 1.08 | 0.67 | 0.92 |
+| Read error at 0.95 GHz, two readings | at most 1.0 dB (project row) | 0.12 | 0.71 | 0.80 | 0.41 | 0.84 |
+| Read error at 2.0 GHz, two readings | at most 1.0 dB (project row) | 0.10 | 0.63 | 0.94 | 0.77 | 0.80 |
+| Whole circuit from power-up, worse band | at least 8 dB | 11.35 | 11.05 | 11.10 | 11.32 | 10.78 |
+| Buffer phase margin, 10 pF | at least 45 deg | 62.6 | 65.3 | 66.9 | 59.6 | 64.8 |
+| Buffer phase margin, 100 pF | at least 45 deg (project row) | 58.9 | 58.5 | 65.2 | 57.9 | 59.8 |
+| Pad shift under 1 Mohm to vss or vdd, worse band | at most 0.1 mV (project row) | 0.034 | 0.039 | 0.031 | 0.029 | 0.041 |
+| Regulator phase margin, worse band | at least 45 deg | 80.5 | 83.1 | 81.3 | 79.3 | 82.5 |
+| Regulator phase margin, middle mode | at least 45 deg (project row) | 81.3 | 82.4 | 81.8 | 80.1 | 82.5 |
+| Regulator loop gain, worse band | at least 20 dB (project row) | 29.8 | 21.3 | 28.3 | 32.5 | 27.0 |
+| Regulator loop gain, middle mode | at least 20 dB (project row) | 31.2 | 28.2 | 30.8 | 33.0 | 29.5 |
+| Core current 20 us after a zero-state ramp, low band | at least 1 mA | 9.94 | 9.34 | 7.56 | 10.75 | 9.49 |
+| Core current 20 us after a zero-state ramp, high band | at least 0.5 mA (project row) | 1.53 | 1.43 | 1.15 | 1.66 | 1.47 |
+| Core current 20 us after a zero-state ramp, middle mode | at least 1 mA (project row) | 3.38 | 3.17 | 2.55 | 3.65 | 3.23 |
+| Headroom, bias loop, worse band | at least 50 mV (project row) | 80.9 | 72.5 | 65.8 | 77.6 | 56.5 |
+| Headroom, bias loop, middle mode | at least 50 mV (project row) | 97.2 | 72.5 | 85.1 | 98.3 | 56.5 |
+| Headroom, regulator, worse band | at least 50 mV (project row) | 150.2 | 147.9 | 97.0 | 149.1 | 69.0 |
+| Headroom, regulator, middle mode | at least 50 mV (project row) | 183.8 | 152.7 | 130.6 | 184.3 | 90.7 |
+| Headroom, M1 and M2, worse band | at least 50 mV (project row) | 104.3 | 103.4 | 80.7 | 105.4 | 101.9 |
+| Headroom, M1 and M2, middle mode | at least 50 mV (project row) | 125.7 | 125.7 | 102.0 | 128.6 | 121.9 |
+| Headroom, detector tails, worst mode | at least 50 mV (project row) | 100.3 | 74.8 | 79.1 | 121.4 | 93.2 |
+| Headroom, buffer, worst mode | at least 50 mV (project row) | 128.0 | 72.3 | 132.6 | 158.8 | 70.6 |
+| Headroom, buffer load, worst mode | at least 50 mV (project row) | 148.0 | 126.1 | 202.2 | 158.8 | 70.6 |
+| Core current and vcas to 1% after power-up, low band | at most 10 us (project row) | 4.15 | 6.75 | 6.34 | 2.91 | 4.42 |
+| Core current and vcas to 1% after power-up, high band | at most 10 us (project row) | 2.68 | 3.69 | 3.43 | 1.96 | 3.30 |
+| Core current and vcas to 1% after power-up, middle mode | at most 10 us (project row) | 2.61 | 3.70 | 4.67 | 1.86 | 3.21 |
+| Core current and vcas to 1%, low to high band | at most 10 us (project row) | 2.56 | 3.13 | 3.07 | 2.07 | 3.22 |
+| Core current and vcas to 1%, high to low band | at most 10 us (project row) | 2.14 | 4.67 | 2.78 | 1.51 | 2.80 |
+| Core current and vcas to 1%, low band to middle mode | at most 10 us (project row) | 2.28 | 2.80 | 2.79 | 1.84 | 2.83 |
+| Core current and vcas to 1%, middle mode to low band | at most 10 us (project row) | 1.81 | 4.20 | 2.28 | 1.50 | 2.32 |
+| Core current and vcas to 1%, high band to middle mode | at most 10 us (project row) | 1.70 | 2.06 | 2.08 | 1.37 | 2.09 |
+| Core current and vcas to 1%, middle mode to high band | at most 10 us (project row) | 1.83 | 2.26 | 2.24 | 1.47 | 2.24 |
+| Pad to 1% of a step, 10 pF | at most 0.7 us (project row) | 0.49 | 0.42 | 0.42 | 0.43 | 0.41 |
+| Pad to 1% of a step, 100 pF | at most 3 us (project row) | 2.15 | 2.15 | 2.03 | 1.86 | 2.12 |
 | Model S21 against transistors at 0.95 GHz | at most 0.5 dB | 0.0003 | 0.0003 | 0.0003 | 0.0003 | 0.0003 |
-| Model S21 against transistors at 2.0 GHz | at most 0.5 dB | 0.0011 | 0.0031 | 0.0025 | 0.0064 | 0.0027 |
-| Re(Zin) at 0.95 GHz | 30 to 50 ohm (project row) | 35.4 | 33.3 | 32.4 | 38.1 | 34.0 |
-| Re(Zin) at 2.0 GHz | 30 to 50 ohm (project row) | 46.5 | 47.8 | 47.9 | 45.1 | 47.5 |
-power_lo [('tt', 12.6434)] samples: (0, None)
+| Model S21 against transistors at 2.0 GHz | at most 0.5 dB | 0.0013 | 0.0031 | 0.0025 | 0.0066 | 0.0025 |
+| Re(Zin) at 0.95 GHz | 30 to 50 ohm (project row) | 35.2 | 33.3 | 32.7 | 38.1 | 32.7 |
+| Re(Zin) at 2.0 GHz | 30 to 50 ohm (project row) | 46.2 | 47.7 | 47.9 | 44.9 | 46.3 |
 
-Rows held at tt only, run S: power 12.64 mW in the low band with test at 0 (at most 14 mW), pad offset sigma 2.19 mV over 30 samples (at most 3 mV), IIP3 at 2.0 GHz -1.97 dBm (stretch, at least -10 dBm), NF at 2.0 GHz 2.11 dB (stretch, at most 3.5 dB), and the published slope and pedestal within 0.18% and 0.02% of a refit (at most 1%). Over the 30 samples at tt the worst one-reading error is 0.84 dB at 0.95 GHz and 0.85 dB at 2.0 GHz (project rows, at most 1.5 dB), and the worst two-reading error 0.23 and 0.20 dB (project rows, at most 1.0 dB). In run M the worst one-reading sample reads 1.62 and 1.57 dB at ss_hot and 1.93 and 2.04 dB at ff_hot against 2.5 dB, and the worst two-reading sample 0.79 and 0.94 dB against 1.0 dB.
+Rows held at tt only, run S: power 12.63 mW in the low band with test at 0 (at most 14 mW), pad offset sigma 1.99 mV over 30 samples (at most 3 mV), IIP3 at 2.0 GHz -2.07 dBm (stretch, at least -10 dBm), NF at 2.0 GHz 2.14 dB (stretch, at most 3.5 dB), and the published slope and pedestal within 0.16% and 0.02% of a refit (at most 1%).
+
+Rows over the 30-sample mismatch set, run S (project rows):
+
+| Row | Limit | Where | Figure |
+|---|---|---|---|
+| Power, low band, test 0, every sample | at most 14 mW | tt | 11.96 to 13.02 mW, sigma 0.27 mW |
+| Core current sigma over mean, low band / high band / middle mode | at most 3% | tt | 2.24 / 2.34 / 2.46% |
+| Headroom, bias loop, least sample, two bands / middle mode | at least 25 mV | ff_hot and ss_cold | 50.7 / 50.7 mV (ff_hot) |
+| Headroom, regulator, least sample, two bands / middle mode | at least 25 mV | ff_hot and ss_cold | 52.7 / 81.7 mV (ff_hot) |
+| Regulator loop gain, least sample, two bands / middle mode | at least 20 dB | ff_hot and ss_cold | 25.8 / 28.0 dB (ff_hot) |
+| Read error, one reading, worst sample, 0.95 / 2.0 GHz | at most 1.5 dB | tt | 0.83 / 0.85 dB |
+| Read error, two readings, worst sample, 0.95 / 2.0 GHz | at most 1.0 dB | tt | 0.22 / 0.21 dB |
+
+Every sample of the headroom and vcas_pm runs regulates and prints its figures.
 
 Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold. signoff/pending lists what is not built yet and the one aim not met.
 
@@ -59,7 +88,7 @@ The model has one parameter set for each band: a series R, L and C at rfin whose
 
 ## Design
 
-One inductively degenerated cascode covers 0.85 to 1.05 GHz and 1.85 to 2.15 GHz from a 1.08 to 1.32 V supply on sg13_lv devices, from -20 to 85 C. The band pin switches a second gate-source capacitor, a second tank capacitor, a second output capacitor and a damping resistor, and it steps the core current about sixfold, so the real part of the input impedance stays between 30 and 50 ohm in both bands. A squaring detector on the output port, a replica pair and a Miller buffer put the output power on a DC test pad, so a tester can read the gain.
+One inductively degenerated cascode covers 0.85 to 1.05 GHz and 1.85 to 2.15 GHz from a 1.08 to 1.32 V supply on sg13_lv devices, from -20 to 85 C. The band pin switches a second gate-source capacitor, a second tank capacitor, a second output capacitor and a damping resistor, and it steps the core current about sixfold, so the real part of the input impedance stays between 30 and 50 ohm in both bands. The mid pin selects a third mode for the middle band (1.42 to 1.62 GHz), in which the bias block sets the core current between the two (about 3.4 mA at typical); the middle band's own capacitors are not built yet, so in that mode the RF path keeps the high band's banks and no RF figure is given for it. A squaring detector on the output port, a replica pair and a Miller buffer put the output power on a DC test pad, so a tester can read the gain.
 
 ```
                  LG 7.7 nH                          LD 8.0 nH
@@ -69,11 +98,12 @@ One inductively degenerated cascode covers 0.85 to 1.05 GHz and 1.85 to 2.15 GHz
                          |         |                        |
                       M1 gate      |      M2 cascode ------ d --||--+------+-- rfout (50 ohm)
                       M1 source ---+----- s                   C_OUT |      |
-                                          |              C_OUT2--SW3 +      +--||-- detector + replica --> buffer --1k--> pad
+                                          |              C_OUT2--SW3 +      +--||-- detector + replica --> buffer -1.05k-> pad
                                           LS 1.3 nH                                                         (to 100 pF)
                                           |
                                          vss
- band, test --> lna_bias: constant gm on rppd, start-up, band-stepped mirror (2 + 12 units), vcas regulator, decoding
+ band, mid, test --> lna_bias: constant gm on rppd and rsil, start-up, mode-stepped mirror of M1 fingers (4, 11 or 24),
+                     vcas regulator with a target for each mode, one decode line a mode and the lift rail
 ```
 
 ## Use
@@ -93,6 +123,7 @@ These targets run outside CI, and each writes a record that is committed:
 | `make read-mismatch` | read_lo and read_hi with 30 mismatch samples at ss_hot, at ff_hot and at the crossing ff_1v08_hot_bcs (from the crossings file), one- and two-reading errors; `MISMATCH_SAMPLES` and `MISMATCH_RECORD` give a shorter trial its own count and file | doc/read-mismatch.md |
 | `make model-records` | the model bench at tt, then two-tone IIP3 and 1 dB compression at the band edges and centres, and a 2^16-point two-tone spectrum in each mode, on the model | doc/model-records.md |
 | `make plots` | the S-parameter and NF sweeps of the extracted core, then the datasheet plots (`PLOTS=detector`, `read_corners`, `read_mismatch` or `spectrum` draw the others from the runs above, with `PLOT_ARGS` naming their inputs) | doc/plots |
+| `make budget` | headroom with 30 samples at tt in the three modes, then the core current's sigma over mean with the mismatch of one device group at a time (tools/bias_groups.txt) | printed; its figures are in the design notes |
 | `make crossings` | each block's shortest bench, the headroom, settling and pad benches and the read benches at 28 crossings of process (ss, ff, sf, fs), supply end, temperature end and passive side | crossings/results.md and crossings/values.csv |
 
 The project needs `signoff`, the sign-off command of this flow, with ngspice 45, Magic, OpenVAF, the IHP SG13G2 kit under PDK_ROOT, tclsh with tcllib and tcltest, Python with numpy and the klayout module, and make. `make plots` also needs matplotlib, which it installs when it is missing. Only a `SIGNOFF PASS` verdict is signed off. Items not yet met or not yet built are listed in signoff/pending, with their figures and reasons.
@@ -108,7 +139,7 @@ The project needs `signoff`, the sign-off command of this flow, with ngspice 45,
 | tests | tests of the measurement code, the model fit and the plot script, with their inputs in tests/cases |
 | signoff | the configurations of the whole circuit and of the drawn core, the copy of the locked limits and the pending list |
 | doc | the datasheet and its plots, the design notes, the design review table and the generated records |
-| tools | the slope bench, the mismatch record and the plot script |
+| tools | the slope bench, the mismatch record, the mismatch budget and the plot script |
 | plots | the NF sweep decks and their configuration, run by `make plots` |
 | layout | the Magic script that draws the core, the EXTBlock step and the layout picture |
 | crossings | the configuration and the last results of the crossing runs |
@@ -118,21 +149,22 @@ The project needs `signoff`, the sign-off command of this flow, with ngspice 45,
 
 | Block | Subcircuit | Ports |
 |---|---|---|
-| Input stage | lna_input | rfin lg_out g s d vbias vcas band_lo band_hi vdd vss |
-| Load bank | lna_tank | d rfout band_lo band_hi vdd vss |
-| Bias | lna_bias | band test vbias vcas band_lo band_hi test_on ibias_det ibias_buf vdd vss |
+| Input stage | lna_input | rfin lg_out g s d vbias vcas sel_lo lift_lo vdd vss |
+| Load bank | lna_tank | d rfout sel_lo lift_lo vdd vss |
+| Bias | lna_bias | band mid test vbias vcas sel_lo sel_hi sel_mid lift_lo test_on ibias_det ibias_buf vdd vss |
 | Detector | lna_det | rfout ibias_det det_p det_n vdd vss |
 | Buffer | lna_buf | det_p det_n out fb pad ibias_buf test_on vdd vss |
 | Coil | coil | a b (parameter l) |
-| Core | gailna_core | rfin lg_out g s d rfout vbias vcas band_lo band_hi ibias_det det_p det_n vdd vss |
-| Top | gailna | rfin rfout pad band test vdd vss |
+| Core | gailna_core | rfin lg_out g s d rfout vbias vcas sel_lo lift_lo ibias_det det_p det_n vdd vss |
+| Top | gailna | rfin rfout pad band mid test vdd vss |
 
 | Top pin | Meaning |
 |---|---|
 | rfin | RF input, 50 ohm source, DC-blocked on chip |
 | rfout | RF output into a 50 ohm port |
-| pad | test reading through 1 kohm into up to 100 pF and 200 kohm or more DC, held low when test is 0 |
-| band | 1 selects the low band, 0 the high band |
+| pad | test reading through 1.05 kohm into up to 100 pF and 200 kohm or more DC, held low when test is 0 |
+| band | with mid at 0, 1 selects the low band and 0 the high band |
+| mid | 1 selects the middle mode whatever band is; 0 for the two first bands. The bias block steps the core current for the middle band, and the RF path keeps the high band's banks until the middle band's are built |
 | test | 1 turns the buffer on |
 | vdd, vss | supply, 1.08 to 1.32 V |
 
@@ -148,6 +180,6 @@ Three faults are planted by the sign-off run on a copy of the project, and run S
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| the mirror's band switch fed from the wrong band line | tests/faults/mirror_switch_band_lo.patch | s21_lo, sp_lo |
+| group B of the mirror with its cascode gates on vcas, so its seven fingers stay on in the low band | tests/faults/mirror_group_b_always_on.patch | s21_lo, sp_lo |
 | the drain net taken round the outside of the core in the layout script, which passes DRC and LVS | tests/faults/layout_drain_detour.patch | s21_hi, sp_hi on the extracted core |
 | LD entered as 6 nH in place of 8 nH | tests/faults/ld_6nh.patch | model_s21_hi, the model's own S21 at 2.0 GHz in the model bench |

@@ -1,6 +1,6 @@
 # gailna datasheet
 
-gailna is a dual-band low-noise amplifier on IHP SG13G2 for a multi-standard receiver. One inductively degenerated cascode on sg13_lv devices covers 0.85 to 1.05 GHz (low band) and 1.85 to 2.15 GHz (high band) from a 1.08 to 1.32 V supply, between -20 and 85 C. The band pin switches a second gate-source capacitor, a second tank capacitor, a second output capacitor and a damping resistor, and it steps the core current about sixfold, so the real part of the input impedance stays between 30 and 50 ohm in both bands. A squaring detector on the output port, a replica pair and a Miller buffer put the output power on a DC pad, so a production tester can read the gain as a DC voltage.
+gailna is a switched multi-band low-noise amplifier on IHP SG13G2 for a multi-standard receiver. One inductively degenerated cascode on sg13_lv devices covers 0.85 to 1.05 GHz (low band) and 1.85 to 2.15 GHz (high band) from a 1.08 to 1.32 V supply, between -20 and 85 C. The band pin switches a second gate-source capacitor, a second tank capacitor, a second output capacitor and a damping resistor, and it steps the core current about sixfold, so the real part of the input impedance stays between 30 and 50 ohm in both bands. The mid pin selects a third mode for the middle band (1.42 to 1.62 GHz), in which the bias block sets the core current between the two (about 3.4 mA at typical); the middle band's own capacitors are not built yet, so in that mode the RF path keeps the high band's banks and no RF figure is given for it. A squaring detector on the output port, a replica pair and a Miller buffer put the output power on a DC pad, so a production tester can read the gain as a DC voltage.
 
 The coils are off the drawn core and are modelled as lumped inductors with a Q of 10. The drawn core (gailna_core) holds C_IN, the input pair, both switch banks with their capacitors, and the detector with its replica pair. It measures 318.4 by 235.6 um, the bounding box of the GDS that `make layout` writes.
 
@@ -18,10 +18,10 @@ The coils are off the drawn core and are modelled as lumped inductors with a Q o
                         LS 1.3 nH to vss                                         |
                                              +-----------------------------------+
                                              v
-                                    detector + replica --det_p, det_n--> buffer --1k--> pad (to 100 pF)
+                                    detector + replica --det_p, det_n--> buffer -1.05k-> pad (to 100 pF)
                                                                            ^
- band, test --> bias: constant gm on rppd, start-up, band-stepped mirror,  |
-                vcas regulator --> vbias, vcas, band_lo, band_hi, test_on -+
+ band, mid, test --> bias: constant gm, start-up, mode-stepped mirror,   |
+                vcas regulator --> vbias, vcas, sel_lo, lift_lo, test_on --+
 ```
 
 The coils, the bias block and the buffer sit outside the drawn core, and the bias block and the buffer are schematic cells.
@@ -36,22 +36,24 @@ The layout picture is drawn from build/layout/gailna_core.gds by `make layout-pn
 |---|---|---|
 | rfin | RF input | 50 ohm source, DC-blocked on chip by C_IN |
 | rfout | RF output | drives a 50 ohm load through C_OUT (and C_OUT2 in the low band) |
-| pad | DC output | test reading through a 1 kohm on-chip resistor, into up to 100 pF and a DC load of 200 kohm or more, pulled low when test is 0 |
-| band | static CMOS input | 1 selects the low band, 0 the high band |
+| pad | DC output | test reading through a 1.05 kohm on-chip resistor, into up to 100 pF and a DC load of 200 kohm or more, pulled low when test is 0 |
+| band | static CMOS input | with mid at 0, 1 selects the low band and 0 the high band |
+| mid | static CMOS input | 1 selects the middle mode whatever band is, 0 for the two first bands (bias only, see Modes) |
 | test | static CMOS input | 1 turns the detector buffer on |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | |
 
 ## Modes
 
-| band | test | Mode | Gate bank | Load bank | Core current, tt | pad |
-|---|---|---|---|---|---|---|
-| 1 | 0 | low band | Cex2 in | CD2 and C_OUT2 in, R1 out | 10.18 mA | pulled low |
-| 1 | 1 | low band, test read | Cex2 in | CD2 and C_OUT2 in, R1 out | 10.18 mA | k vdd + S P_out |
-| 0 | 0 | high band | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.59 mA | pulled low |
-| 0 | 1 | high band, test read | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.59 mA | k vdd + S P_out |
+| mid | band | test | Mode | Gate bank | Load bank | Core current, tt | pad |
+|---|---|---|---|---|---|---|---|
+| 0 | 1 | 0 | low band | Cex2 in | CD2 and C_OUT2 in, R1 out | 9.94 mA | pulled low |
+| 0 | 1 | 1 | low band, test read | Cex2 in | CD2 and C_OUT2 in, R1 out | 9.94 mA | k vdd + S P_out |
+| 0 | 0 | 0 | high band | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.53 mA | pulled low |
+| 0 | 0 | 1 | high band, test read | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.53 mA | k vdd + S P_out |
+| 1 | either | 0 or 1 | middle mode, bias only | Cex2 out | CD2 and C_OUT2 out, R1 in | 3.38 mA | as for test |
 
-The core currents are the startup bench's readings 20 us after a supply ramp from a zero state (run S, extracted). Both pins are static. They may be changed while the part is powered, and the settling times after such a change are given under the tester procedure.
+The core currents are the startup bench's readings 20 us after a supply ramp from a zero state (run S, extracted). In the middle mode the bias block sets the middle band's core current, while the RF path keeps the high band's banks until the middle band's capacitors are built; no RF characteristic is given for that mode. The pins are static. They may be changed while the part is powered, and the settling times after such a change are given under the tester procedure.
 
 ## Operating conditions
 
@@ -80,69 +82,72 @@ Typ is the tt corner, and min and max are taken over the five corners. "Extracte
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| S21, lowest in band | 0.85 to 1.05 GHz, band 1 | 10.49 | 12.10 | 13.36 | dB | at least 8 | extracted | S |
-| S21, lowest in band | 1.85 to 2.15 GHz, band 0 | 9.85 | 10.61 | 10.61 | dB | at least 8 | extracted | S |
-| S21 at the band centre | 0.95 GHz, band 1 | 11.14 | 12.69 | 13.83 | dB | | extracted | S |
-| S21 at the band centre | 2.0 GHz, band 0 | 11.16 | 11.49 | 11.49 | dB | | extracted | S |
-| S11, highest in band | 0.85 to 1.05 GHz, band 1 | -12.80 | -12.43 | -11.83 | dB | at most -8 | extracted | S |
-| S11, highest in band | 1.85 to 2.15 GHz, band 0 | -12.70 | -11.32 | -10.13 | dB | at most -8 | extracted | S |
-| Re(Zin) | 0.95 GHz, band 1 | 32.4 | 35.4 | 38.1 | ohm | | extracted | S |
-| Re(Zin) | 2.0 GHz, band 0 | 45.1 | 46.5 | 47.9 | ohm | | extracted | S |
-| S22, highest in band | 0.85 to 1.05 GHz, band 1 | -5.13 | -4.92 | -4.60 | dB | | extracted | S |
-| S22, highest in band | 1.85 to 2.15 GHz, band 0 | -7.22 | -4.86 | -3.26 | dB | | extracted | S |
+| S21, lowest in band | 0.85 to 1.05 GHz, band 1 | 10.48 | 12.04 | 13.36 | dB | at least 8 | extracted | S |
+| S21, lowest in band | 1.85 to 2.15 GHz, band 0 | 9.60 | 10.51 | 10.51 | dB | at least 8 | extracted | S |
+| S21 at the band centre | 0.95 GHz, band 1 | 11.14 | 12.63 | 13.83 | dB | | extracted | S |
+| S21 at the band centre | 2.0 GHz, band 0 | 10.85 | 11.38 | 11.38 | dB | | extracted | S |
+| S11, highest in band | 0.85 to 1.05 GHz, band 1 | -12.53 | -12.37 | -11.85 | dB | at most -8 | extracted | S |
+| S11, highest in band | 1.85 to 2.15 GHz, band 0 | -12.79 | -11.40 | -10.17 | dB | at most -8 | extracted | S |
+| Re(Zin) | 0.95 GHz, band 1 | 32.7 | 35.2 | 38.1 | ohm | | extracted | S |
+| Re(Zin) | 2.0 GHz, band 0 | 44.9 | 46.2 | 47.9 | ohm | | extracted | S |
+| S22, highest in band | 0.85 to 1.05 GHz, band 1 | -5.11 | -4.90 | -4.58 | dB | | extracted | S |
+| S22, highest in band | 1.85 to 2.15 GHz, band 0 | -7.17 | -4.81 | -3.24 | dB | | extracted | S |
 | Rollett mu, lowest | 0.5 to 3 GHz, band 1 | 1.18 | 1.21 | 1.27 | | | extracted | S |
 | Rollett mu, lowest | 0.5 to 3 GHz, band 0 | 1.008 | 1.009 | 1.010 | | | extracted | S |
-| Noise figure | 0.95 GHz, band 1 | 1.42 | 1.99 | 2.93 | dB | at most 4.5 | extracted | S |
-| Noise figure | 2.0 GHz, band 0 | 1.79 | 2.11 | 2.51 | dB | at most 4.5 (3.5 at tt) | extracted | S |
-| Input IP3 | -30 dBm tones at 1.99 and 2.01 GHz, band 0 | | -1.97 | | dBm | at least -10 at tt | extracted | S |
-| Input IP3 | -30 dBm tones 50 MHz apart at 2.0 GHz, band 0 | -3.16 | -1.90 | 0.32 | dBm | | model | S |
-| Input IP3 | -30 dBm tones 50 MHz apart at 0.95 GHz, band 1 | 1.20 | 2.76 | 3.96 | dBm | | model | S |
+| Noise figure | 0.95 GHz, band 1 | 1.42 | 2.00 | 2.93 | dB | at most 4.5 | extracted | S |
+| Noise figure | 2.0 GHz, band 0 | 1.81 | 2.14 | 2.55 | dB | at most 4.5 (3.5 at tt) | extracted | S |
+| Input IP3 | -30 dBm tones at 1.99 and 2.01 GHz, band 0 | | -2.07 | | dBm | at least -10 at tt | extracted | S |
+| Input IP3 | -30 dBm tones 50 MHz apart at 2.0 GHz, band 0 | -3.29 | -2.01 | 0.28 | dBm | | model | S |
+| Input IP3 | -30 dBm tones 50 MHz apart at 0.95 GHz, band 1 | 1.99 | 3.21 | 3.79 | dBm | | model | S |
 | Input P1dB | 0.85 to 1.05 GHz, band 1 | -6.72 | -5.84 | -4.93 | dBm | | model, tt, earlier fit | R |
 | Input P1dB | 1.85 to 2.15 GHz, band 0 | -11.71 | -10.89 | -9.97 | dBm | | model, tt, earlier fit | R |
-| Supply power | band 1, test 0 | | 12.64 | | mW | at most 14 at tt | extracted | S |
-| Core current | band 1, 20 us after power-up | 7.53 | 10.18 | 10.87 | mA | at least 1 | extracted | S |
-| Core current | band 0, 20 us after power-up | 1.16 | 1.59 | 1.70 | mA | | extracted | S |
-| Start-up branch current | band 1, 20 us after power-up | 0.16 | 0.30 | 0.51 | uA | | extracted | S |
-| Core current within 1% after power-up | worse band | 2.48 | 3.39 | 4.86 | us | at most 10 (project row) | extracted | S |
-| Core current within 1% after a band change | to the high band | 2.52 | 3.08 | 3.81 | us | at most 10 (project row) | extracted | S |
-| Core current within 1% after a band change | to the low band | 1.85 | 2.50 | 3.31 | us | at most 10 (project row) | extracted | S |
-| Gain from power-up, worse band | -30 dBm tones, band switched both ways | 11.07 | 11.46 | 11.46 | dB | at least 8 | extracted | S |
-| Buffer phase margin | 10 pF on the pad, test 1 | 59.6 | 62.7 | 66.9 | deg | at least 45 | schematic | B |
-| Buffer phase margin | 100 pF on the pad, test 1 | 57.9 | 59.3 | 64.7 | deg | at least 45 (project row) | schematic | B |
-| Pad within 1% after the tone starts | 10 pF on the pad | 0.41 | 0.49 | 0.49 | us | at most 0.7 (project row) | schematic | B |
-| Pad within 1% after the tone starts | 100 pF on the pad | 1.86 | 2.14 | 2.15 | us | at most 3 (project row) | schematic | B |
-| Pad shift under a DC load | 1 Mohm to vss or vdd, worse of the two, each band | 0.029 | 0.033 | 0.039 | mV | at most 0.1 (project row) | extracted | B |
-| vcas regulator phase margin | each band | 86.3 | 86.8 (band 1), 89.5 (band 0) | 90.3 | deg | at least 45 | extracted | S |
-| vcas regulator loop gain | each band, 10 Hz | 21.8 | 27.0 (band 1), 25.4 (band 0) | 28.2 | dB | at least 20 (project row) | extracted | S |
-| Pad offset, sigma | zero input, test 1, 30 samples at tt | | 2.19 | | mV | at most 3 at tt | extracted | S |
+| Supply power | band 1, test 0 | | 12.63 | | mW | at most 14 at tt | extracted | S |
+| Supply power over 30 mismatch samples | band 1, test 0, tt | 11.96 | 12.54 (mean) | 13.02 | mW | at most 14 every sample (project row) | extracted | S |
+| Core current | band 1, 20 us after power-up | 7.56 | 9.94 | 10.75 | mA | at least 1 | extracted | S |
+| Core current | band 0, 20 us after power-up | 1.15 | 1.53 | 1.66 | mA | at least 0.5 (project row) | extracted | S |
+| Core current | mid 1, 20 us after power-up | 2.55 | 3.38 | 3.65 | mA | at least 1 (project row) | extracted | S |
+| Core current, sigma over mean | 30 mismatch samples at tt, low band / high band / middle mode | | 2.24 / 2.34 / 2.46 | | % | at most 3 (project row) | extracted | S |
+| Start-up branch current | band 1, 20 us after power-up | 0.16 | 0.30 | 0.51 | uA | at most 1 (project row) | extracted | S |
+| Core current and vcas within 1% after power-up | low band | 2.91 | 4.15 | 6.75 | us | at most 10 (project row) | extracted | S |
+| Core current and vcas within 1% after power-up | high band | 1.96 | 2.68 | 3.69 | us | at most 10 (project row) | extracted | S |
+| Core current and vcas within 1% after power-up | middle mode | 1.86 | 2.61 | 4.67 | us | at most 10 (project row) | extracted | S |
+| Core current and vcas within 1% after a mode change | low to high band / high to low band | 1.51 | 2.56 / 2.14 | 4.67 | us | at most 10 (project rows) | extracted | S |
+| Core current and vcas within 1% after a mode change | to or from the middle mode, four changes | 1.37 | 1.70 to 2.28 | 4.20 | us | at most 10 (project rows) | extracted | S |
+| Gain from power-up, worse band | -30 dBm tones, band switched both ways | 10.78 | 11.35 | 11.35 | dB | at least 8 | extracted | S |
+| Buffer phase margin | 10 pF on the pad, test 1 | 59.6 | 62.6 | 66.9 | deg | at least 45 | schematic | S |
+| Buffer phase margin | 100 pF on the pad, test 1 | 57.9 | 58.9 | 65.2 | deg | at least 45 (project row) | schematic | S |
+| Pad within 1% after the tone starts | 10 pF on the pad | 0.41 | 0.49 | 0.49 | us | at most 0.7 (project row) | schematic | S |
+| Pad within 1% after the tone starts | 100 pF on the pad | 1.86 | 2.15 | 2.15 | us | at most 3 (project row) | schematic | S |
+| Pad shift under a DC load | 1 Mohm to vss or vdd, worse of the two, each band | 0.029 | 0.034 | 0.041 | mV | at most 0.1 (project row) | extracted | S |
+| vcas regulator phase margin | each band and the middle mode | 79.3 | 80.5 (band 1), 82.1 (band 0), 81.3 (mid) | 85.5 | deg | at least 45 | extracted | S |
+| vcas regulator loop gain | each band and the middle mode, 10 Hz | 21.3 | 29.8 (band 1), 31.5 (band 0), 31.2 (mid) | 33.1 | dB | at least 20 (project row) | extracted | S |
+| vcas regulator loop gain, least of 30 samples | ff_hot and ss_cold, each mode | 25.8 | | | dB | at least 20 (project row) | extracted | S |
+| Pad offset, sigma | zero input, test 1, 30 samples at tt | | 1.99 | | mV | at most 3 at tt | extracted | S |
 | Pedestal V_off | test 1, no tone | 0.2712 | 0.3018 | 0.3313 | V | | extracted | S |
-| Pad voltage at -25 dBm | 0.95 GHz, band 1, test 1 | 0.2933 | 0.3357 | 0.3808 | V | | extracted | S |
-| Pad voltage at -25 dBm | 2.0 GHz, band 0, test 1 | 0.2922 | 0.3288 | 0.3619 | V | | extracted | S |
-| Read error, one reading, magnitude | 0.95 GHz, nominal devices | 0.12 | 0.12 | 0.95 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
-| Read error, one reading, magnitude | 2.0 GHz, nominal devices | 0.08 | 0.08 | 1.08 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
-| Read error, two readings, magnitude | 0.95 GHz, nominal devices | 0.12 | 0.12 | 0.83 | dB | at most 1.0 (project row) | extracted | S |
-| Read error, two readings, magnitude | 2.0 GHz, nominal devices | 0.09 | 0.09 | 0.94 | dB | at most 1.0 (project row) | extracted | S |
+| Pad voltage at -25 dBm | 0.95 GHz, band 1, test 1 | 0.2918 | 0.3352 | 0.3811 | V | | extracted | S |
+| Pad voltage at -25 dBm | 2.0 GHz, band 0, test 1 | 0.2902 | 0.3282 | 0.3616 | V | | extracted | S |
+| Read error, one reading, magnitude | 0.95 GHz, nominal devices | 0.13 | 0.13 | 0.94 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
+| Read error, one reading, magnitude | 2.0 GHz, nominal devices | 0.09 | 0.09 | 1.08 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
+| Read error, two readings, magnitude | 0.95 GHz, nominal devices | 0.12 | 0.12 | 0.84 | dB | at most 1.0 (project row) | extracted | S |
+| Read error, two readings, magnitude | 2.0 GHz, nominal devices | 0.10 | 0.10 | 0.94 | dB | at most 1.0 (project row) | extracted | S |
 | Model S21 less transistor S21, magnitude | 0.95 GHz, band 1 | 0.0003 | 0.0003 | 0.0003 | dB | at most 0.5 | model against extracted | S |
-| Model S21 less transistor S21, magnitude | 2.0 GHz, band 0 | 0.0011 | 0.0011 | 0.0064 | dB | at most 0.5 | model against extracted | S |
-| Detector slope of the model | fitted at each corner from a 0.95 GHz run | 503 | 601 | 731 | V/W | | model | S |
+| Model S21 less transistor S21, magnitude | 2.0 GHz, band 0 | 0.0013 | 0.0013 | 0.0066 | dB | at most 0.5 | model against extracted | S |
+| Detector slope of the model | fitted at each corner from a 0.95 GHz run | 508 | 596 | 737 | V/W | | model | S |
 
 The read over the mismatch set is given under the tester procedure.
 
-The power limit of the specification holds at typical only, and run S measures power there alone. The buffer rows of run B are run on the bias block, detector and buffer as schematics. The pad settling bench switches a 200 MHz tone on at rfout, so the detector's squaring pairs and RF filter are part of the step, and a 2.0 GHz tone gives the same settling within 1 ns at tt. The model matches the transistor S21 so closely at the centres because its gain is fitted there, and its NF equals the transistor NF at each centre by construction of its noise source. The model's detector slope moves with the corner as the transistors' does, while the tester uses the one slope published at typical, so the read error at the corners comes from the transistor runs above.
+The power limit of the specification holds at typical only, and run S measures power there alone. The bias block and the buffer are schematics in every run, with the drawn core extracted; the phase-margin and pad-settling rows run on the schematic netlist alone. The pad settling bench switches a 200 MHz tone on at rfout, so the detector's squaring pairs and RF filter are part of the step, and a 2.0 GHz tone gives the same settling within 1 ns at tt. The model matches the transistor S21 so closely at the centres because its gain is fitted there, and its NF equals the transistor NF at each centre by construction of its noise source. The model's detector slope moves with the corner as the transistors' does, while the tester uses the one slope published at typical, so the read error at the corners comes from the transistor runs above.
 
 ## Runs
 
 | Run | Command | Netlist | CPU time |
 |---|---|---|---|
-| B | `signoff sim signoff/gailna.toml pm pad_settle --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at cload=10p,100p -j 2` and `signoff sim signoff/gailna.toml pad_load --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2`, with the present buffer | schematic (pm, pad_settle), extracted core (pad_load) | about 9 minutes of wall time on two jobs |
 | L | `signoff sim signoff/gailna.toml pad_load --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at band_sel=1 --at rmeter=2e5,3.9e5 -j 2` | extracted core | under 1 minute |
-| S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the five corners with 30 mismatch samples at tt, the model bench at each corner and the slope bench at tt | extracted core, model | 225 minutes of CPU and 84 minutes of wall time on three jobs, on a machine shared with runs M and X |
+| S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the five corners with 30 mismatch samples at tt (and at ff_hot and ss_cold for the bias rows), the model bench at each corner and the slope bench at tt | extracted core, model | 46 minutes of wall time for the rows on seven jobs of an eight-core machine |
 | M | `make read-mismatch`, read_lo and read_hi with 30 samples at ss_hot and at ff_hot (doc/read-mismatch.md) | extracted core | three jobs for about 90 minutes of wall time, on the same shared machine |
 | X | `make crossings`, 28 crossings outside the five corners (crossings/results.md) | extracted core | three jobs for about 85 minutes of wall time, on the same shared machine |
 | R | `make model-records`, model bench at tt, then two-tone, compression and 2^16-point spectra on the model (doc/model-records.md), from an earlier parameter fit with the second-pass bias block and buffer | model | 11 minutes |
 | P | `make plots`, S-parameter runs and NF sweeps at the five corners (plots/plots.toml), with the read plots drawn from run S | extracted core | about 1 minute of wall time on six jobs |
-
-Run S was made with the earlier buffer, which took its feedback ahead of a 5 kohm isolation resistor and had a 1.35 pF Miller capacitor. The buffer rows above come from run B with the present buffer, and the other rows of run S, the read and the published slope among them, have not been rerun with it. The read benches with nominal devices at tt and ff_hot (`signoff sim signoff/gailna.toml read_hi read_lo --corner tt,ff_hot -j 2`, extracted core) read within 0.02 dB of run S with the present buffer, one reading and two (0.08 and 0.92 dB at 2.0 GHz, 0.13 and 0.94 dB at 0.95 GHz, one reading, tt and ff_hot).
 
 ## Curves
 
@@ -189,28 +194,29 @@ The steps are:
 6. Remove the tone, set band to 0 and wait at least 10 us.
 7. Repeat steps 2 to 5 at 2.0 GHz.
 
-The waits hold at every corner in runs S and B:
+The waits hold at every corner in run S:
 
 | Wait | Stated | Worst in run S | Bench, row |
 |---|---|---|---|
-| core current within 1% after power-up | 10 us | 4.86 us (ss_hot, low band) | settle, settle_up |
-| core current within 1% after a change to the high band | 10 us | 3.81 us (ff_hot) | settle, settle_to_hi |
-| core current within 1% after a change to the low band | 10 us | 3.31 us (ss_cold) | settle, settle_to_lo |
-| pad within 1% after the tone starts, 10 pF | 0.7 us | 0.49 us (tt, run B) | pad_settle, pad_settle |
-| pad within 1% after the tone starts, 100 pF | 3 us | 2.15 us (ss_hot, run B) | pad_settle, pad_settle_tester |
+| core current and vcas within 1% after power-up | 10 us | 6.75 us (ss_hot, low band) | settle, settle_up_lo, settle_up_hi, settle_up_mid |
+| core current and vcas within 1% after a change to the high band | 10 us | 3.22 us (ff_hot, from the low band) | settle, settle_lo_to_hi, settle_mid_to_hi |
+| core current and vcas within 1% after a change to the low band | 10 us | 4.67 us (ss_hot, from the high band) | settle, settle_hi_to_lo, settle_mid_to_lo |
+| core current and vcas within 1% after a change to the middle mode | 10 us | 2.83 us (ff_hot, from the low band) | settle, settle_lo_to_mid, settle_hi_to_mid |
+| pad within 1% after the tone starts, 10 pF | 0.7 us | 0.49 us (tt) | pad_settle, pad_settle |
+| pad within 1% after the tone starts, 100 pF | 3 us | 2.15 us (tt) | pad_settle, pad_settle_tester |
 
 The read benches follow the same steps. Test and band follow the supply from power-up, V_off is averaged over the last 50 ns before the tone starts 10 us after the ramp, and V_on over 0.65 to 0.7 us after the tone starts, with 10 pF on the pad.
 
-At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.3019 V. The expected pad voltage at -25 dBm is 0.3357 V in the low band and 0.3288 V in the high band (run S), which convert to 12.56 dB and 11.57 dB against S21 of 12.69 and 11.49 dB at the band centres.
+At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.3019 V. The expected pad voltage at -25 dBm is 0.3352 V in the low band and 0.3282 V in the high band (run S), which convert to 12.50 dB and 11.47 dB against S21 of 12.63 and 11.38 dB at the band centres.
 
 | Accuracy of the read gain against S21 | 0.95 GHz, one reading | 0.95 GHz, two readings | 2.0 GHz, one reading | 2.0 GHz, two readings | Run |
 |---|---|---|---|---|---|
-| tt, nominal devices | 0.12 dB (reads low) | 0.12 dB | 0.08 dB (reads high) | 0.09 dB | S |
-| ss_hot, nominal devices | 0.53 dB (low) | 0.69 dB | 0.46 dB (low) | 0.61 dB | S |
-| ss_cold, nominal devices | 0.95 dB (high) | 0.81 dB | 1.08 dB (high) | 0.94 dB | S |
-| ff_cold, nominal devices | 0.31 dB (high) | 0.38 dB | 0.65 dB (high) | 0.75 dB | S |
-| ff_hot, nominal devices | 0.93 dB (low) | 0.83 dB | 0.91 dB (low) | 0.80 dB | S |
-| tt, worst of 30 samples | 0.84 dB | 0.23 dB | 0.85 dB | 0.20 dB | S |
+| tt, nominal devices | 0.13 dB (reads low) | 0.12 dB | 0.09 dB (reads high) | 0.10 dB | S |
+| ss_hot, nominal devices | 0.55 dB (low) | 0.71 dB | 0.48 dB (low) | 0.63 dB | S |
+| ss_cold, nominal devices | 0.94 dB (high) | 0.80 dB | 1.08 dB (high) | 0.94 dB | S |
+| ff_cold, nominal devices | 0.35 dB (high) | 0.41 dB | 0.67 dB (high) | 0.77 dB | S |
+| ff_hot, nominal devices | 0.94 dB (low) | 0.84 dB | 0.92 dB (low) | 0.80 dB | S |
+| tt, worst of 30 samples | 0.83 dB | 0.22 dB | 0.85 dB | 0.21 dB | S |
 | ss_hot, worst of 30 samples | 1.62 dB | 0.79 dB | 1.57 dB | 0.72 dB | M |
 | ss_hot, signed mean and sigma of 30 samples | -0.63 and 0.43 dB | -0.69 and 0.05 dB | -0.57 and 0.41 dB | -0.62 and 0.05 dB | M |
 | ff_hot, worst of 30 samples | 1.93 dB | 0.94 dB | 2.04 dB | 0.92 dB | M |
@@ -223,21 +229,21 @@ The tester's own tolerances enter the reading as follows. R is the reading above
 | Tolerance | One reading | Two readings | From |
 |---|---|---|---|
 | source level 0.5 dB off | 0.5 dB, one for one | 0.5 dB, one for one | the formula, gain is V / (S P_in) |
-| vdd reading 10 mV off | 10 log10(1 + 2.5 mV / R): 0.39 dB at tt, 0.50 dB at ff_hot in the high band | none, vdd is not used | the formula, with R from run S |
-| pad load up to 100 pF, with the 3 us wait | under 1% of the reading, 0.04 dB | the same | run B, pad_settle at 100 pF |
-| DC load on the pad of 200 kohm or more, to vss or vdd | under 0.2 mV, 1% of the smallest reading (21 mV at ff_hot, 2.0 GHz), 0.04 dB | the same | run L, pad_load |
+| vdd reading 10 mV off | 10 log10(1 + 2.5 mV / R): 0.39 dB at tt, 0.55 dB at ff_hot in the high band | none, vdd is not used | the formula, with R from run S |
+| pad load up to 100 pF, with the 3 us wait | under 1% of the reading, 0.04 dB | the same | run S, pad_settle at 100 pF |
+| DC load on the pad of 200 kohm or more, to vss or vdd | at most 0.20 mV, 1.1% of the smallest reading (18.5 mV at ff_hot, 2.0 GHz), 0.05 dB | the same | run L, pad_load |
 | pad load over 100 pF, or a shorter wait at 100 pF | not characterised | not characterised | |
 
-The buffer takes its DC feedback at the pad, behind the 1 kohm isolation resistor, so a meter's DC load costs only the loop gain's share. With 1 Mohm the pad moves at most 0.039 mV to vdd and 0.013 mV to vss (ss_hot, run B). The shift scales as 1/R, and with 200 kohm it is at most 0.19 mV (ss_hot, to vdd), under 1% of the smallest reading, while with 390 kohm it is 0.100 mV (ss_hot, run L). The least DC load on the pad is therefore 200 kohm to either rail. A load to vdd moves the pad about three times as far as one to vss, because it draws that much more current at the pedestal near 0.3 V.
+The buffer takes its DC feedback at the pad, behind the 1.05 kohm isolation resistor, so a meter's DC load costs only the loop gain's share. With 1 Mohm the pad moves at most 0.041 mV to vdd and 0.014 mV to vss (ff_hot, run S). The shift scales as 1/R, and with 200 kohm it is at most 0.20 mV (ff_hot, to vdd), about 1% of the smallest reading, while with 390 kohm it is 0.104 mV (ff_hot, run L). The least DC load on the pad is therefore 200 kohm to either rail. A load to vdd moves the pad about three times as far as one to vss, because it draws that much more current at the pedestal near 0.3 V.
 
 The detector's slope falls as 1/T (design notes, section The detector slope over temperature), and neither procedure corrects it. A tester at a known temperature T may scale S by 300.15 K / (T + 273.15 K), which the detector cell follows within about 0.1 dB from -20 to 85 C. That correction is an estimate from the cell alone and is not part of the signed-off procedure.
 
 ## Limits of what was simulated
 
 - The core is extracted with capacitance only. Wire resistance, substrate coupling and the coils' own layout are not modelled, and the coils are lumped models with a Q of exactly 10 at 0.95 and 2.0 GHz.
-- The bias block and the buffer are schematics with estimated wire loads between blocks. Pads, ESD devices, bond wires and the package are not modelled, and the pad load is a plain capacitor.
-- The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, settling, pad and one-reading read benches (run X), and every row held there. The two-reading error was not judged at the crossings.
-- Mismatch was run for the pad offset and the test read at tt, and for the test read at ss_hot and ff_hot, 30 samples each with fixed seeds. It was not run at ss_cold or ff_cold.
+- The bias block and the buffer are schematics with estimated wire loads between blocks. The middle mode is characterised for its bias only (core current, settling, headroom and the regulator loop); its RF path is not built. Pads, ESD devices, bond wires and the package are not modelled, and the pad load is a plain capacitor.
+- The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, settling, pad and read benches (run X), one and two readings: RUNX_LIMITS
+- Mismatch was run, 30 samples each with fixed seeds, for the pad offset, the test read, the power and the core current at tt, for the bias and regulator headroom and the regulator loop at ff_hot and ss_cold in each mode, and for the test read at ss_hot, ff_hot and the crossing ff, 1.08 V, 85 C, bcs (run M). The test read was not run over mismatch at ss_cold or ff_cold.
 - The resistor corners move rppd and MIM together with the kit's corner files. The pad settling rows use a 200 MHz tone into the detector, not a tone at the band centre through the amplifier.
 - S-parameters and stability cover 0.5 to 3 GHz only. Supply rejection and blocking were not simulated. The 1 dB compression point and the linearity at the band edges come from the model only, from a parameter fit made before the present bias block and buffer (run R).
 - Noise comes from .noise at the operating point. The transistor input IP3 was run at tt in the high band only.

@@ -326,5 +326,49 @@ On the third-pass bias block the core current spread by 10.55% (high band) and 8
 - **Level shift by a follower.** The diode of xgmn1 closes through a source follower (0.6/2 um from vdd), so no shift current leaves the diode, and the follower's sink need not match anything. The mirror keeps its resistive shift, whose sink is now a copy of a diode fed by a 1/8 unit and whose error is a part in 800 of the mirror current. The sinks and their diode are 2.8/0.7 um: at 4/1 um the diode kept only 39.5 mV above its saturation voltage at ff_hot, and at 8/2 um in weak inversion it fell below it.
 - **Stacked shunt reference.** xcasd and xcass run at 50 nA to 1 uA and need the threshold of l = 0.13 um to hold cas_ref above xcasm's saturation voltage. A stack of two long diodes (4/1 um) spread cas_ref from 0.12 V (ff_hot, low band, xcasm in triode) to 0.59 V (ss_cold, high band, xcasb at 16 mV). Fix: each is a stack of four 1.2/0.13 um devices with one gate, which behaves as one 0.3/0.13 um device within 10 mV and spreads its threshold error over four instances (about 9 mV against 16.5 mV sigma for the single device, 60 seeds on a diode alone, a deck outside the repository).
 
+- **Regulator loop gain at ss, 1.08 V, 85 C in the low band.** With every mirror cascode at 2.27/0.13 um, one per finger, the regulator read 15.3 dB of loop gain there against the 20 dB row, with vcas 20.7 mV under vdd (`signoff sim signoff/gailna.toml vcas_pm`, all corners, on this design). The cascode fingers were 2.27 um wide against M2's 5 um, and the narrow-width threshold asked about 17 mV more of vcas than M2 needs. At that room the shunt carries 27 nA, its diode stack's conductance (0.63 uS) is half the output conductance of xcasm (1.3 uS), so only about a third of the pair's difference current reaches the shunt. Fix: each group's cascode is 200/440 of its fingers' width cut into instances of 4.5 to 5.3 um (two, three and six instances), which gave vcas 17 to 20 mV more room, and a second shunt stack beside the first, so the shunt carries twice the diode's current. The loop gain there went to 21.3 dB and the phase margin stays 79 degrees or more. A third and fourth stack gave 22.9 dB but took the phase margin to 64 degrees, and xcasm and xcasmd at 6/4 um gave 0.4 dB, so neither was kept. These figures are from copies of the vcas_pm run decks with the bias block edited (outside the repository), at the five corners in both bands.
+
 ### Result
 
+The sigma of the core current over its mean at tt, over the 30 samples, by device group with only that group's mismatch on (`make budget` on the committed design, extracted core, schematic bias block; %):
+
+| Group | Devices | Low band | High band | Middle mode |
+|---|---|---|---|---|
+| mirror fingers | xmirn* (M1 finger copies, 4, 24 or 11 on) | 2.12 | 1.78 | 1.96 |
+| core | M1, M2 and the rest of the drawn core | 0.56 | 1.03 | 0.82 |
+| gm loop, NMOS and resistors | xgmn1, xgmn2, their cascodes, xgmr, xgmrs, xgcr* | 0.60 | 0.61 | 0.61 |
+| gm loop, PMOS | xgmp1, xgmp2, xgcp | 0.46 | 0.47 | 0.47 |
+| cascodes and their gate switches | xmirc*, xgate*, xhin* | 0.21 | 0.19 | 0.20 |
+| level shifts | xshp, xshd, xgmf, xgms, xmirs, xmirpl, xmirl | 0.17 | 0.21 | 0.18 |
+| PMOS units | xmirp*, xmirlo*, xmirm1 | 0.04 | 0.04 | 0.04 |
+| regulator | xcas*, xtgt* | 0.01 | 0.00 | 0.00 |
+| all at once | | 2.24 | 2.34 | 2.46 |
+| root sum of the groups | | 2.33 | 2.21 | 2.27 |
+
+Every mode is under the 2.5% aim and the 3% row (core_spread_lo, core_spread_hi, core_spread_mid). The mirror fingers are the largest term: the per-instance length error of a 5/0.13 um finger is M1's own, and the mirror has four to 24 of them against M1's 88, so its error is what a short copy of M1 costs. A longer mirror would no longer follow M1's threshold over the process corners. The nominal core current at tt is 9.93 mA (low band), 1.53 mA (high band) and 3.37 mA (middle mode) in the budget runs.
+
+Over the mismatch set (`signoff sim signoff/gailna.toml vcas_pm headroom`, all corners, extracted core), the least bias-loop headroom is 50.7 mV (ff_hot, high band and middle mode), the least regulator headroom 52.7 mV (ff_hot, low band) and the least regulator loop gain 25.8 dB (ff_hot, low band), against 25 mV, 25 mV and 20 dB, and every sample regulates. With nominal devices the least margins are 56.5 mV in the bias loop (xshd, ff_hot), 69.0 mV in the regulator (ff_hot, low band), 80.7 mV on M1 (ss_cold, low band) and 74.8 mV on the detector tails (ss_hot), and the regulator keeps 21.3 dB of loop gain (ss_hot, low band) and 79 degrees of phase margin or more. Power and the sign-off figures are in the README's table (run S).
+
+### Decoding for three modes
+
+The two-state decoding had band_lo as the inverse of band_hi, and band_hi was both the high-band select of the mirror and regulator switches and the rail that lifted the drains of the off low-band switches. Driven from a third pin, those lines would either turn on every switched unit or leave the off drains at 0 V. The decoder now gives one line a mode, each a static CMOS gate: lift_lo is the nand of band and the inverse of mid, high unless the low band is on; sel_lo is its inverse and drives the low-band switch gates through their 10 kohm resistors; sel_hi is the nor of band and mid; sel_mid is mid buffered. The switch drains in the core take lift_lo, so they sit at vdd through their lift resistors in the high band and the middle mode. The mirror's internal switches take their own copies (lo_n, hi_n), so no mirror gate loads the lift rail. Each line is a static CMOS output, so it sits at a rail in every one of the four pin states; the headroom bench reads sel_lo and sel_mid at its operating point to pick the devices that carry current in the mode it runs, and does not itself check the other lines. Until the middle band's banks are built, the core in the middle mode keeps the high band's banks, because sel_lo is low there.
+
+### The pad under a meter's load
+
+The buffer took its feedback from the node ahead of the 5 kohm isolation resistor, so a DC load on the pad formed a divider with that resistor outside the loop. With 1 Mohm and 100 pF the one-reading error at 2.0 GHz rose from 0.08 to 0.22 dB at tt and from 1.06 to 1.35 dB at ff, 1.08 V, 85 C, bcs.
+
+- **Feedback from the pad.** The end of the gain network that took the output now sits on the pad, so the isolation resistor is inside the DC loop and a load costs only the loop gain's share of it. The fast path, xcff (0.49 pF), stays on the inner node fb, so the loop still sees at most a resistor above its crossover.
+- **Output stage.** With the pad inside the loop, the output device's transconductance sets how far a load pulls it. xmout went from 40 to 120 uA (30/1 um in three fingers, xmsrc 240/1 um, twelve times the PMOS reference), the isolation resistor from 5 to 1.05 kohm and the Miller capacitor from 1.35 to 1.01 pF, since the pad no longer slows the fast path.
+- **Result** (`signoff sim signoff/gailna.toml pad_load`, extracted core, five corners): the pad moves at most 0.039 mV with 1 Mohm to vdd (ss_hot) and 0.013 mV to vss, against the 0.1 mV row; with the meter resistance as a parameter the shift stays at 0.1 mV down to about 390 kohm (ss_hot, to vdd), and 0.19 mV at 200 kohm, under 1% of the smallest reading, which the datasheet gives as the least DC load. Phase margin reads 59.6 to 66.9 degrees with 10 pF and 57.9 to 64.7 degrees with 100 pF, and the pad settles to 1% in 0.41 to 0.49 us with 10 pF and 1.86 to 2.15 us with 100 pF (`signoff sim signoff/gailna.toml pm pad_settle --at cload=10p,100p`, five corners, schematic buffer). The offset sigma over 30 samples at tt read 2.02 mV on the same buffer.
+- **pad_settle steps the detector's input side.** It stepped det_p after the detector's output filter, which left the squaring pairs and their RF filter out of the step. It now switches a 200 MHz tone on at rfout, so the step enters where a tone does; a 2.0 GHz tone gives the same settling within 1 ns at tt, and 200 MHz keeps the time step long.
+
+### Benches that see their rows
+
+- **Headroom of M1, M2 and the detector tails.** The extracted core renumbers its devices finger by finger, and a net inside it keeps no name that the schematic netlist shares, so the bench cannot read these devices by name. It copies them instead: the input pair at 1/8 of M1 and M2 (11 and 5 fingers of 5 um) with its terminals on the top-level nets g, s, d and vcas through unit-gain sources, and each detector tail at its own size with its drain rebuilt from det_p and the buffer node, two equal rppd units apart. The copies take no current from the circuit and have their mismatch off. The bench prints no margin unless eight times the copy's current is the core current within 5%, so a copy that stops matching its original fails the bench rather than passing it. The rows headroom_core, headroom_core_mid, headroom_detector and headroom_detector_mid hold 50 mV at every corner.
+- **xmirc scaled as xmirn.** The mirror is now made of copies of one M1 finger under its own share of an M2 finger (5/0.13 and 2.27/0.13 um, the ratio of M2 to M1), so the replica cascode scales with the mirror device in every mode, where it was 1/40 of M2 against 1/44 of M1.
+- **Settling judges vcas too.** meas/settle.tcl takes the later of the core current's and vcas's last exits from a 1% band, and the bench changes mode between every pair of the three in both directions, so each run has seven windows: power-up and six changes. On the third-pass bias block, judging vcas as well moved the worst time to 5.13 us.
+- **vcas_pm instantiates the top cell.** It copied the top cell by hand with LD at 9.5 nH. It now instantiates cells/gailna.sp and breaks the loop inside it, at the sense gate's feed resistor, so the loop sees the coils and the core as built.
+
+### Two readings at the hot bcs crossings
+
+The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time, gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: RUNX_TWO_LIST (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: RUNM_BCS_NOTE.

@@ -106,12 +106,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - At ff, 1.08 V and 85 C with wcs passives the bias loop had -75 mV of headroom, the regulator 13 mV and the buffer -4 mV, and the high-band reading sat only 17 mV over the pedestal, so the worst of 30 samples read 2.67 dB against 2.5 dB.
      - serious
      - A fifth locked corner, ff_hot. Level-shifted diodes in the constant-gm loop and the M1 mirror, a resistor tail and resized devices in the regulator, a buffer load without level shift, a 10/1 um output device and a pedestal of vdd/4. The buffer's own offset was budgeted and larger pair and load areas were tried and not kept, because they slowed the pad (design notes, section Operating range).
-     - Every row at ff_hot in run S. Headroom rows at the five corners at least 56.5 mV (bias loop), 69.0 mV (regulator), 70.6 mV (buffer) and 70.6 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: RUNX_HEADROOM. ``make read-mismatch`` (run M): RUNM_WORST.
+     - Every row at ff_hot in run S. Headroom rows at the five corners at least 56.5 mV (bias loop), 69.0 mV (regulator), 70.6 mV (buffer) and 70.6 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: the headroom rows are met except at the hot 1.08 V bcs crossings, where xgmp1 keeps 16.0 mV (ss), the regulator's diode stack 35.9 mV (ff, low band) and the regulator runs out of room in the low band (ss and sf), open in signoff/pending (design notes, section Headroom at the hot bcs crossings). ``make read-mismatch`` (run M): RUNM_WORST.
    * - DR18
      - ``make crossings`` read the pad after the read benches had ended, so its read rows could not run, and the documents quoted the first buffer's figures.
      - moderate
      - The read benches sit in benches/read.toml, which both configurations include, so the windows are given once. The crossings were rerun and their figures replaced.
-     - ``make crossings`` ends with its table, read rows included: RUNX_READ.
+     - ``make crossings`` ends with its table, read rows included: one-reading error at most 1.20 dB at 0.95 GHz and 1.08 dB at 2.0 GHz over the 28 crossings against 2.5 dB, and the two-reading rows as in DR26.
    * - DR19
      - The one-reading procedure rests on the tester's vdd reading (k vdd), on the buffer's systematic offset and on the source level, and the detector's slope falls as 1/T.
      - serious
@@ -141,17 +141,17 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The level shifts and the regulator's reference rested on 0.04 to 0.16 um2 devices, so over 30 samples the bias and regulator headroom fell to 12 mV, the regulator loop gain to 16.0 dB, and 3 of 30 samples at ss_cold did not regulate.
      - serious
      - The loop's shift is a follower that takes no current from the diode, the mirror's shift sink is a 2.8/0.7 um copy of a diode fed by a 1/8 unit, and the regulator's diode and shunt are stacks of four 1.2/0.13 um devices, the shunt two such stacks.
-     - Run S, headroom and vcas_pm with 30 samples at ff_hot and ss_cold in each mode: least bias headroom 50.7 mV, regulator headroom 52.7 mV and loop gain 25.8 dB, all at ff_hot, against 25 mV and 20 dB (rows headroom_bias_mismatch, headroom_regulator_mismatch, vcas_loop_gain_mismatch and their _mid rows); every sample regulates.
+     - Run S, headroom and vcas_pm with 30 samples at ff_hot and ss_cold in each mode: least bias headroom 50.7 mV, regulator headroom 52.7 mV and loop gain 25.8 dB, all at ff_hot, against 25 mV and 20 dB (rows headroom_bias_mismatch, headroom_regulator_mismatch, vcas_loop_gain_mismatch and their _mid rows); every sample regulates. At the hot 1.08 V bcs crossings (run X) the nominal headroom rows are missed and stand open in signoff/pending (DR17).
    * - DR25
      - A DC load on the pad divided the reading, because the buffer's feedback was taken ahead of the 5 kohm isolation resistor: with 1 Mohm the one-reading error at 2.0 GHz rose from 1.06 to 1.35 dB at ff, 1.08 V, 85 C, bcs.
      - moderate
      - The DC feedback is taken from the pad and the fast path from the inner node, the output stage runs at 120 uA, the isolation resistor is 1.05 kohm and the Miller capacitor 1.01 pF. The datasheet states the least DC load on the pad, 200 kohm.
-     - Run S, pad_load with 1 Mohm to vss and to vdd, row pad_load: at most 0.041 mV (ff_hot) against 0.1 mV. ``make crossings`` (run X), pad_load row: RUNX_PADLOAD.
+     - Run S, pad_load with 1 Mohm to vss and to vdd, row pad_load: at most 0.041 mV (ff_hot) against 0.1 mV. ``make crossings`` (run X), pad_load row: at most 0.046 mV (ff, 1.32 V, 85 C, wcs).
    * - DR26
      - The two-reading row was not judged at the crossings, where it failed: 1.14 dB at 0.95 GHz at ff, 1.08 V, 85 C, bcs.
      - moderate
      - The crossings hold the two-reading rows. The bcs term was found in the detector slope's 1/T and the MIM and resistor corners, with the tail's 1/R worth only 0.01 dB, so it was not mended in the circuit; the crossings that miss are listed in signoff/pending with their figures. ``make read-mismatch`` adds ff, 1.08 V, 85 C, bcs.
-     - ``make crossings`` (run X), rows read_lo_two and read_hi_two: RUNX_TWO. ``make read-mismatch`` (run M) at that crossing: RUNM_BCS.
+     - ``make crossings`` (run X), rows read_lo_two and read_hi_two: worst 1.124 dB at 0.95 GHz (ff, 1.08 V, 85 C, bcs) and 1.032 dB at 2.0 GHz (ss, 1.32 V, -20 C, wcs) against 1.0 dB, six crossing cells over the row, open in signoff/pending. ``make read-mismatch`` (run M) at that crossing: RUNM_BCS.
    * - DR27
      - Benches that could not see their claim: headroom left out M1, M2 and the detector tails, settle watched only the core current, pad_settle stepped det_p after the detector's filter, vcas_pm copied the top cell with LD at 9.5 nH, and DR7 gave k = 1/5.
      - minor

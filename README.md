@@ -4,7 +4,7 @@ gailna is a switched multi-band low-noise amplifier for a multi-standard receive
 
 ## Results
 
-Run S is `make signoff` (`signoff run signoff/gailna.toml`) on the circuit as committed, at tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -20 C, wcs), ff_cold (1.32 V, -20 C, bcs) and ff_hot (1.08 V, 85 C, wcs), with 30 mismatch samples at tt where a row asks for them. Every figure below is from run S on the extracted core: the drawn core (input stage, load bank and detector) through its capacitance-only extraction, with the bias block, the buffer and the coils as schematics. The tool prints "met on the schematic" on these rows because the bias block and the buffer have no layout. The model rows compare the Verilog-A model, fitted by the model bench at each corner, with the same extracted circuit. Run M is `make read-mismatch` (doc/read-mismatch.md) and run X is `make crossings` (crossings/results.md). Where a row runs in both bands or at both pad loads the worse figure is given.
+Run S is `make signoff` (`signoff run signoff/gailna.toml`) on the circuit as committed, at tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, wcs passives), ss_cold (1.08 V, -20 C, wcs), ff_cold (1.32 V, -20 C, bcs) and ff_hot (1.08 V, 85 C, wcs), with 30 mismatch samples at tt, and at ff_hot and ss_cold for the bias rows, where a row asks for them. Every figure below is from run S on the extracted core: the drawn core (input stage, load bank and detector) through its capacitance-only extraction, with the bias block, the buffer and the coils as schematics. The tool prints "met on the schematic" on these rows because the bias block and the buffer have no layout. The model rows compare the Verilog-A model, fitted by the model bench at each corner, with the same extracted circuit. Run M is `make read-mismatch` (doc/read-mismatch.md) and run X is `make crossings` (crossings/results.md). Where a row runs in both bands or at both pad loads the worse figure is given.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -70,9 +70,9 @@ Rows over the 30-sample mismatch set, run S (project rows):
 
 Every sample of the headroom and vcas_pm runs regulates and prints its figures.
 
-Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold. signoff/pending lists what is not built yet and the one aim not met.
+Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold except the two-reading read at six crossing cells (worst 1.124 dB at 0.95 GHz, ff, 1.08 V, 85 C, bcs, against 1.0 dB) and the bias and regulator headroom at the hot 1.08 V bcs crossings (least 16.0 mV, xgmp1, ss, 1.08 V, 85 C, bcs, and no regulation in the low band at ss and sf there); signoff/pending lists these with what is not built yet and the one aim not met. RUNM_README
 
-The model's own project rows hold at every corner in run S: S21 11.14 to 13.83 dB at 0.95 GHz and 11.16 to 11.49 dB at 2.0 GHz (at least 8 dB), NF 1.42 to 2.93 and 1.79 to 2.51 dB (at most 4.5 dB), and IIP3 at 2.0 GHz -3.16 to +0.32 dBm (at least -10 dBm). Run R (`make model-records`, doc/model-records.md) holds the model's two-tone, compression and spectrum records from the earlier parameter fit at tt, and was not rerun with the present bias block and buffer.
+The model's own project rows hold at every corner in run S: S21 11.14 to 13.83 dB at 0.95 GHz and 10.85 to 11.38 dB at 2.0 GHz (at least 8 dB), NF 1.42 to 2.93 and 1.81 to 2.55 dB (at most 4.5 dB), and IIP3 at 2.0 GHz -3.29 to +0.28 dBm (at least -10 dBm). Run R (`make model-records`, doc/model-records.md) holds the model's two-tone, compression and spectrum records from the earlier parameter fit at tt, and was not rerun with the present bias block and buffer.
 
 The tester powers the part with test at 1, waits 10 us, reads the pad without the tone (V_off), applies -25 dBm at 0.95 GHz with band at 1 (and at 2.0 GHz with band at 0), waits 0.7 us with up to 10 pF on the pad (3 us with up to 100 pF), and reads the pad again (V_on). The specification's procedure takes the gain as (V_on - k vdd) / (S P_in), and the project's two-reading form as (V_on - V_off) / (S P_in), with S = 593.13 V/W and k = 0.25157 (benches/slope.inc, published by `make slope` from the slope bench on the extracted core at tt). doc/datasheet.md gives the procedure, its waits, its accuracy and the tester's tolerances.
 

@@ -161,11 +161,11 @@ Noise figure over 0.75 to 1.15 GHz in the low band and 1.75 to 2.25 GHz in the h
 
 ![Detector transfer](plots/detector.png)
 
-Pad voltage against port power at 0.95 and 2.0 GHz, with the published line k vdd + S P (slope bench of run S, extracted core, tt). The shaded span is the port power of a -25 dBm tone for S21 of 9.5 to 15.5 dB. The slope bench reaches 59 uW, and the highest reading of run S, in the low band at ff_cold, lies near 78 uW, beyond the fitted points.
+Pad voltage against port power at 0.95 and 2.0 GHz, with the published line k vdd + S P (slope bench of run S, extracted core, tt). The shaded span is the port power of a -25 dBm tone for S21 of 9.5 to 15.5 dB. The slope bench reaches 58 uW, and the highest reading of run S, in the low band at ff_cold, lies near 76 uW, beyond the fitted points.
 
 ![Read error at each corner](plots/read_corners.png)
 
-Magnitude of the one-reading gain less S21 at the band centre, at -25 dBm with nominal devices, against the limits of 1.5 dB at typical and 2.5 dB at every corner (run S, extracted core). The reading is low at the hot corners (10.61 against 11.14 dB at 0.95 GHz at ss_hot) and high at the cold ones (12.23 against 11.28 dB at ss_cold), because the detector gain falls with temperature.
+Magnitude of the one-reading gain less S21 at the band centre, at -25 dBm with nominal devices, against the limits of 1.5 dB at typical and 2.5 dB at every corner (run S, extracted core). The reading is low at the hot corners (10.58 against 11.14 dB at 0.95 GHz at ss_hot) and high at the cold ones (12.28 against 11.35 dB at ss_cold), because the detector gain falls with temperature.
 
 ![Read error over the mismatch set](plots/read_mismatch.png)
 
@@ -242,7 +242,7 @@ The detector's slope falls as 1/T (design notes, section The detector slope over
 
 - The core is extracted with capacitance only. Wire resistance, substrate coupling and the coils' own layout are not modelled, and the coils are lumped models with a Q of exactly 10 at 0.95 and 2.0 GHz.
 - The bias block and the buffer are schematics with estimated wire loads between blocks. The middle mode is characterised for its bias only (core current, settling, headroom and the regulator loop); its RF path is not built. Pads, ESD devices, bond wires and the package are not modelled, and the pad load is a plain capacitor.
-- The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, settling, pad and read benches (run X), one and two readings: RUNX_LIMITS
+- The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, settling, pad and read benches (run X), one and two readings. Every row held there except the two-reading read at six crossing cells (worst 1.124 dB at 0.95 GHz, ff, 1.08 V, 85 C, bcs, against the 1.0 dB project row) and the bias and regulator headroom at the hot 1.08 V bcs crossings (xgmp1 16.0 mV at ss, 1.08 V, 85 C, bcs, and the regulator out of room in the low band at ss and sf there), which signoff/pending lists as open. The part is not characterised at those crossings for the headroom rows.
 - Mismatch was run, 30 samples each with fixed seeds, for the pad offset, the test read, the power and the core current at tt, for the bias and regulator headroom and the regulator loop at ff_hot and ss_cold in each mode, and for the test read at ss_hot, ff_hot and the crossing ff, 1.08 V, 85 C, bcs (run M). The test read was not run over mismatch at ss_cold or ff_cold.
 - The resistor corners move rppd and MIM together with the kit's corner files. The pad settling rows use a 200 MHz tone into the detector, not a tone at the band centre through the amplifier.
 - S-parameters and stability cover 0.5 to 3 GHz only. Supply rejection and blocking were not simulated. The 1 dB compression point and the linearity at the band edges come from the model only, from a parameter fit made before the present bias block and buffer (run R).

@@ -371,4 +371,8 @@ The buffer took its feedback from the node ahead of the 5 kohm isolation resisto
 
 ### Two readings at the hot bcs crossings
 
-The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time, gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: RUNX_TWO_LIST (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: RUNM_BCS_NOTE.
+The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time, gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: 1.124 dB at ff, 1.08 V, 85 C, bcs, 1.108 dB at fs, 1.08 V, 85 C, bcs, 1.047 dB at sf, 1.08 V, 85 C, bcs, 1.031 dB at ff, 1.32 V, 85 C, bcs and 1.015 dB at fs, 1.32 V, 85 C, bcs, all at 0.95 GHz, and 1.032 dB at 2.0 GHz at ss, 1.32 V, -20 C, wcs, the cold end of the same slope (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: RUNM_BCS_NOTE.
+
+### Headroom at the hot bcs crossings (open)
+
+`make crossings` (run X) on this design finds the bias block out of its range at the hot crossings with 1.08 V and bcs passives, which no locked corner holds. The loop current follows 1/R of its half rppd, half rsil resistor, and with both sheets at their low end and the long gm pair in weak inversion at 85 C the low band draws 12.5 mA at ss, 1.08 V, 85 C, bcs and 12.8 mA at sf (9.34 mA at ss_hot), against 11.7 and 12.2 mA on the third-pass block. M2's Vgs at that current leaves the regulator no room: vcas sits within 3.3 mV of vdd, the replica drain 25 to 38 mV under its target, and the headroom bench prints no margin. At ss, 1.08 V, 85 C, bcs the loop PMOS xgmp1 keeps 16.0 mV in every mode, because the follower xgmf lifts gm_top by a slow NMOS Vgs at the higher current, and at ff and fs, 1.08 V, 85 C, bcs the regulator's diode stack xcasd1 keeps 35.9 and 44.3 mV in the low band. Every other row of the crossings is met, the middle-mode regulator and core rows among them. The cure lies in the bias block's dependence on the resistor corner (a loop current that does not rise as 1/R at the hot end, or a low-band target that falls with it) and in a follower that needs less than xgmp1's room; it was found after the sign-off run and has had no attempt yet, so the three crossings rows stand in signoff/pending with these figures.

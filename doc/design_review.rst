@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The read rows run nominal devices while the pad offset sigma is about 2 mV, so a 2 sigma sample can break the read rows.
      - serious
      - Closed. The read is judged over the 30-sample mismatch set at tt under the project rows read_lo_mismatch and read_hi_mismatch, and recorded at ss_hot by ``make read-mismatch``. The reading over the offset was not raised. The detector pairs set most of the pad offset (1.8 mV of it through the buffer gain of 2.8, against 1.1 mV from the buffer), so buffer gain raises the reading and the offset alike, and a gain of 4 raised the offset sigma 37%. Larger replica devices in the drawn core are the next step. The buffer loop was made faster, which shortened the read benches, and the slope was refitted on the extracted core. The datasheet states the 3 sigma accuracy.
-     - Run S (``make signoff``), 30 samples at tt: worst 0.83 dB at 0.95 GHz and 0.85 dB at 2.0 GHz. ``make read-mismatch`` (run M) at ss_hot: worst RUNM_SSHOT against 2.5 dB. Offset sigma 1.99 mV.
+     - Run S (``make signoff``), 30 samples at tt: worst 0.83 dB at 0.95 GHz and 0.85 dB at 2.0 GHz. ``make read-mismatch`` (run M) at ss_hot: worst 1.60 and 1.51 dB against 2.5 dB. Offset sigma 1.99 mV.
    * - DR14
      - func read the high band before the bias had settled at ss_cold, and never switched from low to high.
      - moderate
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - At ff, 1.08 V and 85 C with wcs passives the bias loop had -75 mV of headroom, the regulator 13 mV and the buffer -4 mV, and the high-band reading sat only 17 mV over the pedestal, so the worst of 30 samples read 2.67 dB against 2.5 dB.
      - serious
      - A fifth locked corner, ff_hot. Level-shifted diodes in the constant-gm loop and the M1 mirror, a resistor tail and resized devices in the regulator, a buffer load without level shift, a 10/1 um output device and a pedestal of vdd/4. The buffer's own offset was budgeted and larger pair and load areas were tried and not kept, because they slowed the pad (design notes, section Operating range).
-     - Every row at ff_hot in run S. Headroom rows at the five corners at least 56.5 mV (bias loop), 69.0 mV (regulator), 70.6 mV (buffer) and 70.6 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: the headroom rows are met except at the hot 1.08 V bcs crossings, where xgmp1 keeps 16.0 mV (ss), the regulator's diode stack 35.9 mV (ff, low band) and the regulator runs out of room in the low band (ss and sf), open in signoff/pending (design notes, section Headroom at the hot bcs crossings). ``make read-mismatch`` (run M): RUNM_WORST.
+     - Every row at ff_hot in run S. Headroom rows at the five corners at least 56.5 mV (bias loop), 69.0 mV (regulator), 70.6 mV (buffer) and 70.6 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: the headroom rows are met except at the hot 1.08 V bcs crossings, where xgmp1 keeps 16.0 mV (ss), the regulator's diode stack 35.9 mV (ff, low band) and the regulator runs out of room in the low band (ss and sf), open in signoff/pending (design notes, section Headroom at the hot bcs crossings). ``make read-mismatch`` (run M): worst one-reading sample 1.60 dB at ss_hot, 2.15 dB at ff_hot and 2.19 dB at ff, 1.08 V, 85 C, bcs against 2.5 dB.
    * - DR18
      - ``make crossings`` read the pad after the read benches had ended, so its read rows could not run, and the documents quoted the first buffer's figures.
      - moderate
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The one-reading procedure rests on the tester's vdd reading (k vdd), on the buffer's systematic offset and on the source level, and the detector's slope falls as 1/T.
      - serious
      - A second reading with test on and the tone off, so the gain is (V_on - V_off) / (S P_in), printed beside the specification's one-reading figure, with project rows. A table of the tester's tolerances. The temperature term was analysed and one attempt made (rsil and rhigh in the buffer's gain network), which reached 0.51 dB but was backed out because it slowed the pad and rests on three resistor sheets tracking.
-     - Run S, rows read_lo_two and read_hi_two: 0.84 and 0.94 dB worst against 1.0 dB, and over 30 samples at tt 0.22 and 0.21 dB; RUNM_TWO in run M. The 0.5 dB aim is not met (design notes, section The detector slope over temperature).
+     - Run S, rows read_lo_two and read_hi_two: 0.84 and 0.94 dB worst against 1.0 dB, and over 30 samples at tt 0.22 and 0.21 dB; 0.93 and 0.89 dB at ff_hot and 1.21 and 1.01 dB at ff, 1.08 V, 85 C, bcs in run M (DR26). The 0.5 dB aim is not met (design notes, section The detector slope over temperature).
    * - DR20
      - The model is judged only at the band centres, where it is fitted. Across the bands its S21 phase is 22 to 44 degrees off, S11 and S22 miss by several dB at some edges, the high-band mode gives 6.6 dB too much gain at 0.95 GHz and its NF is flat.
      - serious
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The two-reading row was not judged at the crossings, where it failed: 1.14 dB at 0.95 GHz at ff, 1.08 V, 85 C, bcs.
      - moderate
      - The crossings hold the two-reading rows. The bcs term was found in the detector slope's 1/T and the MIM and resistor corners, with the tail's 1/R worth only 0.01 dB, so it was not mended in the circuit; the crossings that miss are listed in signoff/pending with their figures. ``make read-mismatch`` adds ff, 1.08 V, 85 C, bcs.
-     - ``make crossings`` (run X), rows read_lo_two and read_hi_two: worst 1.124 dB at 0.95 GHz (ff, 1.08 V, 85 C, bcs) and 1.032 dB at 2.0 GHz (ss, 1.32 V, -20 C, wcs) against 1.0 dB, six crossing cells over the row, open in signoff/pending. ``make read-mismatch`` (run M) at that crossing: RUNM_BCS.
+     - ``make crossings`` (run X), rows read_lo_two and read_hi_two: worst 1.124 dB at 0.95 GHz (ff, 1.08 V, 85 C, bcs) and 1.032 dB at 2.0 GHz (ss, 1.32 V, -20 C, wcs) against 1.0 dB, six crossing cells over the row, open in signoff/pending. ``make read-mismatch`` (run M) at that crossing: worst two-reading sample 1.21 dB at 0.95 GHz, all 30 samples over 1.0 dB, and 1.01 dB at 2.0 GHz, one sample over; one reading 1.95 and 2.19 dB against 2.5 dB.
    * - DR27
      - Benches that could not see their claim: headroom left out M1, M2 and the detector tails, settle watched only the core current, pad_settle stepped det_p after the detector's filter, vcas_pm copied the top cell with LD at 9.5 nH, and DR7 gave k = 1/5.
      - minor

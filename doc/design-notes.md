@@ -371,7 +371,7 @@ The buffer took its feedback from the node ahead of the 5 kohm isolation resisto
 
 ### Two readings at the hot bcs crossings
 
-The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time, gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: 1.124 dB at ff, 1.08 V, 85 C, bcs, 1.108 dB at fs, 1.08 V, 85 C, bcs, 1.047 dB at sf, 1.08 V, 85 C, bcs, 1.031 dB at ff, 1.32 V, 85 C, bcs and 1.015 dB at fs, 1.32 V, 85 C, bcs, all at 0.95 GHz, and 1.032 dB at 2.0 GHz at ss, 1.32 V, -20 C, wcs, the cold end of the same slope (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: RUNM_BCS_NOTE.
+The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time, gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: 1.124 dB at ff, 1.08 V, 85 C, bcs, 1.108 dB at fs, 1.08 V, 85 C, bcs, 1.047 dB at sf, 1.08 V, 85 C, bcs, 1.031 dB at ff, 1.32 V, 85 C, bcs and 1.015 dB at fs, 1.32 V, 85 C, bcs, all at 0.95 GHz, and 1.032 dB at 2.0 GHz at ss, 1.32 V, -20 C, wcs, the cold end of the same slope (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: the worst two-reading sample reads 1.21 dB at 0.95 GHz, with all 30 samples over the 1.0 dB row and a sigma of 0.05 dB, and 1.01 dB at 2.0 GHz, and the worst one-reading samples 1.95 and 2.19 dB against 2.5 dB (run M, doc/read-mismatch.md).
 
 ### Headroom at the hot bcs crossings (open)
 

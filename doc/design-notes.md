@@ -375,4 +375,6 @@ The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs p
 
 ### Headroom at the hot bcs crossings (open)
 
-`make crossings` (run X) on this design finds the bias block out of its range at the hot crossings with 1.08 V and bcs passives, which no locked corner holds. The loop current follows 1/R of its half rppd, half rsil resistor, and with both sheets at their low end and the long gm pair in weak inversion at 85 C the low band draws 12.5 mA at ss, 1.08 V, 85 C, bcs and 12.8 mA at sf (9.34 mA at ss_hot), against 11.7 and 12.2 mA on the third-pass block. M2's Vgs at that current leaves the regulator no room: vcas sits within 3.3 mV of vdd, the replica drain 25 to 38 mV under its target, and the headroom bench prints no margin. At ss, 1.08 V, 85 C, bcs the loop PMOS xgmp1 keeps 16.0 mV in every mode, because the follower xgmf lifts gm_top by a slow NMOS Vgs at the higher current, and at ff and fs, 1.08 V, 85 C, bcs the regulator's diode stack xcasd1 keeps 35.9 and 44.3 mV in the low band. Every other row of the crossings is met, the middle-mode regulator and core rows among them. The cure lies in the bias block's dependence on the resistor corner (a loop current that does not rise as 1/R at the hot end, or a low-band target that falls with it) and in a follower that needs less than xgmp1's room; it was found after the sign-off run and has had no attempt yet, so the three crossings rows stand in signoff/pending with these figures.
+`make crossings` (run X) on this design finds the bias block out of its range at the hot crossings with 1.08 V and bcs passives, which no locked corner holds. The loop current follows 1/R of its half rppd, half rsil resistor, and with both sheets at their low end and the long gm pair in weak inversion at 85 C the low band draws 12.5 mA at ss, 1.08 V, 85 C, bcs and 12.8 mA at sf (9.34 mA at ss_hot), against 11.7 and 12.2 mA on the third-pass block. M2's Vgs at that current leaves the regulator no room: vcas sits within 3.3 mV of vdd, the replica drain 25 to 38 mV under its target, and the headroom bench prints no margin. At ss, 1.08 V, 85 C, bcs the loop PMOS xgmp1 keeps 16.0 mV in every mode, because the follower xgmf lifts gm_top by a slow NMOS Vgs at the higher current, and at ff and fs, 1.08 V, 85 C, bcs the regulator's diode stack xcasd1 keeps 35.9 and 44.3 mV in the low band. Every other row of the crossings is met, the middle-mode regulator and core rows among them. The cure lies in the bias block's dependence on the resistor corner (a loop current that does not rise as 1/R at the hot end, or a low-band target that falls with it) and in a follower that needs less than xgmp1's room; it was found after the sign-off run, so the three crossings rows stand in signoff/pending with these figures.
+
+- **Attempt 1, a wider follower.** With xgmf at 1.2/2 um the bias loop at ss, 1.08 V, 85 C, bcs keeps 23.5 mV and the limit moves to the loop cascode xgmc2, and at 2.4/2 um it keeps 19.7 mV (xgmc2) while xgmc1 falls to 34.4 mV at ff_hot (high band, operating points on copies of the headroom run decks, outside the repository). The loop as a whole lacks room at that current, so the follower alone cannot cure it, and it was not kept. Best figure so far: 23.5 mV against 50 mV.

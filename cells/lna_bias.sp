@@ -31,17 +31,17 @@ xteston_n test_on test_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as the band in
 * as well as the area term. With both long the loop current still follows 1/R and the pmos units carry it.
 * The diode of xgmn1 is closed through a source follower, so that its cascode xgmc1 sits between gm_top and gm_d1.
 * The follower takes its current from vdd, so no level-shift current leaves the diode and its sink need not match.
-xgmp1 gm_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ pmos unit, l=3u for supply rejection, W/L 16 keeps vgp high enough for xgmc2
-xgmp2 gm_pgate gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ diode of every pmos unit in the block
+xgmp1 gm_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ pmos unit, l=3u for supply rejection, W/L 21 keeps its own saturation voltage and vgp's drop small enough for it and xgmc2 at ss, 1.08 V, 85 C, bcs
+xgmp2 gm_pgate gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ diode of every pmos unit in the block
 xgmc1 gm_top gm_cas gm_d1 vss sg13_lv_nmos w=5u l=0.5u ng=1 $ cascode of xgmn1
 xgmn1 gm_d1 gm_gate vss vss sg13_lv_nmos w=40u l=4u ng=4 $ gm device, 160 um2 for 0.3 mV threshold sigma
-xgmf vdd gm_top gm_gate vss sg13_lv_nmos w=0.6u l=2u ng=1 $ follower, its Vgs lifts gm_top clear of xgmc1 when fast and hot
+xgmf vdd gm_top gm_gate vss sg13_lv_nmos w=1.2u l=2u ng=1 $ follower, its Vgs lifts gm_top clear of xgmc1 when fast and hot, W/L 0.6 leaves xgmp1 its room when slow and hot
 xgms gm_gate shift_d vss vss sg13_lv_nmos w=2.8u l=0.7u ng=1 $ follower sink, copy of xshd
 xgmc2 gm_pgate gm_cas gm_d2 vss sg13_lv_nmos w=10u l=1u ng=2 $ long, so the supply-following vgp barely moves gm_d2
 xgmn2 gm_d2 gm_gate gm_src vss sg13_lv_nmos w=160u l=4u ng=16 $ four gm devices, loop ratio 4
 xgmr gm_src gm_srl vss rppd w=2u l=14.3u $ rppd half
 xgmrs gm_srl vss vss rsil w=1u l=264u $ rsil half
-xgcp gm_cas gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ one unit into the loop cascode bias
+xgcp gm_cas gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ one unit into the loop cascode bias
 xgcn gm_cas gm_cas gm_casr vss sg13_lv_nmos w=5u l=0.5u ng=1 $ copy of xgmc1, so gm_d1 follows gm_casr
 xgcr1 gm_casr gm_cr1 vss rppd w=2u l=23.2u $ 3 kohm units, 4.7 of them put gm_casr near 0.24 V
 xgcr2 gm_cr1 gm_cr2 vss rppd w=2u l=23.2u $ xgmr unit
@@ -50,12 +50,12 @@ xgcr4 gm_cr3 gm_cr4 vss rppd w=2u l=23.2u $ xgmr unit
 xgcr5 gm_cr4 vss vss rppd w=2u l=16.2u $ 0.7 of a unit, gm_d2 clear of xgmn2's saturation voltage when slow and hot
 
 * LEVEL-SHIFT SINKS
-xshp shift_d gm_pgate vdd vdd sg13_lv_pmos w=6u l=3u ng=1 $ 1/8 unit, matched to the return xmirpl
+xshp shift_d gm_pgate vdd vdd sg13_lv_pmos w=8u l=3u ng=1 $ 1/8 unit, matched to the return xmirpl
 xshd shift_d shift_d vss vss sg13_lv_nmos w=2.8u l=0.7u ng=1 $ 2 um2, short enough to keep a threshold that holds the diode clear of its saturation voltage
 
 * START-UP
 * The kick sense mirrors the loop pmos, so it reads zero current even when gm_gate has floated up with the loop cascodes off.
-xsup su_sense gm_pgate vdd vdd sg13_lv_pmos w=6u l=3u ng=1 $ 1/8 unit, pulls su_sense high once the loop runs
+xsup su_sense gm_pgate vdd vdd sg13_lv_pmos w=8u l=3u ng=1 $ 1/8 unit, pulls su_sense high once the loop runs
 xsupd1 su_sense vdd su_pd1 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ stack of eight sinks about 0.3 uA, under 1 uA at every corner
 xsupd2 su_pd1 vdd su_pd2 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ pull-down stack
 xsupd3 su_pd2 vdd su_pd3 vss sg13_lv_nmos w=0.15u l=10u ng=1 $ pull-down stack
@@ -82,40 +82,40 @@ xsucas vcas su_sense vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ holds vcas at vdd 
 * Each group's cascode is 200/440 of its fingers' width, as M2 is of M1, cut into instances of 4.5 to 5.3 um
 * near M2's 5 um finger: at 2.27 um the narrow-width threshold put vcas 17 mV higher than M2 needs, which
 * the regulator could not give at ss, 1.08 V and 85 C in the low band.
-xmirp0 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ 23.5 units always on, 415 uA
-xmirp1 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp2 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp3 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp4 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp5 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp6 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp7 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp8 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp9 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp10 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp11 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp12 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp13 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp14 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp15 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp16 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp17 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp18 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp19 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp20 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp21 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp22 mir_top gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ unit
-xmirp23 mir_top gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit
-xmirpl mir_top gm_pgate vdd vdd sg13_lv_pmos w=6u l=3u ng=1 $ 1/8 unit, returns the current that xmirs draws from vbias
-xmirlo1 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ four units more in the low band, M1 near 10.2 mA
-xmirlo2 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ low-band unit
-xmirlo3 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ low-band unit
-xmirlo4 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ low-band unit
-xmirsw mir_top lo_n mir_lo vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ drops about 10 mV at 70 uA, mir_lo goes to vdd when off
-xmirm1 mir_mid gm_pgate vdd vdd sg13_lv_pmos w=48u l=3u ng=4 $ one unit more in the middle mode, M1 near 3.6 mA
+xmirp0 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ 23.5 units always on, 410 uA at tt
+xmirp1 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp2 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp3 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp4 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp5 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp6 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp7 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp8 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp9 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp10 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp11 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp12 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp13 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp14 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp15 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp16 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp17 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp18 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp19 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp20 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp21 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp22 mir_top gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ unit
+xmirp23 mir_top gm_pgate vdd vdd sg13_lv_pmos w=32u l=3u ng=2 $ half unit
+xmirpl mir_top gm_pgate vdd vdd sg13_lv_pmos w=8u l=3u ng=1 $ 1/8 unit, returns the current that xmirs draws from vbias
+xmirlo1 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=32u l=3u ng=2 $ four half units, two units more in the low band, M1 near 9.4 mA at tt and 12.1 mA at ss, 1.08 V, 85 C, bcs, where vcas meets vdd
+xmirlo2 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=32u l=3u ng=2 $ low-band half unit
+xmirlo3 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=32u l=3u ng=2 $ low-band half unit
+xmirlo4 mir_lo gm_pgate vdd vdd sg13_lv_pmos w=32u l=3u ng=2 $ low-band half unit
+xmirsw mir_top lo_n mir_lo vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ drops about 5 mV at 35 uA, mir_lo goes to vdd when off
+xmirm1 mir_mid gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ one unit more in the middle mode, M1 near 3.6 mA
 xmirswm mir_top mid_n mir_mid vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ a quarter of xmirsw for a quarter of its current
-xmirl mir_top vbias vss rppd w=0.5u l=107u $ 55 kohm at 1/8 unit, mir_top sits 0.09 to 0.15 V above vbias
-xmirlc mir_top vbias cap_cmim w=20u l=20u $ 0.6 pF, closes the diode directly above the loop's bandwidth
+xmirl mir_top vbias vss rppd w=0.5u l=78u $ 40 kohm at 1/8 unit, mir_top 0.09 to 0.14 V above vbias, shares the room between the cascodes (fast, hot, 1.32 V) and the pmos units (slow, hot, 1.08 V, bcs)
+xmirlc mir_top vbias cap_cmim w=23.5u l=23.5u $ 0.83 pF, keeps the 22 ns time constant with xmirl, closes the diode directly above the loop's bandwidth
 xmirs vbias shift_d vss vss sg13_lv_nmos w=2.8u l=0.7u ng=1 $ level-shift sink, copy of xshd
 xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbias
 * Group A, four fingers, on in every mode: 1/22 of M1 in the low band
@@ -194,16 +194,17 @@ xcass8 cas_rs7 cas_ref vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ second shunt s
 xcasr1 vdd cas_pu vss rppd w=0.5u l=672u $ pull-up unit, 345 kohm
 xcasr2 cas_pu vcas vss rppd w=0.5u l=672u $ 690 kohm in all puts the vcas pole near 100 kHz
 xcascap vcas vss cap_cmim w=36u l=36u $ 1.9 pF, dominant pole of the regulator and RF ground for M2's gate
-xtgtp cas_target gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit into the target divider
-xtgtr1 cas_target cas_tmid vss rppd w=0.5u l=47.6u $ 24 kohm, high-band target near 0.22 V
+xtgtp cas_target gm_pgate vdd vdd sg13_lv_pmos w=32u l=3u ng=2 $ half unit into the target divider
+xtgtr1a cas_target cas_th vss rppd w=0.5u l=13.9u $ 7 kohm, with xtgtr1b the high-band target near 0.22 V at tt
+xtgtr1b cas_th cas_tmid vss rhigh w=1u l=11.4u $ 15.5 kohm of sheet, its -2300 ppm/K and wide corner take the target down where the loop current is highest (hot, bcs) and up where it is lowest (cold, wcs)
 xtgtr2 cas_tmid cas_tlow vss rppd w=0.5u l=6.8u $ 3.5 kohm, middle-mode target
 xtgtr3 cas_tlow vss vss rppd w=0.5u l=6.8u $ 3.5 kohm more, low-band target near 0.28 V, under the vcas ceiling at ss and 1.08 V
 xtgtsw cas_tmid sel_hi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ shorts xtgtr2 and xtgtr3 in the high band
 xtgtswm cas_tlow sel_mid vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ shorts xtgtr3 in the middle mode
 
 * DETECTOR AND BUFFER BIAS
-xdetp ibias_det gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit, about 10 uA
-xbufp buf_src gm_pgate vdd vdd sg13_lv_pmos w=24u l=3u ng=2 $ half unit, about 10 uA, buf_src goes to vdd when off
+xdetp ibias_det gm_pgate vdd vdd sg13_lv_pmos w=32u l=3u ng=2 $ half unit, about 10 uA
+xbufp buf_src gm_pgate vdd vdd sg13_lv_pmos w=32u l=3u ng=2 $ half unit, about 10 uA, buf_src goes to vdd when off
 xbufsw ibias_buf test_n buf_src vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ on in test mode
 xbufpd ibias_buf test_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds ibias_buf low with test at 0
 .ends lna_bias

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A 50 ohm load on the drain caps high-band S21 near 8 dB (25 mS from the source EMF with LS 1 nH).
      - serious
      - The output network presents a high load at the drain in the high band (LD 8 nH with the drawn drain capacitance and CD1, C_OUT 0.38 pF, R1 13 kohm) and a low load in the low band.
-     - sp_hi on the extracted core, row s21_hi: met at every corner, lowest 9.60 dB at ff_hot.
+     - sp_hi on the extracted core, row s21_hi: met at every corner, lowest 9.66 dB at ff_hot.
    * - DR2
      - A detector on the drain sees a band-dependent multiple of the port voltage, so one slope leaves about 2.3 dB between bands.
      - serious
@@ -41,12 +41,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - A 50 to 750 mV reading needs a gain of 15 to 50 from the detector, so the pad offset sigma is 13 to 43 mV.
      - serious
      - The buffer gain from the detector is at most 3, and the offset is budgeted by contributor.
-     - offset, 30 samples at tt, row offset: sigma 1.99 mV. The buffer gain from the detector is about 2.8.
+     - offset, 30 samples at tt, row offset: sigma 1.74 mV. The buffer gain from the detector is about 2.8.
    * - DR7
      - A zero-input level of 10 to 30 mV puts the buffer's pull-down in triode, so low readings compress and the offset reads low.
      - serious
      - V_0 = k vdd from a matched rppd ratio, published with S. k is now 1/4 (two rppd units against six on each side, k = 0.2515 as published), because at 1/6 the output device kept only 39 mV above its saturation voltage at ss_hot, and at 1/5 a short output device moved the pad offset with temperature (design notes, section Buffer, third pass).
-     - read_lo at ss_hot, row read_lo: 0.55 dB. The headroom bench holds every buffer device 50 mV above its saturation voltage (70.6 mV or more, ff_hot). The DC sweep of the buffer's incremental gain was not run.
+     - read_lo at ss_hot, row read_lo: 0.54 dB. The headroom bench holds every buffer device 50 mV above its saturation voltage (70.2 mV or more, ff_hot). The DC sweep of the buffer's incremental gain was not run.
    * - DR8
      - At -25 dBm the LNA's own compression moves the reading by 0.3 dB or more in one band.
      - serious by the budget sum
@@ -81,12 +81,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - MIM bottom plates and routing cost the high band its margin: 7.62 dB of s21_hi at ss_cold once the plate estimates were in the schematic.
      - serious
      - Plate and routing estimates in the schematic first, then two mirror units in the high band, LD 8 nH and CD1 32 fF after extraction. The design notes give the analysis and each attempt.
-     - sp_hi on the extracted core, row s21_hi: lowest 9.60 dB at ff_hot, 1.6 dB of margin.
+     - sp_hi on the extracted core, row s21_hi: lowest 9.66 dB at ff_hot, 1.7 dB of margin.
    * - DR13
      - The read rows run nominal devices while the pad offset sigma is about 2 mV, so a 2 sigma sample can break the read rows.
      - serious
      - Closed. The read is judged over the 30-sample mismatch set at tt under the project rows read_lo_mismatch and read_hi_mismatch, and recorded at ss_hot by ``make read-mismatch``. The reading over the offset was not raised. The detector pairs set most of the pad offset (1.8 mV of it through the buffer gain of 2.8, against 1.1 mV from the buffer), so buffer gain raises the reading and the offset alike, and a gain of 4 raised the offset sigma 37%. Larger replica devices in the drawn core are the next step. The buffer loop was made faster, which shortened the read benches, and the slope was refitted on the extracted core. The datasheet states the 3 sigma accuracy.
-     - Run S (``make signoff``), 30 samples at tt: worst 0.83 dB at 0.95 GHz and 0.85 dB at 2.0 GHz. ``make read-mismatch`` (run M) at ss_hot: worst 1.60 and 1.51 dB against 2.5 dB. Offset sigma 1.99 mV.
+     - Run S (``make signoff``), 30 samples at tt: worst 0.66 dB at 0.95 GHz and 0.54 dB at 2.0 GHz. ``make read-mismatch`` (run M) at ss_hot: worst 1.60 and 1.51 dB against 2.5 dB. Offset sigma 1.74 mV.
    * - DR14
      - func read the high band before the bias had settled at ss_cold, and never switched from low to high.
      - moderate
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The vcas regulator had 0.75 dB of loop gain at ss_hot in the low band, and no bench showed its loop.
      - moderate
      - Resistor pull-up with a diode-driven shunt and a lower low-band target; the shunt is now two stacks beside the diode stack's one, and the mirror's cascodes are cut near M2's finger width (design notes, section Mismatch and three modes).
-     - vcas_pm in both bands and the middle mode, rows vcas_pm, vcas_loop_gain, vcas_pm_mid and vcas_loop_gain_mid: at least 79.3 degrees and 21.3 dB (ss_hot, low band).
+     - vcas_pm in both bands and the middle mode, rows vcas_pm, vcas_loop_gain, vcas_pm_mid and vcas_loop_gain_mid: at least 79.5 degrees and 22.0 dB (ss_hot, low band).
    * - DR16
      - The core current was computed from LD's loss typed for 9.5 nH, and the slope was fitted on the schematic.
      - minor
@@ -105,13 +105,13 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - DR17
      - At ff, 1.08 V and 85 C with wcs passives the bias loop had -75 mV of headroom, the regulator 13 mV and the buffer -4 mV, and the high-band reading sat only 17 mV over the pedestal, so the worst of 30 samples read 2.67 dB against 2.5 dB.
      - serious
-     - A fifth locked corner, ff_hot. Level-shifted diodes in the constant-gm loop and the M1 mirror, a resistor tail and resized devices in the regulator, a buffer load without level shift, a 10/1 um output device and a pedestal of vdd/4. The buffer's own offset was budgeted and larger pair and load areas were tried and not kept, because they slowed the pad (design notes, section Operating range).
-     - Every row at ff_hot in run S. Headroom rows at the five corners at least 56.5 mV (bias loop), 69.0 mV (regulator), 70.6 mV (buffer) and 70.6 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: the headroom rows are met except at the hot 1.08 V bcs crossings, where xgmp1 keeps 16.0 mV (ss), the regulator's diode stack 35.9 mV (ff, low band) and the regulator runs out of room in the low band (ss and sf), open in signoff/pending (design notes, section Headroom at the hot bcs crossings). ``make read-mismatch`` (run M): worst one-reading sample 1.60 dB at ss_hot, 2.15 dB at ff_hot and 2.19 dB at ff, 1.08 V, 85 C, bcs against 2.5 dB.
+     - A fifth locked corner, ff_hot. Level-shifted diodes in the constant-gm loop and the M1 mirror, a resistor tail and resized devices in the regulator, a buffer load without level shift, a 10/1 um output device and a pedestal of vdd/4. The buffer's own offset was budgeted and larger pair and load areas were tried and not kept, because they slowed the pad (design notes, section Operating range). For the hot 1.08 V bcs crossings, where the loop current is highest: PMOS units at W/L 21, a 1.2/2 um follower, a target divider half rhigh, two low-band units in place of four and a 40 kohm mirror shift (design notes, section Headroom at the hot bcs crossings).
+     - Every row at ff_hot in run S. Headroom rows at the five corners at least 57.0 mV (bias loop), 70.7 mV (regulator), 70.2 mV (buffer) and 70.9 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: every headroom row is met, least 51.1 mV (bias loop, ss, 1.08 V, 85 C, bcs), after the bias block's change for the hot 1.08 V bcs crossings (design notes, section Headroom at the hot bcs crossings); there the regulator's loop gain in the low band is 10.3 dB (ss) and 18.4 dB (sf) against 20 dB, open in signoff/pending. ``make read-mismatch`` (run M): worst one-reading sample 1.60 dB at ss_hot, 2.15 dB at ff_hot and 2.19 dB at ff, 1.08 V, 85 C, bcs against 2.5 dB.
    * - DR18
      - ``make crossings`` read the pad after the read benches had ended, so its read rows could not run, and the documents quoted the first buffer's figures.
      - moderate
      - The read benches sit in benches/read.toml, which both configurations include, so the windows are given once. The crossings were rerun and their figures replaced.
-     - ``make crossings`` ends with its table, read rows included: one-reading error at most 1.20 dB at 0.95 GHz and 1.08 dB at 2.0 GHz over the 28 crossings against 2.5 dB, and the two-reading rows as in DR26.
+     - ``make crossings`` ends with its table, read rows included: one-reading error at most 1.21 dB at 0.95 GHz and 1.09 dB at 2.0 GHz over the 28 crossings against 2.5 dB, and the two-reading rows as in DR26.
    * - DR19
      - The one-reading procedure rests on the tester's vdd reading (k vdd), on the buffer's systematic offset and on the source level, and the detector's slope falls as 1/T.
      - serious
@@ -131,34 +131,34 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The read benches took the pad 3.55 us after the supply ramp while the core settles in 4.12 us, the settling times came from a deck outside the repository, and the mismatch rows of the datasheet were named for the wrong statistic.
      - moderate
      - benches/settle.sp measures the 1% settling of the core current and vcas after power-up and each mode change (DR27, DR28). The read benches follow the procedure's waits (tone 10 us after the ramp, V_off just before it, V_on after 0.7 us). The datasheet's mismatch rows give the worst sample, the signed mean and sigma from doc/read-mismatch.md and run S.
-     - Run S, rows settle_up_lo, settle_up_hi, settle_up_mid and the six mode-change rows: worst 6.75 us (ss_hot, power-up in the low band) against the 10 us wait.
+     - Run S, rows settle_up_lo, settle_up_hi, settle_up_mid and the six mode-change rows: worst 6.34 us (ss_cold, power-up in the low band) against the 10 us wait.
    * - DR23
      - The bias currents spread over mismatch: the constant-gm devices and the mirror device were 1.3 um2, and over the 30-sample set at tt power in the low band read 11.08 to 14.88 mW against the 14 mW row.
      - serious
      - A long constant-gm pair (40/4 and 160/4 um) on a half rppd, half rsil resistor, a follower in place of the loop's level shift, and a mirror made of copies of M1's fingers, four to 24 of them by mode. The budget by device group is in the design notes, section Mismatch and three modes.
-     - Run S, 30 samples at tt: power 11.96 to 13.02 mW (row power_mismatch, at most 14 mW); core-current sigma over mean 2.24% (low band), 2.34% (high band) and 2.46% (middle mode) (rows core_spread_lo, core_spread_hi, core_spread_mid, at most 3%).
+     - Run S, 30 samples at tt: power 11.25 to 12.27 mW (row power_mismatch, at most 14 mW); core-current sigma over mean 2.28% (low band), 2.31% (high band) and 2.43% (middle mode) (rows core_spread_lo, core_spread_hi, core_spread_mid, at most 3%).
    * - DR24
      - The level shifts and the regulator's reference rested on 0.04 to 0.16 um2 devices, so over 30 samples the bias and regulator headroom fell to 12 mV, the regulator loop gain to 16.0 dB, and 3 of 30 samples at ss_cold did not regulate.
      - serious
      - The loop's shift is a follower that takes no current from the diode, the mirror's shift sink is a 2.8/0.7 um copy of a diode fed by a 1/8 unit, and the regulator's diode and shunt are stacks of four 1.2/0.13 um devices, the shunt two such stacks.
-     - Run S, headroom and vcas_pm with 30 samples at ff_hot and ss_cold in each mode: least bias headroom 50.7 mV, regulator headroom 52.7 mV and loop gain 25.8 dB, all at ff_hot, against 25 mV and 20 dB (rows headroom_bias_mismatch, headroom_regulator_mismatch, vcas_loop_gain_mismatch and their _mid rows); every sample regulates. At the hot 1.08 V bcs crossings (run X) the nominal headroom rows are missed and stand open in signoff/pending (DR17).
+     - Run S, headroom and vcas_pm with 30 samples at ff_hot and ss_cold in each mode: least bias headroom 51.3 mV and regulator headroom 53.2 mV, both at ff_hot, and loop gain 24.0 dB at ss_cold, against 25 mV and 20 dB (rows headroom_bias_mismatch, headroom_regulator_mismatch, vcas_loop_gain_mismatch and their _mid rows); every sample regulates. At the 28 crossings (run X) the nominal headroom rows are met; the regulator's loop gain misses 20 dB in the low band at ss and sf, 1.08 V, 85 C, bcs (DR17).
    * - DR25
      - A DC load on the pad divided the reading, because the buffer's feedback was taken ahead of the 5 kohm isolation resistor: with 1 Mohm the one-reading error at 2.0 GHz rose from 1.06 to 1.35 dB at ff, 1.08 V, 85 C, bcs.
      - moderate
      - The DC feedback is taken from the pad and the fast path from the inner node, the output stage runs at 120 uA, the isolation resistor is 1.05 kohm and the Miller capacitor 1.01 pF. The datasheet states the least DC load on the pad, 200 kohm.
-     - Run S, pad_load with 1 Mohm to vss and to vdd, row pad_load: at most 0.041 mV (ff_hot) against 0.1 mV. ``make crossings`` (run X), pad_load row: at most 0.046 mV (ff, 1.32 V, 85 C, wcs).
+     - Run S, pad_load with 1 Mohm to vss and to vdd, row pad_load: at most 0.040 mV (ff_hot) against 0.1 mV. ``make crossings`` (run X), pad_load row: at most 0.046 mV (ff, 1.32 V, 85 C, wcs).
    * - DR26
      - The two-reading row was not judged at the crossings, where it failed: 1.14 dB at 0.95 GHz at ff, 1.08 V, 85 C, bcs.
      - moderate
      - The crossings hold the two-reading rows. The bcs term was found in the detector slope's 1/T and the MIM and resistor corners, with the tail's 1/R worth only 0.01 dB, so it was not mended in the circuit; the crossings that miss are listed in signoff/pending with their figures. ``make read-mismatch`` adds ff, 1.08 V, 85 C, bcs.
-     - ``make crossings`` (run X), rows read_lo_two and read_hi_two: worst 1.124 dB at 0.95 GHz (ff, 1.08 V, 85 C, bcs) and 1.032 dB at 2.0 GHz (ss, 1.32 V, -20 C, wcs) against 1.0 dB, six crossing cells over the row, open in signoff/pending. ``make read-mismatch`` (run M) at that crossing: worst two-reading sample 1.21 dB at 0.95 GHz, all 30 samples over 1.0 dB, and 1.01 dB at 2.0 GHz, one sample over; one reading 1.95 and 2.19 dB against 2.5 dB.
+     - ``make crossings`` (run X), rows read_lo_two and read_hi_two: worst 1.129 dB at 0.95 GHz (ff, 1.08 V, 85 C, bcs) and 1.040 dB at 2.0 GHz (ss, 1.32 V, -20 C, wcs) against 1.0 dB, six crossing cells over the row, open in signoff/pending. ``make read-mismatch`` (run M) at that crossing: worst two-reading sample 1.21 dB at 0.95 GHz, all 30 samples over 1.0 dB, and 1.01 dB at 2.0 GHz, one sample over; one reading 1.95 and 2.19 dB against 2.5 dB.
    * - DR27
      - Benches that could not see their claim: headroom left out M1, M2 and the detector tails, settle watched only the core current, pad_settle stepped det_p after the detector's filter, vcas_pm copied the top cell with LD at 9.5 nH, and DR7 gave k = 1/5.
      - minor
      - headroom reads M1, M2 and the detector tails through sense copies checked against the core current, and the mirror's cascode scales as its fingers do; settle judges vcas as well; pad_settle switches a tone on at rfout; vcas_pm instantiates the top cell; DR7 gives k = 1/4.
-     - Run S, rows headroom_core and headroom_core_mid (least 80.7 mV, ss_cold, low band) and headroom_detector and headroom_detector_mid (least 74.8 mV, ss_hot); the settle rows (worst 6.75 us); pad_settle and pad_settle_tester (0.49 and 2.15 us); vcas_pm (above).
+     - Run S, rows headroom_core and headroom_core_mid (least 102.9 mV, ff_cold, low band) and headroom_detector and headroom_detector_mid (least 76.6 mV, ss_hot); the settle rows (worst 6.34 us); pad_settle and pad_settle_tester (0.49 and 2.15 us); vcas_pm (above).
    * - DR28
      - The decoding was two-state: band_lo was the inverse of band_hi, band_hi was also the lift rail of the off low-band drains, and the mirror and regulator had one switched group and two targets.
      - serious for the third band
      - The top cell has the pin mid. The decoder gives sel_lo, sel_hi, sel_mid and a lift rail lift_lo of its own, the mirror a group of fingers and one more unit for the middle mode, and the regulator a third target. The middle band's RF path is not built yet, and the core keeps the high band's banks in that mode.
-     - Run S in the middle mode: startup_mid 2.55 mA or more, settle after power-up and to and from each other mode at most 4.67 us, headroom_bias_mid 56.5 mV, headroom_regulator_mid 90.7 mV, vcas_loop_gain_mid 28.2 dB and vcas_pm_mid 80.1 degrees or more.
+     - Run S in the middle mode: startup_mid 2.58 mA or more, settle after power-up and to and from each other mode at most 4.95 us, headroom_bias_mid 57.0 mV, headroom_regulator_mid 90.9 mV, vcas_loop_gain_mid 28.1 dB and vcas_pm_mid 80.2 degrees or more.

@@ -8,71 +8,71 @@ Run S is `make signoff` (`signoff run signoff/gailna.toml`) on the circuit as co
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| S21 lowest, low band | at least 8 dB | 12.04 | 10.48 | 10.67 | 13.36 | 10.59 |
-| S21 lowest, high band | at least 8 dB | 10.51 | 9.80 | 9.84 | 9.96 | 9.60 |
-| S11 highest, low band | at most -8 dB | -12.37 | -12.53 | -12.23 | -11.85 | -12.22 |
-| S11 highest, high band | at most -8 dB | -11.40 | -12.79 | -12.03 | -10.17 | -12.08 |
-| NF at 0.95 GHz | at most 4.5 dB | 2.00 | 2.93 | 2.12 | 1.42 | 2.84 |
-| NF at 2.0 GHz | at most 4.5 dB (3.5 dB stretch at tt) | 2.14 | 2.54 | 1.98 | 1.81 | 2.55 |
-| Read error at 0.95 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.13 | 0.55 | 0.94 | 0.35 | 0.94 |
-| Read error at 2.0 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.09 | 0.48 | 1.08 | 0.67 | 0.92 |
-| Read error at 0.95 GHz, two readings | at most 1.0 dB (project row) | 0.12 | 0.71 | 0.80 | 0.41 | 0.84 |
-| Read error at 2.0 GHz, two readings | at most 1.0 dB (project row) | 0.10 | 0.63 | 0.94 | 0.77 | 0.80 |
-| Whole circuit from power-up, worse band | at least 8 dB | 11.35 | 11.05 | 11.10 | 11.32 | 10.78 |
-| Buffer phase margin, 10 pF | at least 45 deg | 62.6 | 65.3 | 66.9 | 59.6 | 64.8 |
-| Buffer phase margin, 100 pF | at least 45 deg (project row) | 58.9 | 58.5 | 65.2 | 57.9 | 59.8 |
-| Pad shift under 1 Mohm to vss or vdd, worse band | at most 0.1 mV (project row) | 0.034 | 0.039 | 0.031 | 0.029 | 0.041 |
-| Regulator phase margin, worse band | at least 45 deg | 80.5 | 83.1 | 81.3 | 79.3 | 82.5 |
-| Regulator phase margin, middle mode | at least 45 deg (project row) | 81.3 | 82.4 | 81.8 | 80.1 | 82.5 |
-| Regulator loop gain, worse band | at least 20 dB (project row) | 29.8 | 21.3 | 28.3 | 32.5 | 27.0 |
-| Regulator loop gain, middle mode | at least 20 dB (project row) | 31.2 | 28.2 | 30.8 | 33.0 | 29.5 |
-| Core current 20 us after a zero-state ramp, low band | at least 1 mA | 9.94 | 9.34 | 7.56 | 10.75 | 9.49 |
-| Core current 20 us after a zero-state ramp, high band | at least 0.5 mA (project row) | 1.53 | 1.43 | 1.15 | 1.66 | 1.47 |
-| Core current 20 us after a zero-state ramp, middle mode | at least 1 mA (project row) | 3.38 | 3.17 | 2.55 | 3.65 | 3.23 |
-| Headroom, bias loop, worse band | at least 50 mV (project row) | 80.9 | 72.5 | 65.8 | 77.6 | 56.5 |
-| Headroom, bias loop, middle mode | at least 50 mV (project row) | 97.2 | 72.5 | 85.1 | 98.3 | 56.5 |
-| Headroom, regulator, worse band | at least 50 mV (project row) | 150.2 | 147.9 | 97.0 | 149.1 | 69.0 |
-| Headroom, regulator, middle mode | at least 50 mV (project row) | 183.8 | 152.7 | 130.6 | 184.3 | 90.7 |
-| Headroom, M1 and M2, worse band | at least 50 mV (project row) | 104.3 | 103.4 | 80.7 | 105.4 | 101.9 |
-| Headroom, M1 and M2, middle mode | at least 50 mV (project row) | 125.7 | 125.7 | 102.0 | 128.6 | 121.9 |
-| Headroom, detector tails, worst mode | at least 50 mV (project row) | 100.3 | 74.8 | 79.1 | 121.4 | 93.2 |
-| Headroom, buffer, worst mode | at least 50 mV (project row) | 128.0 | 72.3 | 132.6 | 158.8 | 70.6 |
-| Headroom, buffer load, worst mode | at least 50 mV (project row) | 148.0 | 126.1 | 202.2 | 158.8 | 70.6 |
-| Core current and vcas to 1% after power-up, low band | at most 10 us (project row) | 4.15 | 6.75 | 6.34 | 2.91 | 4.42 |
-| Core current and vcas to 1% after power-up, high band | at most 10 us (project row) | 2.68 | 3.69 | 3.43 | 1.96 | 3.30 |
-| Core current and vcas to 1% after power-up, middle mode | at most 10 us (project row) | 2.61 | 3.70 | 4.67 | 1.86 | 3.21 |
-| Core current and vcas to 1%, low to high band | at most 10 us (project row) | 2.56 | 3.13 | 3.07 | 2.07 | 3.22 |
-| Core current and vcas to 1%, high to low band | at most 10 us (project row) | 2.14 | 4.67 | 2.78 | 1.51 | 2.80 |
-| Core current and vcas to 1%, low band to middle mode | at most 10 us (project row) | 2.28 | 2.80 | 2.79 | 1.84 | 2.83 |
-| Core current and vcas to 1%, middle mode to low band | at most 10 us (project row) | 1.81 | 4.20 | 2.28 | 1.50 | 2.32 |
-| Core current and vcas to 1%, high band to middle mode | at most 10 us (project row) | 1.70 | 2.06 | 2.08 | 1.37 | 2.09 |
-| Core current and vcas to 1%, middle mode to high band | at most 10 us (project row) | 1.83 | 2.26 | 2.24 | 1.47 | 2.24 |
+| S21 lowest, low band | at least 8 dB | 11.85 | 10.30 | 10.55 | 13.15 | 10.38 |
+| S21 lowest, high band | at least 8 dB | 10.55 | 9.87 | 9.89 | 10.00 | 9.66 |
+| S11 highest, low band | at most -8 dB | -12.13 | -12.26 | -12.08 | -11.69 | -11.92 |
+| S11 highest, high band | at most -8 dB | -11.38 | -12.74 | -12.06 | -10.16 | -12.05 |
+| NF at 0.95 GHz | at most 4.5 dB | 2.03 | 2.97 | 2.13 | 1.44 | 2.88 |
+| NF at 2.0 GHz | at most 4.5 dB (3.5 dB stretch at tt) | 2.13 | 2.52 | 1.97 | 1.80 | 2.54 |
+| Read error at 0.95 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.13 | 0.54 | 0.95 | 0.33 | 0.96 |
+| Read error at 2.0 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.09 | 0.48 | 1.08 | 0.66 | 0.91 |
+| Read error at 0.95 GHz, two readings | at most 1.0 dB (project row) | 0.12 | 0.71 | 0.81 | 0.39 | 0.84 |
+| Read error at 2.0 GHz, two readings | at most 1.0 dB (project row) | 0.09 | 0.63 | 0.94 | 0.76 | 0.80 |
+| Whole circuit from power-up, worse band | at least 8 dB | 11.40 | 10.90 | 11.16 | 11.36 | 10.84 |
+| Buffer phase margin, 10 pF | at least 45 deg | 62.6 | 65.3 | 67.0 | 59.6 | 64.8 |
+| Buffer phase margin, 100 pF | at least 45 deg (project row) | 59.2 | 58.8 | 65.5 | 58.1 | 60.0 |
+| Pad shift under 1 Mohm to vss or vdd, worse band | at most 0.1 mV (project row) | 0.033 | 0.039 | 0.031 | 0.029 | 0.040 |
+| Regulator phase margin, worse band | at least 45 deg | 80.5 | 83.1 | 81.8 | 79.5 | 82.6 |
+| Regulator phase margin, middle mode | at least 45 deg (project row) | 81.2 | 82.4 | 81.3 | 80.2 | 82.5 |
+| Regulator loop gain, worse band | at least 20 dB (project row) | 29.8 | 22.0 | 26.1 | 32.5 | 27.1 |
+| Regulator loop gain, middle mode | at least 20 dB (project row) | 31.1 | 28.1 | 30.2 | 33.0 | 29.4 |
+| Core current 20 us after a zero-state ramp, low band | at least 1 mA | 9.36 | 8.85 | 7.13 | 10.10 | 8.94 |
+| Core current 20 us after a zero-state ramp, high band | at least 0.5 mA (project row) | 1.55 | 1.46 | 1.17 | 1.68 | 1.49 |
+| Core current 20 us after a zero-state ramp, middle mode | at least 1 mA (project row) | 3.42 | 3.22 | 2.58 | 3.69 | 3.27 |
+| Headroom, bias loop, worse band | at least 50 mV (project row) | 85.9 | 75.6 | 87.8 | 73.2 | 57.0 |
+| Headroom, bias loop, middle mode | at least 50 mV (project row) | 99.3 | 75.7 | 87.8 | 89.7 | 57.0 |
+| Headroom, regulator, worse band | at least 50 mV (project row) | 151.6 | 147.2 | 133.3 | 140.9 | 70.7 |
+| Headroom, regulator, middle mode | at least 50 mV (project row) | 183.7 | 152.8 | 168.8 | 176.4 | 90.9 |
+| Headroom, M1 and M2, worse band | at least 50 mV (project row) | 111.7 | 108.7 | 121.7 | 102.9 | 107.0 |
+| Headroom, M1 and M2, middle mode | at least 50 mV (project row) | 128.8 | 126.6 | 139.6 | 121.7 | 122.7 |
+| Headroom, detector tails, worst mode | at least 50 mV (project row) | 101.6 | 76.6 | 80.5 | 122.7 | 94.5 |
+| Headroom, buffer, worst mode | at least 50 mV (project row) | 127.6 | 71.7 | 132.2 | 159.1 | 70.2 |
+| Headroom, buffer load, worst mode | at least 50 mV (project row) | 148.3 | 126.6 | 202.6 | 159.1 | 70.9 |
+| Core current and vcas to 1% after power-up, low band | at most 10 us (project row) | 3.31 | 5.74 | 6.34 | 1.71 | 3.78 |
+| Core current and vcas to 1% after power-up, high band | at most 10 us (project row) | 2.63 | 3.44 | 4.59 | 1.99 | 3.38 |
+| Core current and vcas to 1% after power-up, middle mode | at most 10 us (project row) | 2.48 | 2.98 | 4.95 | 1.89 | 3.26 |
+| Core current and vcas to 1%, low to high band | at most 10 us (project row) | 2.48 | 3.02 | 3.02 | 2.00 | 3.07 |
+| Core current and vcas to 1%, high to low band | at most 10 us (project row) | 1.83 | 4.03 | 3.31 | 1.58 | 2.02 |
+| Core current and vcas to 1%, low band to middle mode | at most 10 us (project row) | 2.26 | 2.76 | 2.77 | 1.83 | 2.76 |
+| Core current and vcas to 1%, middle mode to low band | at most 10 us (project row) | 1.95 | 3.41 | 2.09 | 1.60 | 2.29 |
+| Core current and vcas to 1%, high band to middle mode | at most 10 us (project row) | 1.68 | 2.02 | 2.04 | 1.35 | 2.06 |
+| Core current and vcas to 1%, middle mode to high band | at most 10 us (project row) | 1.82 | 2.24 | 2.23 | 1.46 | 2.23 |
 | Pad to 1% of a step, 10 pF | at most 0.7 us (project row) | 0.49 | 0.42 | 0.42 | 0.43 | 0.41 |
-| Pad to 1% of a step, 100 pF | at most 3 us (project row) | 2.15 | 2.15 | 2.03 | 1.86 | 2.12 |
+| Pad to 1% of a step, 100 pF | at most 3 us (project row) | 2.15 | 2.14 | 2.02 | 1.86 | 2.11 |
 | Model S21 against transistors at 0.95 GHz | at most 0.5 dB | 0.0003 | 0.0003 | 0.0003 | 0.0003 | 0.0003 |
-| Model S21 against transistors at 2.0 GHz | at most 0.5 dB | 0.0013 | 0.0031 | 0.0025 | 0.0066 | 0.0025 |
-| Re(Zin) at 0.95 GHz | 30 to 50 ohm (project row) | 35.2 | 33.3 | 32.7 | 38.1 | 32.7 |
-| Re(Zin) at 2.0 GHz | 30 to 50 ohm (project row) | 46.2 | 47.7 | 47.9 | 44.9 | 46.3 |
+| Model S21 against transistors at 2.0 GHz | at most 0.5 dB | 0.0012 | 0.0031 | 0.0026 | 0.0066 | 0.0025 |
+| Re(Zin) at 0.95 GHz | 30 to 50 ohm (project row) | 34.4 | 32.7 | 32.3 | 37.2 | 32.0 |
+| Re(Zin) at 2.0 GHz | 30 to 50 ohm (project row) | 46.3 | 47.8 | 48.2 | 44.9 | 46.4 |
 
-Rows held at tt only, run S: power 12.63 mW in the low band with test at 0 (at most 14 mW), pad offset sigma 1.99 mV over 30 samples (at most 3 mV), IIP3 at 2.0 GHz -2.07 dBm (stretch, at least -10 dBm), NF at 2.0 GHz 2.14 dB (stretch, at most 3.5 dB), and the published slope and pedestal within 0.16% and 0.02% of a refit (at most 1%).
+Rows held at tt only, run S: power 11.90 mW in the low band with test at 0 (at most 14 mW), pad offset sigma 1.74 mV over 30 samples (at most 3 mV), IIP3 at 2.0 GHz -2.09 dBm (stretch, at least -10 dBm), NF at 2.0 GHz 2.13 dB (stretch, at most 3.5 dB), and the published slope and pedestal within 0.37% and 0.03% of a refit (at most 1%).
 
 Rows over the 30-sample mismatch set, run S (project rows):
 
 | Row | Limit | Where | Figure |
 |---|---|---|---|
-| Power, low band, test 0, every sample | at most 14 mW | tt | 11.96 to 13.02 mW, sigma 0.27 mW |
-| Core current sigma over mean, low band / high band / middle mode | at most 3% | tt | 2.24 / 2.34 / 2.46% |
-| Headroom, bias loop, least sample, two bands / middle mode | at least 25 mV | ff_hot and ss_cold | 50.7 / 50.7 mV (ff_hot) |
-| Headroom, regulator, least sample, two bands / middle mode | at least 25 mV | ff_hot and ss_cold | 52.7 / 81.7 mV (ff_hot) |
-| Regulator loop gain, least sample, two bands / middle mode | at least 20 dB | ff_hot and ss_cold | 25.8 / 28.0 dB (ff_hot) |
-| Read error, one reading, worst sample, 0.95 / 2.0 GHz | at most 1.5 dB | tt | 0.83 / 0.85 dB |
+| Power, low band, test 0, every sample | at most 14 mW | tt | 11.25 to 12.27 mW, sigma 0.25 mW |
+| Core current sigma over mean, low band / high band / middle mode | at most 3% | tt | 2.28 / 2.31 / 2.43% |
+| Headroom, bias loop, least sample, two bands / middle mode | at least 25 mV | ff_hot and ss_cold | 51.3 / 51.3 mV (ff_hot) |
+| Headroom, regulator, least sample, two bands / middle mode | at least 25 mV | ff_hot and ss_cold | 53.2 / 80.7 mV (ff_hot) |
+| Regulator loop gain, least sample, two bands / middle mode | at least 20 dB | ff_hot and ss_cold | 24.0 / 27.9 dB (ss_cold) |
+| Read error, one reading, worst sample, 0.95 / 2.0 GHz | at most 1.5 dB | tt | 0.66 / 0.54 dB |
 | Read error, two readings, worst sample, 0.95 / 2.0 GHz | at most 1.0 dB | tt | 0.22 / 0.21 dB |
 
 Every sample of the headroom and vcas_pm runs regulates and prints its figures.
 
-Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold except the two-reading read at six crossing cells (worst 1.124 dB at 0.95 GHz, ff, 1.08 V, 85 C, bcs, against 1.0 dB) and the bias and regulator headroom at the hot 1.08 V bcs crossings (least 16.0 mV, xgmp1, ss, 1.08 V, 85 C, bcs, and no regulation in the low band at ss and sf there); signoff/pending lists these with what is not built yet and the one aim not met. In run M the worst one-reading sample reads 1.60 and 1.51 dB at ss_hot, 2.08 and 2.15 dB at ff_hot and 1.95 and 2.19 dB at ff, 1.08 V, 85 C, bcs (0.95 and 2.0 GHz) against 2.5 dB, and the worst two-reading sample 0.80 and 0.73, 0.93 and 0.89, and 1.21 and 1.01 dB against 1.0 dB, the last pair outside the row as with nominal devices at that crossing.
+Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold, the headroom rows among them (least 51.1 mV, bias loop, ss, 1.08 V, 85 C, bcs), except the two-reading read at six crossing cells (worst 1.129 dB at 0.95 GHz, ff, 1.08 V, 85 C, bcs, against 1.0 dB) and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB); signoff/pending lists these with what is not built yet and the one aim not met. In run M the worst one-reading sample reads 1.60 and 1.51 dB at ss_hot, 2.08 and 2.15 dB at ff_hot and 1.95 and 2.19 dB at ff, 1.08 V, 85 C, bcs (0.95 and 2.0 GHz) against 2.5 dB, and the worst two-reading sample 0.80 and 0.73, 0.93 and 0.89, and 1.21 and 1.01 dB against 1.0 dB, the last pair outside the row as with nominal devices at that crossing.
 
-The model's own project rows hold at every corner in run S: S21 11.14 to 13.83 dB at 0.95 GHz and 10.85 to 11.38 dB at 2.0 GHz (at least 8 dB), NF 1.42 to 2.93 and 1.81 to 2.55 dB (at most 4.5 dB), and IIP3 at 2.0 GHz -3.29 to +0.28 dBm (at least -10 dBm). Run R (`make model-records`, doc/model-records.md) holds the model's two-tone, compression and spectrum records from the earlier parameter fit at tt, and was not rerun with the present bias block and buffer.
+The model's own project rows hold at every corner in run S: S21 10.96 to 13.63 dB at 0.95 GHz and 10.91 to 11.43 dB at 2.0 GHz (at least 8 dB), NF 1.44 to 2.97 and 1.80 to 2.54 dB (at most 4.5 dB), and IIP3 at 2.0 GHz -3.67 to +0.33 dBm (at least -10 dBm). Run R (`make model-records`, doc/model-records.md) holds the model's two-tone, compression and spectrum records from the earlier parameter fit at tt, and was not rerun with the present bias block and buffer.
 
 The tester powers the part with test at 1, waits 10 us, reads the pad without the tone (V_off), applies -25 dBm at 0.95 GHz with band at 1 (and at 2.0 GHz with band at 0), waits 0.7 us with up to 10 pF on the pad (3 us with up to 100 pF), and reads the pad again (V_on). The specification's procedure takes the gain as (V_on - k vdd) / (S P_in), and the project's two-reading form as (V_on - V_off) / (S P_in), with S = 593.13 V/W and k = 0.25157 (benches/slope.inc, published by `make slope` from the slope bench on the extracted core at tt). doc/datasheet.md gives the procedure, its waits, its accuracy and the tester's tolerances.
 

@@ -47,11 +47,11 @@ The layout picture is drawn from build/layout/gailna_core.gds by `make layout-pn
 
 | mid | band | test | Mode | Gate bank | Load bank | Core current, tt | pad |
 |---|---|---|---|---|---|---|---|
-| 0 | 1 | 0 | low band | Cex2 in | CD2 and C_OUT2 in, R1 out | 9.94 mA | pulled low |
-| 0 | 1 | 1 | low band, test read | Cex2 in | CD2 and C_OUT2 in, R1 out | 9.94 mA | k vdd + S P_out |
-| 0 | 0 | 0 | high band | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.53 mA | pulled low |
-| 0 | 0 | 1 | high band, test read | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.53 mA | k vdd + S P_out |
-| 1 | either | 0 or 1 | middle mode, bias only | Cex2 out | CD2 and C_OUT2 out, R1 in | 3.38 mA | as for test |
+| 0 | 1 | 0 | low band | Cex2 in | CD2 and C_OUT2 in, R1 out | 9.36 mA | pulled low |
+| 0 | 1 | 1 | low band, test read | Cex2 in | CD2 and C_OUT2 in, R1 out | 9.36 mA | k vdd + S P_out |
+| 0 | 0 | 0 | high band | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.55 mA | pulled low |
+| 0 | 0 | 1 | high band, test read | Cex2 out | CD2 and C_OUT2 out, R1 in | 1.55 mA | k vdd + S P_out |
+| 1 | either | 0 or 1 | middle mode, bias only | Cex2 out | CD2 and C_OUT2 out, R1 in | 3.42 mA | as for test |
 
 The core currents are the startup bench's readings 20 us after a supply ramp from a zero state (run S, extracted). In the middle mode the bias block sets the middle band's core current, while the RF path keeps the high band's banks until the middle band's capacitors are built; no RF characteristic is given for that mode. The pins are static. They may be changed while the part is powered, and the settling times after such a change are given under the tester procedure.
 
@@ -82,56 +82,56 @@ Typ is the tt corner, and min and max are taken over the five corners. "Extracte
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| S21, lowest in band | 0.85 to 1.05 GHz, band 1 | 10.48 | 12.04 | 13.36 | dB | at least 8 | extracted | S |
-| S21, lowest in band | 1.85 to 2.15 GHz, band 0 | 9.60 | 10.51 | 10.51 | dB | at least 8 | extracted | S |
-| S21 at the band centre | 0.95 GHz, band 1 | 11.14 | 12.63 | 13.83 | dB | | extracted | S |
-| S21 at the band centre | 2.0 GHz, band 0 | 10.85 | 11.38 | 11.38 | dB | | extracted | S |
-| S11, highest in band | 0.85 to 1.05 GHz, band 1 | -12.53 | -12.37 | -11.85 | dB | at most -8 | extracted | S |
-| S11, highest in band | 1.85 to 2.15 GHz, band 0 | -12.79 | -11.40 | -10.17 | dB | at most -8 | extracted | S |
-| Re(Zin) | 0.95 GHz, band 1 | 32.7 | 35.2 | 38.1 | ohm | | extracted | S |
-| Re(Zin) | 2.0 GHz, band 0 | 44.9 | 46.2 | 47.9 | ohm | | extracted | S |
-| S22, highest in band | 0.85 to 1.05 GHz, band 1 | -5.11 | -4.90 | -4.58 | dB | | extracted | S |
-| S22, highest in band | 1.85 to 2.15 GHz, band 0 | -7.17 | -4.81 | -3.24 | dB | | extracted | S |
+| S21, lowest in band | 0.85 to 1.05 GHz, band 1 | 10.30 | 11.85 | 13.15 | dB | at least 8 | extracted | S |
+| S21, lowest in band | 1.85 to 2.15 GHz, band 0 | 9.66 | 10.55 | 10.55 | dB | at least 8 | extracted | S |
+| S21 at the band centre | 0.95 GHz, band 1 | 10.96 | 12.44 | 13.63 | dB | | extracted | S |
+| S21 at the band centre | 2.0 GHz, band 0 | 10.91 | 11.43 | 11.43 | dB | | extracted | S |
+| S11, highest in band | 0.85 to 1.05 GHz, band 1 | -12.26 | -12.13 | -11.69 | dB | at most -8 | extracted | S |
+| S11, highest in band | 1.85 to 2.15 GHz, band 0 | -12.74 | -11.38 | -10.16 | dB | at most -8 | extracted | S |
+| Re(Zin) | 0.95 GHz, band 1 | 32.0 | 34.4 | 37.2 | ohm | | extracted | S |
+| Re(Zin) | 2.0 GHz, band 0 | 44.9 | 46.3 | 48.2 | ohm | | extracted | S |
+| S22, highest in band | 0.85 to 1.05 GHz, band 1 | -5.08 | -4.87 | -4.53 | dB | | extracted | S |
+| S22, highest in band | 1.85 to 2.15 GHz, band 0 | -7.19 | -4.83 | -3.23 | dB | | extracted | S |
 | Rollett mu, lowest | 0.5 to 3 GHz, band 1 | 1.18 | 1.21 | 1.27 | | | extracted | S |
 | Rollett mu, lowest | 0.5 to 3 GHz, band 0 | 1.008 | 1.009 | 1.010 | | | extracted | S |
-| Noise figure | 0.95 GHz, band 1 | 1.42 | 2.00 | 2.93 | dB | at most 4.5 | extracted | S |
-| Noise figure | 2.0 GHz, band 0 | 1.81 | 2.14 | 2.55 | dB | at most 4.5 (3.5 at tt) | extracted | S |
-| Input IP3 | -30 dBm tones at 1.99 and 2.01 GHz, band 0 | | -2.07 | | dBm | at least -10 at tt | extracted | S |
-| Input IP3 | -30 dBm tones 50 MHz apart at 2.0 GHz, band 0 | -3.29 | -2.01 | 0.28 | dBm | | model | S |
-| Input IP3 | -30 dBm tones 50 MHz apart at 0.95 GHz, band 1 | 1.99 | 3.21 | 3.79 | dBm | | model | S |
+| Noise figure | 0.95 GHz, band 1 | 1.44 | 2.03 | 2.97 | dB | at most 4.5 | extracted | S |
+| Noise figure | 2.0 GHz, band 0 | 1.80 | 2.13 | 2.54 | dB | at most 4.5 (3.5 at tt) | extracted | S |
+| Input IP3 | -30 dBm tones at 1.99 and 2.01 GHz, band 0 |  | -2.09 | | dBm | at least -10 at tt | extracted | S |
+| Input IP3 | -30 dBm tones 50 MHz apart at 2.0 GHz, band 0 | -3.67 | -2.03 | 0.33 | dBm | | model | S |
+| Input IP3 | -30 dBm tones 50 MHz apart at 0.95 GHz, band 1 | 2.58 | 3.62 | 4.27 | dBm | | model | S |
 | Input P1dB | 0.85 to 1.05 GHz, band 1 | -6.72 | -5.84 | -4.93 | dBm | | model, tt, earlier fit | R |
 | Input P1dB | 1.85 to 2.15 GHz, band 0 | -11.71 | -10.89 | -9.97 | dBm | | model, tt, earlier fit | R |
-| Supply power | band 1, test 0 | | 12.63 | | mW | at most 14 at tt | extracted | S |
-| Supply power over 30 mismatch samples | band 1, test 0, tt | 11.96 | 12.54 (mean) | 13.02 | mW | at most 14 every sample (project row) | extracted | S |
-| Core current | band 1, 20 us after power-up | 7.56 | 9.94 | 10.75 | mA | at least 1 | extracted | S |
-| Core current | band 0, 20 us after power-up | 1.15 | 1.53 | 1.66 | mA | at least 0.5 (project row) | extracted | S |
-| Core current | mid 1, 20 us after power-up | 2.55 | 3.38 | 3.65 | mA | at least 1 (project row) | extracted | S |
-| Core current, sigma over mean | 30 mismatch samples at tt, low band / high band / middle mode | | 2.24 / 2.34 / 2.46 | | % | at most 3 (project row) | extracted | S |
+| Supply power | band 1, test 0 |  | 11.90 | | mW | at most 14 at tt | extracted | S |
+| Supply power over 30 mismatch samples | band 1, test 0, tt | 11.25 | 11.81 (mean) | 12.27 | mW | at most 14 every sample (project row) | extracted | S |
+| Core current | band 1, 20 us after power-up | 7.13 | 9.36 | 10.10 | mA | at least 1 | extracted | S |
+| Core current | band 0, 20 us after power-up | 1.17 | 1.55 | 1.68 | mA | at least 0.5 (project row) | extracted | S |
+| Core current | mid 1, 20 us after power-up | 2.58 | 3.42 | 3.69 | mA | at least 1 (project row) | extracted | S |
+| Core current, sigma over mean | 30 mismatch samples at tt, low band / high band / middle mode |  | 2.28 / 2.31 / 2.43 | | % | at most 3 (project row) | extracted | S |
 | Start-up branch current | band 1, 20 us after power-up | 0.16 | 0.30 | 0.51 | uA | at most 1 (project row) | extracted | S |
-| Core current and vcas within 1% after power-up | low band | 2.91 | 4.15 | 6.75 | us | at most 10 (project row) | extracted | S |
-| Core current and vcas within 1% after power-up | high band | 1.96 | 2.68 | 3.69 | us | at most 10 (project row) | extracted | S |
-| Core current and vcas within 1% after power-up | middle mode | 1.86 | 2.61 | 4.67 | us | at most 10 (project row) | extracted | S |
-| Core current and vcas within 1% after a mode change | low to high band / high to low band | 1.51 | 2.56 / 2.14 | 4.67 | us | at most 10 (project rows) | extracted | S |
-| Core current and vcas within 1% after a mode change | to or from the middle mode, four changes | 1.37 | 1.70 to 2.28 | 4.20 | us | at most 10 (project rows) | extracted | S |
-| Gain from power-up, worse band | -30 dBm tones, band switched both ways | 10.78 | 11.35 | 11.35 | dB | at least 8 | extracted | S |
-| Buffer phase margin | 10 pF on the pad, test 1 | 59.6 | 62.6 | 66.9 | deg | at least 45 | schematic | S |
-| Buffer phase margin | 100 pF on the pad, test 1 | 57.9 | 58.9 | 65.2 | deg | at least 45 (project row) | schematic | S |
+| Core current and vcas within 1% after power-up | low band | 1.71 | 3.31 | 6.34 | us | at most 10 (project row) | extracted | S |
+| Core current and vcas within 1% after power-up | high band | 1.99 | 2.63 | 4.59 | us | at most 10 (project row) | extracted | S |
+| Core current and vcas within 1% after power-up | middle mode | 1.89 | 2.48 | 4.95 | us | at most 10 (project row) | extracted | S |
+| Core current and vcas within 1% after a mode change | low to high band / high to low band | 1.58 | 2.48 / 1.83 | 4.03 | us | at most 10 (project rows) | extracted | S |
+| Core current and vcas within 1% after a mode change | to or from the middle mode, four changes | 1.35 | 1.68 to 2.26 | 3.41 | us | at most 10 (project rows) | extracted | S |
+| Gain from power-up, worse band | -30 dBm tones, band switched both ways | 10.84 | 11.40 | 11.40 | dB | at least 8 | extracted | S |
+| Buffer phase margin | 10 pF on the pad, test 1 | 59.6 | 62.6 | 67.0 | deg | at least 45 | schematic | S |
+| Buffer phase margin | 100 pF on the pad, test 1 | 58.1 | 59.2 | 65.5 | deg | at least 45 (project row) | schematic | S |
 | Pad within 1% after the tone starts | 10 pF on the pad | 0.41 | 0.49 | 0.49 | us | at most 0.7 (project row) | schematic | S |
 | Pad within 1% after the tone starts | 100 pF on the pad | 1.86 | 2.15 | 2.15 | us | at most 3 (project row) | schematic | S |
-| Pad shift under a DC load | 1 Mohm to vss or vdd, worse of the two, each band | 0.029 | 0.034 | 0.041 | mV | at most 0.1 (project row) | extracted | S |
-| vcas regulator phase margin | each band and the middle mode | 79.3 | 80.5 (band 1), 82.1 (band 0), 81.3 (mid) | 85.5 | deg | at least 45 | extracted | S |
-| vcas regulator loop gain | each band and the middle mode, 10 Hz | 21.3 | 29.8 (band 1), 31.5 (band 0), 31.2 (mid) | 33.1 | dB | at least 20 (project row) | extracted | S |
-| vcas regulator loop gain, least of 30 samples | ff_hot and ss_cold, each mode | 25.8 | | | dB | at least 20 (project row) | extracted | S |
-| Pad offset, sigma | zero input, test 1, 30 samples at tt | | 1.99 | | mV | at most 3 at tt | extracted | S |
+| Pad shift under a DC load | 1 Mohm to vss or vdd, worse of the two, each band | 0.029 | 0.033 | 0.040 | mV | at most 0.1 (project row) | extracted | S |
+| vcas regulator phase margin | each band and the middle mode | 79.5 | 80.5 (band 1), 82.0 (band 0), 81.2 (mid) | 85.1 | deg | at least 45 | extracted | S |
+| vcas regulator loop gain | each band and the middle mode, 10 Hz | 22.0 | 29.8 (band 1), 31.5 (band 0), 31.1 (mid) | 33.0 | dB | at least 20 (project row) | extracted | S |
+| vcas regulator loop gain, least of 30 samples | ff_hot and ss_cold, each mode | 24.0 | |  | dB | at least 20 (project row) | extracted | S |
+| Pad offset, sigma | zero input, test 1, 30 samples at tt |  | 1.74 | | mV | at most 3 at tt | extracted | S |
 | Pedestal V_off | test 1, no tone | 0.2712 | 0.3018 | 0.3313 | V | | extracted | S |
-| Pad voltage at -25 dBm | 0.95 GHz, band 1, test 1 | 0.2918 | 0.3352 | 0.3811 | V | | extracted | S |
-| Pad voltage at -25 dBm | 2.0 GHz, band 0, test 1 | 0.2902 | 0.3282 | 0.3616 | V | | extracted | S |
-| Read error, one reading, magnitude | 0.95 GHz, nominal devices | 0.13 | 0.13 | 0.94 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
+| Pad voltage at -25 dBm | 0.95 GHz, band 1, test 1 | 0.2908 | 0.3338 | 0.3787 | V | | extracted | S |
+| Pad voltage at -25 dBm | 2.0 GHz, band 0, test 1 | 0.2904 | 0.3284 | 0.3619 | V | | extracted | S |
+| Read error, one reading, magnitude | 0.95 GHz, nominal devices | 0.13 | 0.13 | 0.96 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
 | Read error, one reading, magnitude | 2.0 GHz, nominal devices | 0.09 | 0.09 | 1.08 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
 | Read error, two readings, magnitude | 0.95 GHz, nominal devices | 0.12 | 0.12 | 0.84 | dB | at most 1.0 (project row) | extracted | S |
-| Read error, two readings, magnitude | 2.0 GHz, nominal devices | 0.10 | 0.10 | 0.94 | dB | at most 1.0 (project row) | extracted | S |
+| Read error, two readings, magnitude | 2.0 GHz, nominal devices | 0.09 | 0.09 | 0.94 | dB | at most 1.0 (project row) | extracted | S |
 | Model S21 less transistor S21, magnitude | 0.95 GHz, band 1 | 0.0003 | 0.0003 | 0.0003 | dB | at most 0.5 | model against extracted | S |
-| Model S21 less transistor S21, magnitude | 2.0 GHz, band 0 | 0.0013 | 0.0013 | 0.0066 | dB | at most 0.5 | model against extracted | S |
+| Model S21 less transistor S21, magnitude | 2.0 GHz, band 0 | 0.0012 | 0.0012 | 0.0066 | dB | at most 0.5 | model against extracted | S |
 | Detector slope of the model | fitted at each corner from a 0.95 GHz run | 508 | 596 | 737 | V/W | | model | S |
 
 The read over the mismatch set is given under the tester procedure.
@@ -143,11 +143,11 @@ The power limit of the specification holds at typical only, and run S measures p
 | Run | Command | Netlist | CPU time |
 |---|---|---|---|
 | L | `signoff sim signoff/gailna.toml pad_load --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at band_sel=1 --at rmeter=2e5,3.9e5 -j 2` | extracted core | under 1 minute |
-| S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the five corners with 30 mismatch samples at tt (and at ff_hot and ss_cold for the bias rows), the model bench at each corner and the slope bench at tt | extracted core, model | 46 minutes of wall time for the rows on seven jobs of an eight-core machine |
+| S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the five corners with 30 mismatch samples at tt (and at ff_hot and ss_cold for the bias rows), the model bench at each corner and the slope bench at tt | extracted core, model | 44 minutes of wall time for the rows and planted faults on seven jobs of an eight-core machine |
 | M | `make read-mismatch`, read_lo and read_hi with 30 samples at ss_hot, at ff_hot and at the crossing ff, 1.08 V, 85 C, bcs (doc/read-mismatch.md) | extracted core | three and two jobs for about 115 minutes of wall time, on a machine shared with run X |
-| X | `make crossings`, 28 crossings outside the five corners (crossings/results.md) | extracted core | five jobs for about 110 minutes of wall time, on a machine shared with run M |
+| X | `make crossings`, 28 crossings outside the five corners (crossings/results.md) | extracted core | six jobs for 80 minutes of wall time, on a machine shared with run M and the budget runs |
 | R | `make model-records`, model bench at tt, then two-tone, compression and 2^16-point spectra on the model (doc/model-records.md), from an earlier parameter fit with the second-pass bias block and buffer | model | 11 minutes |
-| P | the S-parameter runs and NF sweeps of `make plots` at the five corners (plots/plots.toml), run with one job, and tools/plots.py, with the detector and read plots drawn from run S and its slope points | extracted core | about 6 minutes of wall time on one job |
+| P | the S-parameter runs and NF sweeps of `make plots` at the five corners (plots/plots.toml), run with two jobs beside run M, and tools/plots.py, with the detector and read plots drawn from run S and its slope points | extracted core | about 14 minutes of wall time on two jobs |
 
 ## Curves
 
@@ -161,11 +161,11 @@ Noise figure over 0.75 to 1.15 GHz in the low band and 1.75 to 2.25 GHz in the h
 
 ![Detector transfer](plots/detector.png)
 
-Pad voltage against port power at 0.95 and 2.0 GHz, with the published line k vdd + S P (slope bench of run S, extracted core, tt). The shaded span is the port power of a -25 dBm tone for S21 of 9.5 to 15.5 dB. The slope bench reaches 58 uW, and the highest reading of run S, in the low band at ff_cold, lies near 76 uW, beyond the fitted points.
+Pad voltage against port power at 0.95 and 2.0 GHz, with the published line k vdd + S P (slope bench of run S, extracted core, tt). The shaded span is the port power of a -25 dBm tone for S21 of 9.5 to 15.5 dB. The slope bench reaches 58 uW, and the highest reading of run S, in the low band at ff_cold, lies near 73 uW, beyond the fitted points.
 
 ![Read error at each corner](plots/read_corners.png)
 
-Magnitude of the one-reading gain less S21 at the band centre, at -25 dBm with nominal devices, against the limits of 1.5 dB at typical and 2.5 dB at every corner (run S, extracted core). The reading is low at the hot corners (10.58 against 11.14 dB at 0.95 GHz at ss_hot) and high at the cold ones (12.28 against 11.35 dB at ss_cold), because the detector gain falls with temperature.
+Magnitude of the one-reading gain less S21 at the band centre, at -25 dBm with nominal devices, against the limits of 1.5 dB at typical and 2.5 dB at every corner (run S, extracted core). The reading is low at the hot corners (10.41 against 10.96 dB at 0.95 GHz at ss_hot) and high at the cold ones (12.18 against 11.23 dB at ss_cold), because the detector gain falls with temperature.
 
 ![Read error over the mismatch set](plots/read_mismatch.png)
 
@@ -198,25 +198,25 @@ The waits hold at every corner in run S:
 
 | Wait | Stated | Worst in run S | Bench, row |
 |---|---|---|---|
-| core current and vcas within 1% after power-up | 10 us | 6.75 us (ss_hot, low band) | settle, settle_up_lo, settle_up_hi, settle_up_mid |
-| core current and vcas within 1% after a change to the high band | 10 us | 3.22 us (ff_hot, from the low band) | settle, settle_lo_to_hi, settle_mid_to_hi |
-| core current and vcas within 1% after a change to the low band | 10 us | 4.67 us (ss_hot, from the high band) | settle, settle_hi_to_lo, settle_mid_to_lo |
-| core current and vcas within 1% after a change to the middle mode | 10 us | 2.83 us (ff_hot, from the low band) | settle, settle_lo_to_mid, settle_hi_to_mid |
+| core current and vcas within 1% after power-up | 10 us | 6.34 us (ss_cold, low band) | settle, settle_up_lo, settle_up_hi, settle_up_mid |
+| core current and vcas within 1% after a change to the high band | 10 us | 3.07 us (ff_hot, from the low band) | settle, settle_lo_to_hi, settle_mid_to_hi |
+| core current and vcas within 1% after a change to the low band | 10 us | 4.03 us (ss_hot, from the high band) | settle, settle_hi_to_lo, settle_mid_to_lo |
+| core current and vcas within 1% after a change to the middle mode | 10 us | 2.77 us (ss_cold, from the low band) | settle, settle_lo_to_mid, settle_hi_to_mid |
 | pad within 1% after the tone starts, 10 pF | 0.7 us | 0.49 us (tt) | pad_settle, pad_settle |
 | pad within 1% after the tone starts, 100 pF | 3 us | 2.15 us (tt) | pad_settle, pad_settle_tester |
 
 The read benches follow the same steps. Test and band follow the supply from power-up, V_off is averaged over the last 50 ns before the tone starts 10 us after the ramp, and V_on over 0.65 to 0.7 us after the tone starts, with 10 pF on the pad.
 
-At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.3019 V. The expected pad voltage at -25 dBm is 0.3352 V in the low band and 0.3282 V in the high band (run S), which convert to 12.50 dB and 11.47 dB against S21 of 12.63 and 11.38 dB at the band centres.
+At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.3019 V. The expected pad voltage at -25 dBm is 0.3338 V in the low band and 0.3284 V in the high band (run S), which convert to 12.31 dB and 11.51 dB against S21 of 12.44 and 11.43 dB at the band centres.
 
 | Accuracy of the read gain against S21 | 0.95 GHz, one reading | 0.95 GHz, two readings | 2.0 GHz, one reading | 2.0 GHz, two readings | Run |
 |---|---|---|---|---|---|
-| tt, nominal devices | 0.13 dB (reads low) | 0.12 dB | 0.09 dB (reads high) | 0.10 dB | S |
-| ss_hot, nominal devices | 0.55 dB (low) | 0.71 dB | 0.48 dB (low) | 0.63 dB | S |
-| ss_cold, nominal devices | 0.94 dB (high) | 0.80 dB | 1.08 dB (high) | 0.94 dB | S |
-| ff_cold, nominal devices | 0.35 dB (high) | 0.41 dB | 0.67 dB (high) | 0.77 dB | S |
-| ff_hot, nominal devices | 0.94 dB (low) | 0.84 dB | 0.92 dB (low) | 0.80 dB | S |
-| tt, worst of 30 samples | 0.83 dB | 0.22 dB | 0.85 dB | 0.21 dB | S |
+| tt, nominal devices | 0.13 dB (reads low) | 0.12 dB | 0.09 dB (reads high) | 0.09 dB | S |
+| ss_hot, nominal devices | 0.54 dB (low) | 0.71 dB | 0.48 dB (low) | 0.63 dB | S |
+| ss_cold, nominal devices | 0.95 dB (high) | 0.81 dB | 1.08 dB (high) | 0.94 dB | S |
+| ff_cold, nominal devices | 0.33 dB (high) | 0.39 dB | 0.66 dB (high) | 0.76 dB | S |
+| ff_hot, nominal devices | 0.96 dB (low) | 0.84 dB | 0.91 dB (low) | 0.80 dB | S |
+| tt, worst of 30 samples | 0.66 dB | 0.22 dB | 0.54 dB | 0.21 dB | S |
 | ss_hot, worst of 30 samples | 1.60 dB | 0.80 dB | 1.51 dB | 0.73 dB | M |
 | ss_hot, signed mean and sigma of 30 samples | -0.64 and 0.42 dB | -0.71 and 0.05 dB | -0.57 and 0.41 dB | -0.63 and 0.05 dB | M |
 | ff_hot, worst of 30 samples | 2.08 dB | 0.93 dB | 2.15 dB | 0.89 dB | M |
@@ -231,12 +231,12 @@ The tester's own tolerances enter the reading as follows. R is the reading above
 | Tolerance | One reading | Two readings | From |
 |---|---|---|---|
 | source level 0.5 dB off | 0.5 dB, one for one | 0.5 dB, one for one | the formula, gain is V / (S P_in) |
-| vdd reading 10 mV off | 10 log10(1 + 2.5 mV / R): 0.39 dB at tt, 0.55 dB at ff_hot in the high band | none, vdd is not used | the formula, with R from run S |
+| vdd reading 10 mV off | 10 log10(1 + 2.5 mV / R): 0.39 dB at tt, 0.54 dB at ff_hot in the high band | none, vdd is not used | the formula, with R from run S |
 | pad load up to 100 pF, with the 3 us wait | under 1% of the reading, 0.04 dB | the same | run S, pad_settle at 100 pF |
-| DC load on the pad of 200 kohm or more, to vss or vdd | at most 0.20 mV, 1.1% of the smallest reading (18.5 mV at ff_hot, 2.0 GHz), 0.05 dB | the same | run L, pad_load |
+| DC load on the pad of 200 kohm or more, to vss or vdd | at most 0.20 mV, 1.1% of the smallest reading (18.7 mV at ff_hot, 2.0 GHz), 0.05 dB | the same | run L, pad_load |
 | pad load over 100 pF, or a shorter wait at 100 pF | not characterised | not characterised | |
 
-The buffer takes its DC feedback at the pad, behind the 1.05 kohm isolation resistor, so a meter's DC load costs only the loop gain's share. With 1 Mohm the pad moves at most 0.041 mV to vdd and 0.014 mV to vss (ff_hot, run S). The shift scales as 1/R, and with 200 kohm it is at most 0.20 mV (ff_hot, to vdd), about 1% of the smallest reading, while with 390 kohm it is 0.104 mV (ff_hot, run L). The least DC load on the pad is therefore 200 kohm to either rail. A load to vdd moves the pad about three times as far as one to vss, because it draws that much more current at the pedestal near 0.3 V.
+The buffer takes its DC feedback at the pad, behind the 1.05 kohm isolation resistor, so a meter's DC load costs only the loop gain's share. With 1 Mohm the pad moves at most 0.040 mV to vdd and 0.014 mV to vss (ff_hot, run S). The shift scales as 1/R, and with 200 kohm it is at most 0.20 mV (ff_hot, to vdd), about 1% of the smallest reading, while with 390 kohm it is 0.103 mV (ff_hot, run L). The least DC load on the pad is therefore 200 kohm to either rail. A load to vdd moves the pad about three times as far as one to vss, because it draws that much more current at the pedestal near 0.3 V.
 
 The detector's slope falls as 1/T (design notes, section The detector slope over temperature), and neither procedure corrects it. A tester at a known temperature T may scale S by 300.15 K / (T + 273.15 K), which the detector cell follows within about 0.1 dB from -20 to 85 C. That correction is an estimate from the cell alone and is not part of the signed-off procedure.
 
@@ -244,7 +244,7 @@ The detector's slope falls as 1/T (design notes, section The detector slope over
 
 - The core is extracted with capacitance only. Wire resistance, substrate coupling and the coils' own layout are not modelled, and the coils are lumped models with a Q of exactly 10 at 0.95 and 2.0 GHz.
 - The bias block and the buffer are schematics with estimated wire loads between blocks. The middle mode is characterised for its bias only (core current, settling, headroom and the regulator loop); its RF path is not built. Pads, ESD devices, bond wires and the package are not modelled, and the pad load is a plain capacitor.
-- The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, settling, pad and read benches (run X), one and two readings. Every row held there except the two-reading read at six crossing cells (worst 1.124 dB at 0.95 GHz, ff, 1.08 V, 85 C, bcs, against the 1.0 dB project row) and the bias and regulator headroom at the hot 1.08 V bcs crossings (xgmp1 16.0 mV at ss, 1.08 V, 85 C, bcs, and the regulator out of room in the low band at ss and sf there), which signoff/pending lists as open. The part is not characterised at those crossings for the headroom rows.
+- The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, regulator loop, settling, pad and read benches (run X), one and two readings. Every row held there, the headroom rows among them (least 51.1 mV), except the two-reading read at six crossing cells (worst 1.129 dB at 0.95 GHz, ff, 1.08 V, 85 C, bcs, against the 1.0 dB project row) and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB, with 101 and 88 degrees of phase margin), which signoff/pending lists as open. At those two crossings the regulator holds the replica drain within 2 mV of its target with every headroom margin at 50 mV or more, but its rejection is smaller.
 - Mismatch was run, 30 samples each with fixed seeds, for the pad offset, the test read, the power and the core current at tt, for the bias and regulator headroom and the regulator loop at ff_hot and ss_cold in each mode, and for the test read at ss_hot, ff_hot and the crossing ff, 1.08 V, 85 C, bcs (run M). The test read was not run over mismatch at ss_cold or ff_cold.
 - The resistor corners move rppd and MIM together with the kit's corner files. The pad settling rows use a 200 MHz tone into the detector, not a tone at the band centre through the amplifier.
 - S-parameters and stability cover 0.5 to 3 GHz only. Supply rejection and blocking were not simulated. The 1 dB compression point and the linearity at the band edges come from the model only, from a parameter fit made before the present bias block and buffer (run R).

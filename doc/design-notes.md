@@ -330,24 +330,28 @@ On the third-pass bias block the core current spread by 10.55% (high band) and 8
 
 ### Result
 
-The sigma of the core current over its mean at tt, over the 30 samples, by device group with only that group's mismatch on (`make budget` on the committed design, extracted core, schematic bias block; %):
+The sigma of the core current over its mean at tt, over the 30 samples, by device group with only that group's mismatch on (the commands of `make budget`, run with two jobs beside run X on the committed design, extracted core, schematic bias block; %):
 
 | Group | Devices | Low band | High band | Middle mode |
 |---|---|---|---|---|
-| mirror fingers | xmirn* (M1 finger copies, 4, 24 or 11 on) | 2.12 | 1.78 | 1.96 |
-| core | M1, M2 and the rest of the drawn core | 0.56 | 1.03 | 0.82 |
+| mirror fingers | xmirn* (M1 finger copies, 4, 24 or 11 on) | 2.18 | 1.78 | 1.95 |
+| core | M1, M2 and the rest of the drawn core | 0.58 | 1.02 | 0.82 |
 | gm loop, NMOS and resistors | xgmn1, xgmn2, their cascodes, xgmr, xgmrs, xgcr* | 0.60 | 0.61 | 0.61 |
-| gm loop, PMOS | xgmp1, xgmp2, xgcp | 0.46 | 0.47 | 0.47 |
-| cascodes and their gate switches | xmirc*, xgate*, xhin* | 0.21 | 0.19 | 0.20 |
-| level shifts | xshp, xshd, xgmf, xgms, xmirs, xmirpl, xmirl | 0.17 | 0.21 | 0.18 |
+| gm loop, PMOS | xgmp1, xgmp2, xgcp | 0.45 | 0.46 | 0.45 |
+| cascodes and their gate switches | xmirc*, xgate*, xhin* | 0.22 | 0.18 | 0.20 |
+| level shifts | xshp, xshd, xgmf, xgms, xmirs, xmirpl, xmirl | 0.13 | 0.16 | 0.14 |
 | PMOS units | xmirp*, xmirlo*, xmirm1 | 0.04 | 0.04 | 0.04 |
 | regulator | xcas*, xtgt* | 0.01 | 0.00 | 0.00 |
-| all at once | | 2.24 | 2.34 | 2.46 |
-| root sum of the groups | | 2.33 | 2.21 | 2.27 |
+| all at once | | 2.28 | 2.31 | 2.43 |
+| root sum of the groups | | 2.39 | 2.20 | 2.26 |
 
-Every mode is under the 2.5% aim and the 3% row (core_spread_lo, core_spread_hi, core_spread_mid). The mirror fingers are the largest term: the per-instance length error of a 5/0.13 um finger is M1's own, and the mirror has four to 24 of them against M1's 88, so its error is what a short copy of M1 costs. A longer mirror would no longer follow M1's threshold over the process corners. The nominal core current at tt is 9.93 mA (low band), 1.53 mA (high band) and 3.37 mA (middle mode) in the budget runs.
+Every mode is under the 2.5% aim and the 3% row (core_spread_lo, core_spread_hi, core_spread_mid). The mirror fingers are the largest term: the per-instance length error of a 5/0.13 um finger is M1's own, and the mirror has four to 24 of them against M1's 88, so its error is what a short copy of M1 costs. A longer mirror would no longer follow M1's threshold over the process corners. The nominal core current at tt is 9.36 mA (low band), 1.55 mA (high band) and 3.42 mA (middle mode) in the budget runs. The table is from the bias block as it stands after the section Headroom at the hot bcs crossings; before that change the same commands gave 2.24, 2.34 and 2.46% all at once.
 
-Over the mismatch set (`signoff sim signoff/gailna.toml vcas_pm headroom`, all corners, extracted core), the least bias-loop headroom is 50.7 mV (ff_hot, high band and middle mode), the least regulator headroom 52.7 mV (ff_hot, low band) and the least regulator loop gain 25.8 dB (ff_hot, low band), against 25 mV, 25 mV and 20 dB, and every sample regulates. With nominal devices the least margins are 56.5 mV in the bias loop (xshd, ff_hot), 69.0 mV in the regulator (ff_hot, low band), 80.7 mV on M1 (ss_cold, low band) and 74.8 mV on the detector tails (ss_hot), and the regulator keeps 21.3 dB of loop gain (ss_hot, low band) and 79 degrees of phase margin or more. Power and the sign-off figures are in the README's table (run S).
+The three mirror groups' cascodes are cut into instances of 4.545, 5.303 and 4.924 um, each near M2's 5 um finger, and the narrow-width threshold still differs a little between them. At tt in the high band the drains of groups B and C sit 2.8 and 1.4 mV above group A's regulated drain, and their fingers carry 0.46% and 0.24% more current than group A's, 0.26% of the whole mirror in the high band and 0.24% in the middle mode (operating points on a copy of the headroom run deck, outside the repository). This is within the spread of the core current's nominal setting and was left as it is.
+
+Over the mismatch set (`signoff sim signoff/gailna.toml vcas_pm headroom`, all corners, extracted core, and the same rows of run S), the least bias-loop headroom is 51.3 mV (ff_hot, high band and middle mode), the least regulator headroom 53.2 mV (ff_hot, low band) and the least regulator loop gain 24.0 dB (ss_cold, low band), against 25 mV, 25 mV and 20 dB, and every sample regulates. With nominal devices the least margins are 57.0 mV in the bias loop (xshd, ff_hot), 70.7 mV in the regulator (ff_hot, low band), 102.9 mV on M1 and M2 (ff_cold, low band) and 76.6 mV on the detector tails (ss_hot), and the regulator keeps 22.0 dB of loop gain (ss_hot, low band) and 79.5 degrees of phase margin or more. Power and the sign-off figures are in the README's table (run S).
+
+The M1, M2 and detector-tail margins are read through sense copies whose own mismatch is off (section Benches that see their rows), so over the mismatch set those copies follow the bias-side spread (vbias, vcas and the tail gate) but not M1's or M2's own threshold error. Settling, start-up, the pad load and the buffer's phase margin were run with nominal devices only. In an earlier run S on the previous bias block, 2 of the 360 headroom samples (ss_cold and tt, high band) reached their operating point only through ngspice's transient fallback; both passed the bench's window checks with ordinary figures. In the present run S no headroom or vcas_pm log shows source stepping or a transient operating point; the runs that needed help converged by ngspice's dynamic gmin stepping.
 
 ### Decoding for three modes
 
@@ -371,10 +375,22 @@ The buffer took its feedback from the node ahead of the 5 kohm isolation resisto
 
 ### Two readings at the hot bcs crossings
 
-The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time, gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: 1.124 dB at ff, 1.08 V, 85 C, bcs, 1.108 dB at fs, 1.08 V, 85 C, bcs, 1.047 dB at sf, 1.08 V, 85 C, bcs, 1.031 dB at ff, 1.32 V, 85 C, bcs and 1.015 dB at fs, 1.32 V, 85 C, bcs, all at 0.95 GHz, and 1.032 dB at 2.0 GHz at ss, 1.32 V, -20 C, wcs, the cold end of the same slope (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: the worst two-reading sample reads 1.21 dB at 0.95 GHz, with all 30 samples over the 1.0 dB row and a sigma of 0.05 dB, and 1.01 dB at 2.0 GHz, and the worst one-reading samples 1.95 and 2.19 dB against 2.5 dB (run M, doc/read-mismatch.md).
+The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time (made on an earlier state of the bias block, before its mirror cascodes were cut near M2's finger width and before the change of the section Headroom at the hot bcs crossings, and not rerun since), gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: 1.129 dB at ff, 1.08 V, 85 C, bcs, 1.111 dB at fs, 1.08 V, 85 C, bcs, 1.049 dB at sf, 1.08 V, 85 C, bcs, 1.033 dB at ff, 1.32 V, 85 C, bcs and 1.017 dB at fs, 1.32 V, 85 C, bcs, all at 0.95 GHz, and 1.040 dB at 2.0 GHz at ss, 1.32 V, -20 C, wcs, the cold end of the same slope (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: the worst two-reading sample reads 1.21 dB at 0.95 GHz, with all 30 samples over the 1.0 dB row and a sigma of 0.05 dB, and 1.01 dB at 2.0 GHz, and the worst one-reading samples 1.95 and 2.19 dB against 2.5 dB (run M, doc/read-mismatch.md).
 
-### Headroom at the hot bcs crossings (open)
+### Headroom at the hot bcs crossings
 
-`make crossings` (run X) on this design finds the bias block out of its range at the hot crossings with 1.08 V and bcs passives, which no locked corner holds. The loop current follows 1/R of its half rppd, half rsil resistor, and with both sheets at their low end and the long gm pair in weak inversion at 85 C the low band draws 12.5 mA at ss, 1.08 V, 85 C, bcs and 12.8 mA at sf (9.34 mA at ss_hot), against 11.7 and 12.2 mA on the third-pass block. M2's Vgs at that current leaves the regulator no room: vcas sits within 3.3 mV of vdd, the replica drain 25 to 38 mV under its target, and the headroom bench prints no margin. At ss, 1.08 V, 85 C, bcs the loop PMOS xgmp1 keeps 16.0 mV in every mode, because the follower xgmf lifts gm_top by a slow NMOS Vgs at the higher current, and at ff and fs, 1.08 V, 85 C, bcs the regulator's diode stack xcasd1 keeps 35.9 and 44.3 mV in the low band. Every other row of the crossings is met, the middle-mode regulator and core rows among them. The cure lies in the bias block's dependence on the resistor corner (a loop current that does not rise as 1/R at the hot end, or a low-band target that falls with it) and in a follower that needs less than xgmp1's room; it was found after the sign-off run, so the three crossings rows stand in signoff/pending with these figures.
+`make crossings` (run X on the previous bias block) found the bias block out of its range at the hot crossings with 1.08 V and bcs passives, which no locked corner holds. The loop current follows 1/R of its half rppd, half rsil resistor to about the power 1.3, and with both sheets at their low end the low band drew 12.5 mA at ss, 1.08 V, 85 C, bcs and 12.8 mA at sf, against 9.34 mA at ss_hot. At ss and sf the regulator ran out of room (vcas within 3.3 mV of vdd, the replica drain 25 to 38 mV under its target) and the headroom bench printed no margin; the loop PMOS xgmp1 kept 16.0 mV at ss, 1.08 V, 85 C, bcs in every mode, and the regulator's diode stack xcasd1 35.9 and 44.3 mV at ff and fs, 1.08 V, 85 C, bcs in the low band. The attempts below are operating points of the headroom bench on copies of its run decks with the bias block edited (outside the repository), at all 28 crossings and the five locked corners in each mode; the loop gains are from copies of the vcas_pm run deck at the same corners.
 
-- **Attempt 1, a wider follower.** With xgmf at 1.2/2 um the bias loop at ss, 1.08 V, 85 C, bcs keeps 23.5 mV and the limit moves to the loop cascode xgmc2, and at 2.4/2 um it keeps 19.7 mV (xgmc2) while xgmc1 falls to 34.4 mV at ff_hot (high band, operating points on copies of the headroom run decks, outside the repository). The loop as a whole lacks room at that current, so the follower alone cannot cure it, and it was not kept. Best figure so far: 23.5 mV against 50 mV.
+- **Attempt 1, a wider follower.** With xgmf at 1.2/2 um the bias loop at ss, 1.08 V, 85 C, bcs kept 23.5 mV and the limit moved to the loop cascode xgmc2, and at 2.4/2 um it kept 19.7 mV (xgmc2) while xgmc1 fell to 34.4 mV at ff_hot (high band). The loop as a whole lacked room at that current, so the follower alone could not cure it. Best figure: 23.5 mV against 50 mV.
+- **Attempt 2, an all-rsil loop resistor.** With rsil's +3100 ppm/K on the whole resistor the low band at ss, 1.08 V, 85 C, bcs fell only from 12.53 to 12.03 mA, while at ss, 1.08 V, -20 C, bcs it rose from 10.15 to 11.74 mA, and there the regulator lost its room (replica drain 33 mV under target). The loop sits in moderate inversion, so its current does not follow kT/q over R closely enough for the resistor's temperature coefficient to flatten it. Not kept.
+- **Attempt 3, room for the loop and a target that falls where the current is highest.** The bias loop and the stack under vcas were given their room separately:
+  - every PMOS unit from 48/3 to 64/3 um (W/L 16 to 21, same length for supply rejection, all ratios kept): the loop's pmos diode drops less, so xgmp1 went from 16.0 to 29.4 mV and xgmc2 from 32.9 to 58.9 mV at ss, 1.08 V, 85 C, bcs;
+  - the follower xgmf at 1.2/2 um on top: xgmp1 then keeps 121 mV or more and xgmc1 89.6 mV or more, and xgmc2, with 51.1 mV at ss, 1.08 V, 85 C, bcs, is the least device of the loop;
+  - the target divider's first 24 kohm replaced by 7 kohm of rppd and 15.5 kohm of rhigh sheet, whose -2300 ppm/K and wider corner take the low-band target from 324 to 282 mV at ss, 1.08 V, 85 C, bcs and raise it from 230 to 265 mV at ss_cold, where M1 needed it; the ff, fs and sf crossings then regulate, xcasd1 keeps 65 mV or more, and ss, 1.08 V, 85 C, bcs keeps 4.8 mV of room, under the bench's 5 mV window;
+  - a lower target was tried as well (20 mV less everywhere), but the mirror fingers, copies of M1 fingers at M1's density, then kept only 29.4 mV at ff, 1.08 V, 85 C, bcs: at 12.4 mA their saturation voltage is 221 to 229 mV, so the replica drain cannot go under about 272 mV (ss) to 279 mV (ff) there;
+  - the low band's extra PMOS current from four units to two (four half units), 6% less core current in that band at every corner (9.36 mA at tt): at ss, 1.08 V, 85 C, bcs the current is 12.1 mA and vcas keeps 9.6 mV of room;
+  - the mirror's level shift xmirl from 55 to 40 kohm (0.09 to 0.14 V), with xmirlc scaled to 0.83 pF for the same time constant: at 55 kohm the shift was 188 mV at ss, 1.08 V, 85 C, bcs and left the PMOS units 18 to 25 mV, at 30 kohm the mirror cascodes kept only 39.8 mV at ff, 1.32 V, 85 C, wcs, and at 40 kohm the units keep 72.7 mV and the cascodes 71.0 mV.
+  Two more were tried and not kept: the gm pair twice as wide, to push it towards weak inversion, moved the ratio of the current at ss, 1.08 V, 85 C between bcs and wcs only from 1.37 to 1.33 while it lowered the current 20% at every corner; and group A's cascodes at 2 x 5 um, which gave vcas 22.5 mV of room there, but the replica then sits 13 mV lower on its cascode than M2 does, M1's margin fell by 13 mV and the high band's fingers to 47.4 mV.
+- **What remains.** At ss, 1.08 V, 85 C with bcs passives in the low band, the mirror fingers' saturation voltage (221 mV) with its 50 mV margin and the cascode's Vgs (792 mV at 12.1 mA, with its body effect) leave the regulator 10 to 15 mV of the 1.08 V supply. The resistor pull-up gives the regulator loop gain in proportion to that room, so with every headroom row met there, the loop gain reads 10.3 dB at ss, 1.08 V, 85 C, bcs and 18.4 dB at sf, 1.08 V, 85 C, bcs in the low band (copies of the vcas_pm run deck, and the same figures in run X), against 20 dB at the locked corners; the phase margin there is 101 and 88 degrees. With 10 dB the replica drain sits 2 mV off its target there. A core current that does not rise as 1/R at the hot bcs end (a reference other than the loop resistor) would cure it; it is listed in signoff/pending with these figures, and crossings/crossings.toml now holds the regulator's loop gain and phase margin rows so that `make crossings` judges them.
+- **Result over the crossings.** `make crossings` (run X of the README, extracted core) on the committed design meets every headroom row at all 28 crossings: the least margins are 51.1 mV in the bias loop (ss, 1.08 V, 85 C, bcs, low band), 67.2 mV in the regulator (ff, 1.08 V, 85 C, bcs, low band), 78.9 mV on M1 and M2 (fs, 1.08 V, 85 C, bcs, low band), 81.0 mV on the detector tails (ss, 1.08 V, 85 C, bcs) and 51.1 mV in the buffer (sf, 1.08 V, 85 C, bcs). The regulator's phase margin is 79.3 degrees or more everywhere, its loop gain in the middle mode 27.1 dB or more, and in the low band it misses 20 dB at the two crossings named above. Settling, start-up, the pad, the buffer, the S-parameter and the one-reading rows are met; the two-reading rows miss at the same six cells as before (section Two readings at the hot bcs crossings).
+

@@ -86,7 +86,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The read rows run nominal devices while the pad offset sigma is about 2 mV, so a 2 sigma sample can break the read rows.
      - serious
      - Closed. The read is judged over the 30-sample mismatch set at tt under the project rows read_lo_mismatch and read_hi_mismatch, and recorded at ss_hot by ``make read-mismatch``. The reading over the offset was not raised. The detector pairs set most of the pad offset (1.8 mV of it through the buffer gain of 2.8, against 1.1 mV from the buffer), so buffer gain raises the reading and the offset alike, and a gain of 4 raised the offset sigma 37%. Larger replica devices in the drawn core are the next step. The buffer loop was made faster, which shortened the read benches, and the slope was refitted on the extracted core. The datasheet states the 3 sigma accuracy.
-     - Run S (``make signoff``), 30 samples at tt: worst 0.66 dB at 0.95 GHz and 0.54 dB at 2.0 GHz. ``make read-mismatch`` (run M) at ss_hot: worst 1.60 and 1.51 dB against 2.5 dB. Offset sigma 1.74 mV.
+     - Run S (``make signoff``), 30 samples at tt: worst 0.66 dB at 0.95 GHz and 0.54 dB at 2.0 GHz. ``make read-mismatch`` (run M) at ss_hot: worst 1.34 and 1.22 dB against 2.5 dB. Offset sigma 1.74 mV.
    * - DR14
      - func read the high band before the bias had settled at ss_cold, and never switched from low to high.
      - moderate
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - At ff, 1.08 V and 85 C with wcs passives the bias loop had -75 mV of headroom, the regulator 13 mV and the buffer -4 mV, and the high-band reading sat only 17 mV over the pedestal, so the worst of 30 samples read 2.67 dB against 2.5 dB.
      - serious
      - A fifth locked corner, ff_hot. Level-shifted diodes in the constant-gm loop and the M1 mirror, a resistor tail and resized devices in the regulator, a buffer load without level shift, a 10/1 um output device and a pedestal of vdd/4. The buffer's own offset was budgeted and larger pair and load areas were tried and not kept, because they slowed the pad (design notes, section Operating range). For the hot 1.08 V bcs crossings, where the loop current is highest: PMOS units at W/L 21, a 1.2/2 um follower, a target divider half rhigh, two low-band units in place of four and a 40 kohm mirror shift (design notes, section Headroom at the hot bcs crossings).
-     - Every row at ff_hot in run S. Headroom rows at the five corners at least 57.0 mV (bias loop), 70.7 mV (regulator), 70.2 mV (buffer) and 70.9 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: every headroom row is met, least 51.1 mV (bias loop, ss, 1.08 V, 85 C, bcs), after the bias block's change for the hot 1.08 V bcs crossings (design notes, section Headroom at the hot bcs crossings); there the regulator's loop gain in the low band is 10.3 dB (ss) and 18.4 dB (sf) against 20 dB, open in signoff/pending. ``make read-mismatch`` (run M): worst one-reading sample 1.60 dB at ss_hot, 2.15 dB at ff_hot and 2.19 dB at ff, 1.08 V, 85 C, bcs against 2.5 dB.
+     - Every row at ff_hot in run S. Headroom rows at the five corners at least 57.0 mV (bias loop), 70.7 mV (regulator), 70.2 mV (buffer) and 70.9 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: every headroom row is met, least 51.1 mV (bias loop, ss, 1.08 V, 85 C, bcs), after the bias block's change for the hot 1.08 V bcs crossings (design notes, section Headroom at the hot bcs crossings); there the regulator's loop gain in the low band is 10.3 dB (ss) and 18.4 dB (sf) against 20 dB, open in signoff/pending. ``make read-mismatch`` (run M): worst one-reading sample 1.34 dB at ss_hot, 1.82 dB at ff_hot and 1.90 dB at ff, 1.08 V, 85 C, bcs against 2.5 dB.
    * - DR18
      - ``make crossings`` read the pad after the read benches had ended, so its read rows could not run, and the documents quoted the first buffer's figures.
      - moderate
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The two-reading row was not judged at the crossings, where it failed: 1.14 dB at 0.95 GHz at ff, 1.08 V, 85 C, bcs.
      - moderate
      - The crossings hold the two-reading rows. The bcs term was found in the detector slope's 1/T and the MIM and resistor corners, with the tail's 1/R worth only 0.01 dB, so it was not mended in the circuit; the crossings that miss are listed in signoff/pending with their figures. ``make read-mismatch`` adds ff, 1.08 V, 85 C, bcs.
-     - ``make crossings`` (run X), rows read_lo_two and read_hi_two: worst 1.129 dB at 0.95 GHz (ff, 1.08 V, 85 C, bcs) and 1.040 dB at 2.0 GHz (ss, 1.32 V, -20 C, wcs) against 1.0 dB, six crossing cells over the row, open in signoff/pending. ``make read-mismatch`` (run M) at that crossing: worst two-reading sample 1.21 dB at 0.95 GHz, all 30 samples over 1.0 dB, and 1.01 dB at 2.0 GHz, one sample over; one reading 1.95 and 2.19 dB against 2.5 dB.
+     - ``make crossings`` (run X), rows read_lo_two and read_hi_two: worst 1.129 dB at 0.95 GHz (ff, 1.08 V, 85 C, bcs) and 1.040 dB at 2.0 GHz (ss, 1.32 V, -20 C, wcs) against 1.0 dB, six crossing cells over the row, open in signoff/pending. ``make read-mismatch`` (run M) at that crossing: worst two-reading sample 1.21 dB at 0.95 GHz, all 30 samples over 1.0 dB, and 1.01 dB at 2.0 GHz, three samples over; one reading 1.82 and 1.90 dB against 2.5 dB.
    * - DR27
      - Benches that could not see their claim: headroom left out M1, M2 and the detector tails, settle watched only the core current, pad_settle stepped det_p after the detector's filter, vcas_pm copied the top cell with LD at 9.5 nH, and DR7 gave k = 1/5.
      - minor

@@ -70,7 +70,7 @@ Rows over the 30-sample mismatch set, run S (project rows):
 
 Every sample of the headroom and vcas_pm runs regulates and prints its figures.
 
-Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold, the headroom rows among them (least 51.1 mV, bias loop, ss, 1.08 V, 85 C, bcs), except the two-reading read at six crossing cells (worst 1.129 dB at 0.95 GHz, ff, 1.08 V, 85 C, bcs, against 1.0 dB) and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB); signoff/pending lists these with what is not built yet and the one aim not met. In run M the worst one-reading sample reads 1.60 and 1.51 dB at ss_hot, 2.08 and 2.15 dB at ff_hot and 1.95 and 2.19 dB at ff, 1.08 V, 85 C, bcs (0.95 and 2.0 GHz) against 2.5 dB, and the worst two-reading sample 0.80 and 0.73, 0.93 and 0.89, and 1.21 and 1.01 dB against 1.0 dB, the last pair outside the row as with nominal devices at that crossing.
+Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold, the headroom rows among them (least 51.1 mV, bias loop, ss, 1.08 V, 85 C, bcs), except the two-reading read at six crossing cells (worst 1.129 dB at 0.95 GHz, ff, 1.08 V, 85 C, bcs, against 1.0 dB) and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB); signoff/pending lists these with what is not built yet and the one aim not met. In run M the worst one-reading sample reads 1.34 and 1.22 dB at ss_hot, 1.82 and 1.79 dB at ff_hot and 1.82 and 1.90 dB at ff, 1.08 V, 85 C, bcs (0.95 and 2.0 GHz) against 2.5 dB, and the worst two-reading sample 0.80 and 0.73, 0.93 and 0.89, and 1.21 and 1.01 dB against 1.0 dB, the last pair outside the row as with nominal devices at that crossing (all 30 samples at 0.95 GHz and 3 at 2.0 GHz).
 
 The model's own project rows hold at every corner in run S: S21 10.96 to 13.63 dB at 0.95 GHz and 10.91 to 11.43 dB at 2.0 GHz (at least 8 dB), NF 1.44 to 2.97 and 1.80 to 2.54 dB (at most 4.5 dB), and IIP3 at 2.0 GHz -3.67 to +0.33 dBm (at least -10 dBm). Run R (`make model-records`, doc/model-records.md) holds the model's two-tone, compression and spectrum records from the earlier parameter fit at tt, and was not rerun with the present bias block and buffer.
 

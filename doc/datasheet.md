@@ -144,7 +144,7 @@ The power limit of the specification holds at typical only, and run S measures p
 |---|---|---|---|
 | L | `signoff sim signoff/gailna.toml pad_load --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at band_sel=1 --at rmeter=2e5,3.9e5 -j 2` | extracted core | under 1 minute |
 | S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the five corners with 30 mismatch samples at tt (and at ff_hot and ss_cold for the bias rows), the model bench at each corner and the slope bench at tt | extracted core, model | 44 minutes of wall time for the rows and planted faults on seven jobs of an eight-core machine |
-| M | `make read-mismatch`, read_lo and read_hi with 30 samples at ss_hot, at ff_hot and at the crossing ff, 1.08 V, 85 C, bcs (doc/read-mismatch.md) | extracted core | three and two jobs for about 115 minutes of wall time, on a machine shared with run X |
+| M | `make read-mismatch`, read_lo and read_hi with 30 samples at ss_hot, at ff_hot and at the crossing ff, 1.08 V, 85 C, bcs (doc/read-mismatch.md) | extracted core | the recipe's commands without its layout step (the layout was in use by run X), two jobs for the first command and three for the second, about 125 minutes of wall time on a machine shared with run X |
 | X | `make crossings`, 28 crossings outside the five corners (crossings/results.md) | extracted core | six jobs for 80 minutes of wall time, on a machine shared with run M and the budget runs |
 | R | `make model-records`, model bench at tt, then two-tone, compression and 2^16-point spectra on the model (doc/model-records.md), from an earlier parameter fit with the second-pass bias block and buffer | model | 11 minutes |
 | P | the S-parameter runs and NF sweeps of `make plots` at the five corners (plots/plots.toml), run with two jobs beside run M, and tools/plots.py, with the detector and read plots drawn from run S and its slope points | extracted core | about 14 minutes of wall time on two jobs |
@@ -217,12 +217,12 @@ At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.3019 V. The expected pad vo
 | ff_cold, nominal devices | 0.33 dB (high) | 0.39 dB | 0.66 dB (high) | 0.76 dB | S |
 | ff_hot, nominal devices | 0.96 dB (low) | 0.84 dB | 0.91 dB (low) | 0.80 dB | S |
 | tt, worst of 30 samples | 0.66 dB | 0.22 dB | 0.54 dB | 0.21 dB | S |
-| ss_hot, worst of 30 samples | 1.60 dB | 0.80 dB | 1.51 dB | 0.73 dB | M |
-| ss_hot, signed mean and sigma of 30 samples | -0.64 and 0.42 dB | -0.71 and 0.05 dB | -0.57 and 0.41 dB | -0.63 and 0.05 dB | M |
-| ff_hot, worst of 30 samples | 2.08 dB | 0.93 dB | 2.15 dB | 0.89 dB | M |
-| ff_hot, signed mean and sigma of 30 samples | -1.04 and 0.45 dB | -0.84 and 0.05 dB | -1.03 and 0.49 dB | -0.80 and 0.05 dB | M |
-| ff, 1.08 V, 85 C, bcs, worst of 30 samples | 1.95 dB | 1.21 dB (over 1.0) | 2.19 dB | 1.01 dB (over 1.0) | M |
-| ff, 1.08 V, 85 C, bcs, signed mean and sigma of 30 samples | -1.27 and 0.29 dB | -1.13 and 0.05 dB | -1.14 and 0.45 dB | -0.92 and 0.05 dB | M |
+| ss_hot, worst of 30 samples | 1.34 dB | 0.80 dB | 1.22 dB | 0.73 dB | M |
+| ss_hot, signed mean and sigma of 30 samples | -0.59 and 0.38 dB | -0.71 and 0.05 dB | -0.52 and 0.36 dB | -0.63 and 0.05 dB | M |
+| ff_hot, worst of 30 samples | 1.82 dB | 0.93 dB | 1.79 dB | 0.89 dB | M |
+| ff_hot, signed mean and sigma of 30 samples | -1.00 and 0.42 dB | -0.84 and 0.05 dB | -0.96 and 0.43 dB | -0.80 and 0.05 dB | M |
+| ff, 1.08 V, 85 C, bcs, worst of 30 samples | 1.82 dB | 1.21 dB (over 1.0) | 1.90 dB | 1.01 dB (over 1.0) | M |
+| ff, 1.08 V, 85 C, bcs, signed mean and sigma of 30 samples | -1.24 and 0.28 dB | -1.13 and 0.05 dB | -1.09 and 0.40 dB | -0.92 and 0.05 dB | M |
 
 The limits are 1.5 dB at typical and 2.5 dB at every corner for one reading (the specification), and 1.0 dB for two readings (project rows). Run M's worst samples are taken from doc/read-mismatch.md, which also gives the mean magnitude plus 3 sigma. Mismatch was not run at ss_cold and ff_cold. The two-reading error spreads little over the samples, because the pad offset cancels between the readings, and what is left is the corner's own error, mostly the detector's temperature term.
 

@@ -279,7 +279,7 @@ The one-reading error of a sample is its nominal error plus 10 log10(1 + offset 
 
 The settling checks above used a step deck outside the repository at the five corners, and the sigmas of the rejected sizes are scaled from the budget, not simulated. With no buffer offset at all, the detector's 1.61 mV would still leave the worst ff_hot sample near 1.7 dB, so what is left to gain lies in the drawn detector (replica and squaring pair area, or conversion gain) and in the slope's temperature term, not in the buffer. The replica pair is not bound by the port load, and four times its area would take the detector share down by about 20%; it was not drawn in this pass.
 
-`make read-mismatch` (run M of the README, 30 samples each at ss_hot and ff_hot on the design as committed, doc/read-mismatch.md) read a worst one-reading error of 1.62 and 1.57 dB at ss_hot and 1.93 and 2.04 dB at ff_hot (0.95 and 2.0 GHz), every sample inside the 2.5 dB aim, with readings of 15.6 to 28.6 mV above the pedestal. The worst two-reading samples read 0.79, 0.72, 0.94 and 0.92 dB, with a sigma of about 0.05 dB, because the offset cancels between the readings. The sign-off run S read 2.19 mV of offset sigma, 0.84 and 0.85 dB as the worst one-reading samples at tt and 0.23 and 0.20 dB as the worst two-reading samples.
+`make read-mismatch` (run M of the README, 30 samples each at ss_hot and ff_hot on the design as it then stood, doc/read-mismatch.md at that time) read a worst one-reading error of 1.62 and 1.57 dB at ss_hot and 1.93 and 2.04 dB at ff_hot (0.95 and 2.0 GHz), every sample inside the 2.5 dB aim, with readings of 15.6 to 28.6 mV above the pedestal. The worst two-reading samples read 0.79, 0.72, 0.94 and 0.92 dB, with a sigma of about 0.05 dB, because the offset cancels between the readings. The sign-off run S read 2.19 mV of offset sigma, 0.84 and 0.85 dB as the worst one-reading samples at tt and 0.23 and 0.20 dB as the worst two-reading samples.
 
 ### The detector slope over temperature
 
@@ -375,7 +375,7 @@ The buffer took its feedback from the node ahead of the 5 kohm isolation resisto
 
 ### Two readings at the hot bcs crossings
 
-The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time (made on an earlier state of the bias block, before its mirror cascodes were cut near M2's finger width and before the change of the section Headroom at the hot bcs crossings, and not rerun since), gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: 1.129 dB at ff, 1.08 V, 85 C, bcs, 1.111 dB at fs, 1.08 V, 85 C, bcs, 1.049 dB at sf, 1.08 V, 85 C, bcs, 1.033 dB at ff, 1.32 V, 85 C, bcs and 1.017 dB at fs, 1.32 V, 85 C, bcs, all at 0.95 GHz, and 1.040 dB at 2.0 GHz at ss, 1.32 V, -20 C, wcs, the cold end of the same slope (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: the worst two-reading sample reads 1.21 dB at 0.95 GHz, with all 30 samples over the 1.0 dB row and a sigma of 0.05 dB, and 1.01 dB at 2.0 GHz, and the worst one-reading samples 1.95 and 2.19 dB against 2.5 dB (run M, doc/read-mismatch.md).
+The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time (made on an earlier state of the bias block, before its mirror cascodes were cut near M2's finger width and before the change of the section Headroom at the hot bcs crossings, and not rerun since), gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: 1.129 dB at ff, 1.08 V, 85 C, bcs, 1.111 dB at fs, 1.08 V, 85 C, bcs, 1.049 dB at sf, 1.08 V, 85 C, bcs, 1.033 dB at ff, 1.32 V, 85 C, bcs and 1.017 dB at fs, 1.32 V, 85 C, bcs, all at 0.95 GHz, and 1.040 dB at 2.0 GHz at ss, 1.32 V, -20 C, wcs, the cold end of the same slope (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: the worst two-reading sample reads 1.21 dB at 0.95 GHz, with all 30 samples over the 1.0 dB row and a sigma of 0.05 dB, and 1.01 dB at 2.0 GHz, three samples over, and the worst one-reading samples 1.82 and 1.90 dB against 2.5 dB (run M, doc/read-mismatch.md, rerun on the present bias block).
 
 ### Headroom at the hot bcs crossings
 

@@ -7,7 +7,7 @@
 .param emf='sqrt(8*50*1e-3*pow(10, pin_dbm/10))'
 .param burst=60n
 .param up_on=8u to_lo=8.1u lo_on=13.1u to_hi=13.2u back_on=18.2u
-.options method=gear trtol=1
+.options method=trap
 
 * SUPPLY AND STATIC PINS
 * Powers up in the high band, goes to the low band and comes back.
@@ -23,7 +23,8 @@ vtest test_drive 0 0
 rtest test_drive test 1k
 
 * ONE BURST AFTER EACH EVENT
-* trtol=1 keeps the time step near 1/30 of a 2 GHz period while a tone is on, and costs nothing outside.
+* Trapezoidal integration does not damp a tone, so the truncation-error step (about 1/21 of a
+* 2 GHz period while a tone is on) reads the burst gain as gear did on a step near 1/60, at 40% of its CPU time.
 * Each burst is a sine and its own negative delayed by whole periods, so it stops exactly.
 vup1 emf t1 dc 0 sin(0 {emf} 2.0e9 {up_on})
 vup2 t1 t2 dc 0 sin(0 {-emf} 2.0e9 {up_on+burst})

@@ -34,9 +34,11 @@ vtone emf 0 dc 0 sin(0 {emf} {ftone} 1u)
 rsrc emf rfout 50
 rport rfout 0 50
 
+* The step is bounded at 0.5 ns, a tenth of the tone's period: at tt with 100 pF it gave the
+* settling time of a 0.25 ns bound within 1 ns and the step within 0.2%, at 65% of the CPU time.
 .control
 set num_threads=1
-tran 1n 10u 0 0.25n
+tran 1n 10u 0 0.5n
 meas tran pad_before avg v(pad) from=0.5u to=1u
 meas tran pad_after avg v(pad) from=9u to=10u
 let step=pad_after-pad_before

@@ -115,7 +115,7 @@ xmirsw mir_top lo_n mir_lo vdd sg13_lv_pmos w=40u l=0.13u ng=8 $ drops about 5 m
 xmirm1 mir_mid gm_pgate vdd vdd sg13_lv_pmos w=64u l=3u ng=4 $ one unit more in the middle mode, M1 near 3.6 mA
 xmirswm mir_top mid_n mir_mid vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ a quarter of xmirsw for a quarter of its current
 xmirl mir_top vbias vss rppd w=0.5u l=78u $ 40 kohm at 1/8 unit, mir_top 0.09 to 0.14 V above vbias, shares the room between the cascodes (fast, hot, 1.32 V) and the pmos units (slow, hot, 1.08 V, bcs)
-xmirlc mir_top vbias cap_cmim w=23.5u l=23.5u $ 0.83 pF, keeps the 22 ns time constant with xmirl, closes the diode directly above the loop's bandwidth
+xmirlc mir_top vbias cap_cmim w=23.5u l=23.5u $ 0.83 pF, keeps the 33 ns time constant (40 kohm x 0.83 pF) that 55 kohm and 0.6 pF gave, closes the diode directly above the loop's bandwidth
 xmirs vbias shift_d vss vss sg13_lv_nmos w=2.8u l=0.7u ng=1 $ level-shift sink, copy of xshd
 xmircap vbias vss cap_cmim w=30u l=30u $ 1.35 pF shunts the mirror noise at vbias
 * Group A, four fingers, on in every mode: 1/22 of M1 in the low band

@@ -86,12 +86,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The read rows run nominal devices while the pad offset sigma is about 2 mV, so a 2 sigma sample can break the read rows.
      - serious
      - Closed. The read is judged over the 30-sample mismatch set at tt under the project rows read_lo_mismatch and read_hi_mismatch, and recorded at ss_hot by ``make read-mismatch``. The reading over the offset was not raised. The detector pairs set most of the pad offset (1.8 mV of it through the buffer gain of 2.8, against 1.1 mV from the buffer), so buffer gain raises the reading and the offset alike, and a gain of 4 raised the offset sigma 37%. Larger replica devices in the drawn core are the next step. The buffer loop was made faster, which shortened the read benches, and the slope was refitted on the extracted core. The datasheet states the 3 sigma accuracy.
-     - Run S (``make signoff``), 30 samples at tt: worst 0.66 dB at 0.95 GHz and 0.54 dB at 2.0 GHz. ``make read-mismatch`` (run M) at ss_hot: worst 1.34 and 1.22 dB against 2.5 dB. Offset sigma 1.74 mV.
+     - Run S (``make signoff``), 30 samples at tt: worst 0.62 dB at 0.95 GHz and 0.63 dB at 2.0 GHz. ``make read-mismatch`` (run M, former read benches and slope) at ss_hot: worst 1.34 and 1.22 dB against 2.5 dB. Offset sigma 1.74 mV.
    * - DR14
      - func read the high band before the bias had settled at ss_cold, and never switched from low to high.
      - moderate
      - One burst after each event with the band switched both ways, each burst at least 1.4 times the measured 1% settling time after its event.
-     - func, rows main_function_tt and main_function: worst 10.78 dB (ff_hot). Settling times are in the README's table (run S).
+     - func, rows main_function_tt and main_function: worst 10.81 dB (ff_hot). Settling times are in the README's table (run S).
    * - DR15
      - The vcas regulator had 0.75 dB of loop gain at ss_hot in the low band, and no bench showed its loop.
      - moderate
@@ -111,12 +111,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - ``make crossings`` read the pad after the read benches had ended, so its read rows could not run, and the documents quoted the first buffer's figures.
      - moderate
      - The read benches sit in benches/read.toml, which both configurations include, so the windows are given once. The crossings were rerun and their figures replaced.
-     - ``make crossings`` ends with its table, read rows included: one-reading error at most 1.21 dB at 0.95 GHz and 1.09 dB at 2.0 GHz over the 28 crossings against 2.5 dB, and the two-reading rows as in DR26.
+     - ``make crossings`` ends with its table, read rows included. Run Y (the read benches as they now stand at the 28 crossings): one-reading error at most 1.20 dB at 0.95 GHz and 1.14 dB at 2.0 GHz against 2.5 dB, and the two-reading rows as in DR26.
    * - DR19
      - The one-reading procedure rests on the tester's vdd reading (k vdd), on the buffer's systematic offset and on the source level, and the detector's slope falls as 1/T.
      - serious
      - A second reading with test on and the tone off, so the gain is (V_on - V_off) / (S P_in), printed beside the specification's one-reading figure, with project rows. A table of the tester's tolerances. The temperature term was analysed and one attempt made (rsil and rhigh in the buffer's gain network), which reached 0.51 dB but was backed out because it slowed the pad and rests on three resistor sheets tracking.
-     - Run S, rows read_lo_two and read_hi_two: 0.84 and 0.94 dB worst against 1.0 dB, and over 30 samples at tt 0.22 and 0.21 dB; 0.93 and 0.89 dB at ff_hot and 1.21 and 1.01 dB at ff, 1.08 V, 85 C, bcs in run M (DR26). The 0.5 dB aim is not met (design notes, section The detector slope over temperature).
+     - Run S, rows read_lo_two and read_hi_two: 0.83 and 0.87 dB worst against 1.0 dB, and over 30 samples at tt 0.21 and 0.12 dB; 0.93 and 0.89 dB at ff_hot and 1.21 and 1.01 dB at ff, 1.08 V, 85 C, bcs in run M (former read benches and slope, DR26). The 0.5 dB aim is not met (design notes, section The detector slope over temperature).
    * - DR20
      - The model is judged only at the band centres, where it is fitted. Across the bands its S21 phase is 22 to 44 degrees off, S11 and S22 miss by several dB at some edges, the high-band mode gives 6.6 dB too much gain at 0.95 GHz and its NF is flat.
      - serious
@@ -126,12 +126,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The buffer held only 10 pF, with 25 degrees of phase margin at 100 pF.
      - moderate
      - An rppd between the loop output and the pad, first 5 kohm with the feedback from the inner node, now 1.05 kohm with the DC feedback from the pad and the fast path from the inner node (DR25). The datasheet states a 100 pF maximum and a 3 us wait at that load.
-     - Run S, rows buffer_pm (10 pF) 59.6 deg and buffer_pm_tester (100 pF) 57.9 deg, pad_settle 0.49 us against 0.7 us and pad_settle_tester 2.15 us against 3 us.
+     - Run S, rows buffer_pm (10 pF) 59.6 deg and buffer_pm_tester (100 pF) 58.1 deg, pad_settle 0.49 us against 0.7 us and pad_settle_tester 2.14 us against 3 us.
    * - DR22
      - The read benches took the pad 3.55 us after the supply ramp while the core settles in 4.12 us, the settling times came from a deck outside the repository, and the mismatch rows of the datasheet were named for the wrong statistic.
      - moderate
-     - benches/settle.sp measures the 1% settling of the core current and vcas after power-up and each mode change (DR27, DR28). The read benches follow the procedure's waits (tone 10 us after the ramp, V_off just before it, V_on after 0.7 us). The datasheet's mismatch rows give the worst sample, the signed mean and sigma from doc/read-mismatch.md and run S.
-     - Run S, rows settle_up_lo, settle_up_hi, settle_up_mid and the six mode-change rows: worst 6.34 us (ss_cold, power-up in the low band) against the 10 us wait.
+     - benches/settle.sp measures the 1% settling of the core current and vcas after power-up and each mode change (DR27, DR28). The read benches start from the operating point, the state that the procedure's 10 us wait reaches once the settle rows hold, and read V_off just before the tone and V_on 0.7 us after it starts. The datasheet's mismatch rows give the worst sample, the signed mean and sigma from doc/read-mismatch.md and run S.
+     - Run S, rows settle_up_lo, settle_up_hi, settle_up_mid and the six mode-change rows: worst 6.33 us (ss_cold, power-up in the low band) against the 10 us wait.
    * - DR23
      - The bias currents spread over mismatch: the constant-gm devices and the mirror device were 1.3 um2, and over the 30-sample set at tt power in the low band read 11.08 to 14.88 mW against the 14 mW row.
      - serious
@@ -151,12 +151,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The two-reading row was not judged at the crossings, where it failed: 1.14 dB at 0.95 GHz at ff, 1.08 V, 85 C, bcs.
      - moderate
      - The crossings hold the two-reading rows. The bcs term was found in the detector slope's 1/T and the MIM and resistor corners, with the tail's 1/R worth only 0.01 dB, so it was not mended in the circuit; the crossings that miss are listed in signoff/pending with their figures. ``make read-mismatch`` adds ff, 1.08 V, 85 C, bcs.
-     - ``make crossings`` (run X), rows read_lo_two and read_hi_two: worst 1.129 dB at 0.95 GHz (ff, 1.08 V, 85 C, bcs) and 1.040 dB at 2.0 GHz (ss, 1.32 V, -20 C, wcs) against 1.0 dB, six crossing cells over the row, open in signoff/pending. ``make read-mismatch`` (run M) at that crossing: worst two-reading sample 1.21 dB at 0.95 GHz, all 30 samples over 1.0 dB, and 1.01 dB at 2.0 GHz, three samples over; one reading 1.82 and 1.90 dB against 2.5 dB.
+     - Run Y, the read benches of crossings/crossings.toml at the 28 crossings, rows read_lo_two and read_hi_two: worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs, against 1.0 dB, seven crossing cells over the row, open in signoff/pending. ``make read-mismatch`` (run M, made with the read benches' former step control and slope, not rerun) at that crossing: worst two-reading sample 1.21 dB at 0.95 GHz, all 30 samples over 1.0 dB, and 1.01 dB at 2.0 GHz, three samples over; one reading 1.82 and 1.90 dB against 2.5 dB.
    * - DR27
      - Benches that could not see their claim: headroom left out M1, M2 and the detector tails, settle watched only the core current, pad_settle stepped det_p after the detector's filter, vcas_pm copied the top cell with LD at 9.5 nH, and DR7 gave k = 1/5.
      - minor
      - headroom reads M1, M2 and the detector tails through sense copies checked against the core current, and the mirror's cascode scales as its fingers do; settle judges vcas as well; pad_settle switches a tone on at rfout; vcas_pm instantiates the top cell; DR7 gives k = 1/4.
-     - Run S, rows headroom_core and headroom_core_mid (least 102.9 mV, ff_cold, low band) and headroom_detector and headroom_detector_mid (least 76.6 mV, ss_hot); the settle rows (worst 6.34 us); pad_settle and pad_settle_tester (0.49 and 2.15 us); vcas_pm (above).
+     - Run S, rows headroom_core and headroom_core_mid (least 102.9 mV, ff_cold, low band) and headroom_detector and headroom_detector_mid (least 76.6 mV, ss_hot); the settle rows (worst 6.33 us); pad_settle and pad_settle_tester (0.49 and 2.14 us); vcas_pm (above).
    * - DR28
      - The decoding was two-state: band_lo was the inverse of band_hi, band_hi was also the lift rail of the off low-band drains, and the mirror and regulator had one switched group and two targets.
      - serious for the third band

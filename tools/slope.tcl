@@ -16,13 +16,14 @@ if {[catch {meas::number SIGNOFF_VDD $env(SIGNOFF_VDD)} vdd]} {
 # LEVELS AND TIMES
 # Two input levels put about 35 and 90 mV on rfout at tt, across the span of the -25 dBm reading over
 # the corners. The first level holds 0.6 us, by which the pad is within 1% of a step at tt (pad_settle,
-# 0.54 us). The second step is 60% of its reading, and 0.5 us brings it as close.
+# 0.54 us). The second step is 60% of its reading, and 0.5 us brings it as close. Each band runs on the
+# fixed step of its read bench, 1/16.4 of the tone's period, so the slope and the reading are taken alike.
 set bands {
-    lo {band_sel 1 ftone 0.95e9}
-    hi {band_sel 0 ftone 2.0e9}
+    lo {band_sel 1 ftone 0.95e9 tstep 64.3e-12}
+    hi {band_sel 0 ftone 2.0e9 tstep 30.5e-12}
 }
 set levels {pin1 -29 pin2 -25}
-set times {t1 4e-6 t2 4.6e-6 t3 5.1e-6}
+set times {t1 0.12e-6 t2 0.72e-6 t3 1.22e-6}
 set pad_window 50e-9
 set tone_window 20e-9
 set pedestal_window 100e-9

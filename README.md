@@ -14,11 +14,11 @@ Run S is `make signoff` (`signoff run signoff/gailna.toml`) on the circuit as co
 | S11 highest, high band | at most -8 dB | -11.38 | -12.74 | -12.06 | -10.16 | -12.05 |
 | NF at 0.95 GHz | at most 4.5 dB | 2.03 | 2.97 | 2.13 | 1.44 | 2.88 |
 | NF at 2.0 GHz | at most 4.5 dB (3.5 dB stretch at tt) | 2.13 | 2.52 | 1.97 | 1.80 | 2.54 |
-| Read error at 0.95 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.13 | 0.54 | 0.95 | 0.33 | 0.96 |
-| Read error at 2.0 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.09 | 0.48 | 1.08 | 0.66 | 0.91 |
-| Read error at 0.95 GHz, two readings | at most 1.0 dB (project row) | 0.12 | 0.71 | 0.81 | 0.39 | 0.84 |
-| Read error at 2.0 GHz, two readings | at most 1.0 dB (project row) | 0.09 | 0.63 | 0.94 | 0.76 | 0.80 |
-| Whole circuit from power-up, worse band | at least 8 dB | 11.40 | 10.90 | 11.16 | 11.36 | 10.84 |
+| Read error at 0.95 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.11 | 0.52 | 0.97 | 0.35 | 0.92 |
+| Read error at 2.0 GHz, one reading | at most 1.5 dB at tt, 2.5 dB at every corner | 0.01 | 0.54 | 1.01 | 0.54 | 0.94 |
+| Read error at 0.95 GHz, two readings | at most 1.0 dB (project row) | 0.11 | 0.69 | 0.82 | 0.41 | 0.83 |
+| Read error at 2.0 GHz, two readings | at most 1.0 dB (project row) | 0.01 | 0.70 | 0.87 | 0.63 | 0.84 |
+| Whole circuit from power-up, worse band | at least 8 dB | 11.39 | 10.89 | 11.13 | 11.38 | 10.81 |
 | Buffer phase margin, 10 pF | at least 45 deg | 62.6 | 65.3 | 67.0 | 59.6 | 64.8 |
 | Buffer phase margin, 100 pF | at least 45 deg (project row) | 59.2 | 58.8 | 65.5 | 58.1 | 60.0 |
 | Pad shift under 1 Mohm to vss or vdd, worse band | at most 0.1 mV (project row) | 0.033 | 0.039 | 0.031 | 0.029 | 0.040 |
@@ -38,23 +38,23 @@ Run S is `make signoff` (`signoff run signoff/gailna.toml`) on the circuit as co
 | Headroom, detector tails, worst mode | at least 50 mV (project row) | 101.6 | 76.6 | 80.5 | 122.7 | 94.5 |
 | Headroom, buffer, worst mode | at least 50 mV (project row) | 127.6 | 71.7 | 132.2 | 159.1 | 70.2 |
 | Headroom, buffer load, worst mode | at least 50 mV (project row) | 148.3 | 126.6 | 202.6 | 159.1 | 70.9 |
-| Core current and vcas to 1% after power-up, low band | at most 10 us (project row) | 3.31 | 5.74 | 6.34 | 1.71 | 3.78 |
-| Core current and vcas to 1% after power-up, high band | at most 10 us (project row) | 2.63 | 3.44 | 4.59 | 1.99 | 3.38 |
-| Core current and vcas to 1% after power-up, middle mode | at most 10 us (project row) | 2.48 | 2.98 | 4.95 | 1.89 | 3.26 |
-| Core current and vcas to 1%, low to high band | at most 10 us (project row) | 2.48 | 3.02 | 3.02 | 2.00 | 3.07 |
-| Core current and vcas to 1%, high to low band | at most 10 us (project row) | 1.83 | 4.03 | 3.31 | 1.58 | 2.02 |
-| Core current and vcas to 1%, low band to middle mode | at most 10 us (project row) | 2.26 | 2.76 | 2.77 | 1.83 | 2.76 |
-| Core current and vcas to 1%, middle mode to low band | at most 10 us (project row) | 1.95 | 3.41 | 2.09 | 1.60 | 2.29 |
-| Core current and vcas to 1%, high band to middle mode | at most 10 us (project row) | 1.68 | 2.02 | 2.04 | 1.35 | 2.06 |
-| Core current and vcas to 1%, middle mode to high band | at most 10 us (project row) | 1.82 | 2.24 | 2.23 | 1.46 | 2.23 |
+| Core current and vcas to 1% after power-up, low band | at most 10 us (project row) | 3.32 | 5.74 | 6.33 | 1.71 | 3.79 |
+| Core current and vcas to 1% after power-up, high band | at most 10 us (project row) | 2.62 | 3.42 | 4.59 | 1.98 | 3.37 |
+| Core current and vcas to 1% after power-up, middle mode | at most 10 us (project row) | 2.47 | 2.96 | 4.95 | 1.88 | 3.25 |
+| Core current and vcas to 1%, low to high band | at most 10 us (project row) | 2.47 | 3.02 | 3.01 | 1.99 | 3.06 |
+| Core current and vcas to 1%, high to low band | at most 10 us (project row) | 1.82 | 4.04 | 3.32 | 1.57 | 2.02 |
+| Core current and vcas to 1%, low band to middle mode | at most 10 us (project row) | 2.25 | 2.75 | 2.76 | 1.82 | 2.75 |
+| Core current and vcas to 1%, middle mode to low band | at most 10 us (project row) | 1.94 | 3.42 | 2.09 | 1.59 | 2.27 |
+| Core current and vcas to 1%, high band to middle mode | at most 10 us (project row) | 1.67 | 2.01 | 2.03 | 1.34 | 2.05 |
+| Core current and vcas to 1%, middle mode to high band | at most 10 us (project row) | 1.81 | 2.23 | 2.22 | 1.45 | 2.22 |
 | Pad to 1% of a step, 10 pF | at most 0.7 us (project row) | 0.49 | 0.42 | 0.42 | 0.43 | 0.41 |
-| Pad to 1% of a step, 100 pF | at most 3 us (project row) | 2.15 | 2.14 | 2.02 | 1.86 | 2.11 |
+| Pad to 1% of a step, 100 pF | at most 3 us (project row) | 2.14 | 2.14 | 2.02 | 1.86 | 2.11 |
 | Model S21 against transistors at 0.95 GHz | at most 0.5 dB | 0.0003 | 0.0003 | 0.0003 | 0.0003 | 0.0003 |
 | Model S21 against transistors at 2.0 GHz | at most 0.5 dB | 0.0012 | 0.0031 | 0.0026 | 0.0066 | 0.0025 |
 | Re(Zin) at 0.95 GHz | 30 to 50 ohm (project row) | 34.4 | 32.7 | 32.3 | 37.2 | 32.0 |
 | Re(Zin) at 2.0 GHz | 30 to 50 ohm (project row) | 46.3 | 47.8 | 48.2 | 44.9 | 46.4 |
 
-Rows held at tt only, run S: power 11.90 mW in the low band with test at 0 (at most 14 mW), pad offset sigma 1.74 mV over 30 samples (at most 3 mV), IIP3 at 2.0 GHz -2.09 dBm (stretch, at least -10 dBm), NF at 2.0 GHz 2.13 dB (stretch, at most 3.5 dB), and the published slope and pedestal within 0.37% and 0.03% of a refit (at most 1%).
+Rows held at tt only, run S: power 11.90 mW in the low band with test at 0 (at most 14 mW), pad offset sigma 1.74 mV over 30 samples (at most 3 mV), IIP3 at 2.0 GHz -2.09 dBm (stretch, at least -10 dBm), NF at 2.0 GHz 2.13 dB (stretch, at most 3.5 dB), and the published slope and pedestal equal to the refit (under 0.001%, at most 1%), since `make slope` published them from the slope bench as it now stands.
 
 Rows over the 30-sample mismatch set, run S (project rows):
 
@@ -65,16 +65,16 @@ Rows over the 30-sample mismatch set, run S (project rows):
 | Headroom, bias loop, least sample, two bands / middle mode | at least 25 mV | ff_hot and ss_cold | 51.3 / 51.3 mV (ff_hot) |
 | Headroom, regulator, least sample, two bands / middle mode | at least 25 mV | ff_hot and ss_cold | 53.2 / 80.7 mV (ff_hot) |
 | Regulator loop gain, least sample, two bands / middle mode | at least 20 dB | ff_hot and ss_cold | 24.0 / 27.9 dB (ss_cold) |
-| Read error, one reading, worst sample, 0.95 / 2.0 GHz | at most 1.5 dB | tt | 0.66 / 0.54 dB |
-| Read error, two readings, worst sample, 0.95 / 2.0 GHz | at most 1.0 dB | tt | 0.22 / 0.21 dB |
+| Read error, one reading, worst sample, 0.95 / 2.0 GHz | at most 1.5 dB | tt | 0.62 / 0.63 dB |
+| Read error, two readings, worst sample, 0.95 / 2.0 GHz | at most 1.0 dB | tt | 0.21 / 0.12 dB |
 
 Every sample of the headroom and vcas_pm runs regulates and prints its figures.
 
-Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold, the headroom rows among them (least 51.1 mV, bias loop, ss, 1.08 V, 85 C, bcs), except the two-reading read at six crossing cells (worst 1.129 dB at 0.95 GHz, ff, 1.08 V, 85 C, bcs, against 1.0 dB) and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB); signoff/pending lists these with what is not built yet and the one aim not met. In run M the worst one-reading sample reads 1.34 and 1.22 dB at ss_hot, 1.82 and 1.79 dB at ff_hot and 1.82 and 1.90 dB at ff, 1.08 V, 85 C, bcs (0.95 and 2.0 GHz) against 2.5 dB, and the worst two-reading sample 0.80 and 0.73, 0.93 and 0.89, and 1.21 and 1.01 dB against 1.0 dB, the last pair outside the row as with nominal devices at that crossing (all 30 samples at 0.95 GHz and 3 at 2.0 GHz).
+Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold, the headroom rows among them (least 51.1 mV, bias loop, ss, 1.08 V, 85 C, bcs), except the two-reading read and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB). Run X read the pad with the read benches' former step control and the former published slope (S = 593.13 V/W, k = 0.25157), so its read cells are superseded by run Y, which is the read benches alone at the 28 crossings as they now stand (`signoff sim crossings/crossings.toml read_lo read_hi` over every crossing, no samples): the one-reading error is at most 1.20 dB at 0.95 GHz and 1.14 dB at 2.0 GHz (ff, 1.08 V, 85 C, bcs) against 2.5 dB, and the two-reading error misses 1.0 dB at seven cells, worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs. signoff/pending lists these with what is not built yet and the one aim not met. Run M, too, was made with the former read benches and slope, and was not rerun. In run M the worst one-reading sample reads 1.34 and 1.22 dB at ss_hot, 1.82 and 1.79 dB at ff_hot and 1.82 and 1.90 dB at ff, 1.08 V, 85 C, bcs (0.95 and 2.0 GHz) against 2.5 dB, and the worst two-reading sample 0.80 and 0.73, 0.93 and 0.89, and 1.21 and 1.01 dB against 1.0 dB, the last pair outside the row as with nominal devices at that crossing (all 30 samples at 0.95 GHz and 3 at 2.0 GHz).
 
 The model's own project rows hold at every corner in run S: S21 10.96 to 13.63 dB at 0.95 GHz and 10.91 to 11.43 dB at 2.0 GHz (at least 8 dB), NF 1.44 to 2.97 and 1.80 to 2.54 dB (at most 4.5 dB), and IIP3 at 2.0 GHz -3.67 to +0.33 dBm (at least -10 dBm). Run R (`make model-records`, doc/model-records.md) holds the model's two-tone, compression and spectrum records from the earlier parameter fit at tt, and was not rerun with the present bias block and buffer.
 
-The tester powers the part with test at 1, waits 10 us, reads the pad without the tone (V_off), applies -25 dBm at 0.95 GHz with band at 1 (and at 2.0 GHz with band at 0), waits 0.7 us with up to 10 pF on the pad (3 us with up to 100 pF), and reads the pad again (V_on). The specification's procedure takes the gain as (V_on - k vdd) / (S P_in), and the project's two-reading form as (V_on - V_off) / (S P_in), with S = 593.13 V/W and k = 0.25157 (benches/slope.inc, published by `make slope` from the slope bench on the extracted core at tt). doc/datasheet.md gives the procedure, its waits, its accuracy and the tester's tolerances.
+The tester powers the part with test at 1, waits 10 us, reads the pad without the tone (V_off), applies -25 dBm at 0.95 GHz with band at 1 (and at 2.0 GHz with band at 0), waits 0.7 us with up to 10 pF on the pad (3 us with up to 100 pF), and reads the pad again (V_on). The specification's procedure takes the gain as (V_on - k vdd) / (S P_in), and the project's two-reading form as (V_on - V_off) / (S P_in), with S = 610.13 V/W and k = 0.25151 (benches/slope.inc, published by `make slope` from the slope bench on the extracted core at tt). doc/datasheet.md gives the procedure, its waits, its accuracy and the tester's tolerances.
 
 ## Views
 

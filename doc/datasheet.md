@@ -108,28 +108,28 @@ Typ is the tt corner, and min and max are taken over the five corners. "Extracte
 | Core current | mid 1, 20 us after power-up | 2.58 | 3.42 | 3.69 | mA | at least 1 (project row) | extracted | S |
 | Core current, sigma over mean | 30 mismatch samples at tt, low band / high band / middle mode |  | 2.28 / 2.31 / 2.43 | | % | at most 3 (project row) | extracted | S |
 | Start-up branch current | band 1, 20 us after power-up | 0.16 | 0.30 | 0.51 | uA | at most 1 (project row) | extracted | S |
-| Core current and vcas within 1% after power-up | low band | 1.71 | 3.31 | 6.34 | us | at most 10 (project row) | extracted | S |
-| Core current and vcas within 1% after power-up | high band | 1.99 | 2.63 | 4.59 | us | at most 10 (project row) | extracted | S |
-| Core current and vcas within 1% after power-up | middle mode | 1.89 | 2.48 | 4.95 | us | at most 10 (project row) | extracted | S |
-| Core current and vcas within 1% after a mode change | low to high band / high to low band | 1.58 | 2.48 / 1.83 | 4.03 | us | at most 10 (project rows) | extracted | S |
-| Core current and vcas within 1% after a mode change | to or from the middle mode, four changes | 1.35 | 1.68 to 2.26 | 3.41 | us | at most 10 (project rows) | extracted | S |
-| Gain from power-up, worse band | -30 dBm tones, band switched both ways | 10.84 | 11.40 | 11.40 | dB | at least 8 | extracted | S |
+| Core current and vcas within 1% after power-up | low band | 1.71 | 3.32 | 6.33 | us | at most 10 (project row) | extracted | S |
+| Core current and vcas within 1% after power-up | high band | 1.98 | 2.62 | 4.59 | us | at most 10 (project row) | extracted | S |
+| Core current and vcas within 1% after power-up | middle mode | 1.88 | 2.47 | 4.95 | us | at most 10 (project row) | extracted | S |
+| Core current and vcas within 1% after a mode change | low to high band / high to low band | 1.57 | 2.47 / 1.82 | 4.04 | us | at most 10 (project rows) | extracted | S |
+| Core current and vcas within 1% after a mode change | to or from the middle mode, four changes | 1.34 | 1.67 to 2.25 | 3.42 | us | at most 10 (project rows) | extracted | S |
+| Gain from power-up, worse band | -30 dBm tones, band switched both ways | 10.81 | 11.39 | 11.39 | dB | at least 8 | extracted | S |
 | Buffer phase margin | 10 pF on the pad, test 1 | 59.6 | 62.6 | 67.0 | deg | at least 45 | schematic | S |
 | Buffer phase margin | 100 pF on the pad, test 1 | 58.1 | 59.2 | 65.5 | deg | at least 45 (project row) | schematic | S |
 | Pad within 1% after the tone starts | 10 pF on the pad | 0.41 | 0.49 | 0.49 | us | at most 0.7 (project row) | schematic | S |
-| Pad within 1% after the tone starts | 100 pF on the pad | 1.86 | 2.15 | 2.15 | us | at most 3 (project row) | schematic | S |
+| Pad within 1% after the tone starts | 100 pF on the pad | 1.86 | 2.14 | 2.14 | us | at most 3 (project row) | schematic | S |
 | Pad shift under a DC load | 1 Mohm to vss or vdd, worse of the two, each band | 0.029 | 0.033 | 0.040 | mV | at most 0.1 (project row) | extracted | S |
 | vcas regulator phase margin | each band and the middle mode | 79.5 | 80.5 (band 1), 82.0 (band 0), 81.2 (mid) | 85.1 | deg | at least 45 | extracted | S |
 | vcas regulator loop gain | each band and the middle mode, 10 Hz | 22.0 | 29.8 (band 1), 31.5 (band 0), 31.1 (mid) | 33.0 | dB | at least 20 (project row) | extracted | S |
 | vcas regulator loop gain, least of 30 samples | ff_hot and ss_cold, each mode | 24.0 | |  | dB | at least 20 (project row) | extracted | S |
 | Pad offset, sigma | zero input, test 1, 30 samples at tt |  | 1.74 | | mV | at most 3 at tt | extracted | S |
 | Pedestal V_off | test 1, no tone | 0.2712 | 0.3018 | 0.3313 | V | | extracted | S |
-| Pad voltage at -25 dBm | 0.95 GHz, band 1, test 1 | 0.2908 | 0.3338 | 0.3787 | V | | extracted | S |
-| Pad voltage at -25 dBm | 2.0 GHz, band 0, test 1 | 0.2904 | 0.3284 | 0.3619 | V | | extracted | S |
-| Read error, one reading, magnitude | 0.95 GHz, nominal devices | 0.13 | 0.13 | 0.96 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
-| Read error, one reading, magnitude | 2.0 GHz, nominal devices | 0.09 | 0.09 | 1.08 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
-| Read error, two readings, magnitude | 0.95 GHz, nominal devices | 0.12 | 0.12 | 0.84 | dB | at most 1.0 (project row) | extracted | S |
-| Read error, two readings, magnitude | 2.0 GHz, nominal devices | 0.09 | 0.09 | 0.94 | dB | at most 1.0 (project row) | extracted | S |
+| Pad voltage at -25 dBm | 0.95 GHz, band 1, test 1 | 0.2915 | 0.3348 | 0.3802 | V | | extracted | S |
+| Pad voltage at -25 dBm | 2.0 GHz, band 0, test 1 | 0.2908 | 0.3286 | 0.3618 | V | | extracted | S |
+| Read error, one reading, magnitude | 0.95 GHz, nominal devices | 0.11 | 0.11 | 0.97 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
+| Read error, one reading, magnitude | 2.0 GHz, nominal devices | 0.01 | 0.01 | 1.01 | dB | at most 1.5 at tt, 2.5 at every corner | extracted | S |
+| Read error, two readings, magnitude | 0.95 GHz, nominal devices | 0.11 | 0.11 | 0.83 | dB | at most 1.0 (project row) | extracted | S |
+| Read error, two readings, magnitude | 2.0 GHz, nominal devices | 0.01 | 0.01 | 0.87 | dB | at most 1.0 (project row) | extracted | S |
 | Model S21 less transistor S21, magnitude | 0.95 GHz, band 1 | 0.0003 | 0.0003 | 0.0003 | dB | at most 0.5 | model against extracted | S |
 | Model S21 less transistor S21, magnitude | 2.0 GHz, band 0 | 0.0012 | 0.0012 | 0.0066 | dB | at most 0.5 | model against extracted | S |
 | Detector slope of the model | fitted at each corner from a 0.95 GHz run | 508 | 596 | 737 | V/W | | model | S |
@@ -143,9 +143,10 @@ The power limit of the specification holds at typical only, and run S measures p
 | Run | Command | Netlist | CPU time |
 |---|---|---|---|
 | L | `signoff sim signoff/gailna.toml pad_load --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at band_sel=1 --at rmeter=2e5,3.9e5 -j 2` | extracted core | under 1 minute |
-| S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the five corners with 30 mismatch samples at tt (and at ff_hot and ss_cold for the bias rows), the model bench at each corner and the slope bench at tt | extracted core, model | 44 minutes of wall time for the rows and planted faults on seven jobs of an eight-core machine |
-| M | `make read-mismatch`, read_lo and read_hi with 30 samples at ss_hot, at ff_hot and at the crossing ff, 1.08 V, 85 C, bcs (doc/read-mismatch.md) | extracted core | the recipe's commands without its layout step (the layout was in use by run X), two jobs for the first command and three for the second, about 125 minutes of wall time on a machine shared with run X |
-| X | `make crossings`, 28 crossings outside the five corners (crossings/results.md) | extracted core | six jobs for 80 minutes of wall time, on a machine shared with run M and the budget runs |
+| S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the five corners with 30 mismatch samples at tt (and at ff_hot and ss_cold for the bias rows), the model bench at each corner and the slope bench at tt | extracted core, model | `signoff run signoff/gailna.toml -j 5` after `make slope` had built the layout and published the slope: 61 minutes of wall time for the rows (3088 s) and the planted faults (593 s) on five jobs of an eight-core machine, beside run Y on three |
+| M | `make read-mismatch`, read_lo and read_hi with 30 samples at ss_hot, at ff_hot and at the crossing ff, 1.08 V, 85 C, bcs (doc/read-mismatch.md), with the read benches' former step control and slope | extracted core | the recipe's commands without its layout step (the layout was in use by run X), two jobs for the first command and three for the second, about 125 minutes of wall time on a machine shared with run X |
+| X | `make crossings`, 28 crossings outside the five corners (crossings/results.md), with the read benches' former step control and slope | extracted core | six jobs for 80 minutes of wall time, on a machine shared with run M and the budget runs |
+| Y | `signoff sim crossings/crossings.toml read_lo read_hi --corner` with the 28 crossings, `--samples 0 -j 3 --out build/signoff/crossings-read`: the read benches as they now stand | extracted core | three jobs for 46 minutes of wall time beside run S |
 | R | `make model-records`, model bench at tt, then two-tone, compression and 2^16-point spectra on the model (doc/model-records.md), from an earlier parameter fit with the second-pass bias block and buffer | model | 11 minutes |
 | P | the S-parameter runs and NF sweeps of `make plots` at the five corners (plots/plots.toml), run with two jobs beside run M, and tools/plots.py, with the detector and read plots drawn from run S and its slope points | extracted core | about 14 minutes of wall time on two jobs |
 
@@ -161,11 +162,11 @@ Noise figure over 0.75 to 1.15 GHz in the low band and 1.75 to 2.25 GHz in the h
 
 ![Detector transfer](plots/detector.png)
 
-Pad voltage against port power at 0.95 and 2.0 GHz, with the published line k vdd + S P (slope bench of run S, extracted core, tt). The shaded span is the port power of a -25 dBm tone for S21 of 9.5 to 15.5 dB. The slope bench reaches 58 uW, and the highest reading of run S, in the low band at ff_cold, lies near 73 uW, beyond the fitted points.
+Pad voltage against port power at 0.95 and 2.0 GHz, with the published line k vdd + S P (slope bench of run S, extracted core, tt). The shaded span is the port power of a -25 dBm tone for S21 of 9.5 to 15.5 dB. The slope bench reaches 55 uW, and the highest reading of run S, in the low band at ff_cold, lies near 73 uW, beyond the fitted points.
 
 ![Read error at each corner](plots/read_corners.png)
 
-Magnitude of the one-reading gain less S21 at the band centre, at -25 dBm with nominal devices, against the limits of 1.5 dB at typical and 2.5 dB at every corner (run S, extracted core). The reading is low at the hot corners (10.41 against 10.96 dB at 0.95 GHz at ss_hot) and high at the cold ones (12.18 against 11.23 dB at ss_cold), because the detector gain falls with temperature.
+Magnitude of the one-reading gain less S21 at the band centre, at -25 dBm with nominal devices, against the limits of 1.5 dB at typical and 2.5 dB at every corner (run S, extracted core). The reading is low at the hot corners (10.43 against 10.96 dB at 0.95 GHz at ss_hot) and high at the cold ones (12.20 against 11.23 dB at ss_cold), because the detector gain falls with temperature.
 
 ![Read error over the mismatch set](plots/read_mismatch.png)
 
@@ -181,8 +182,8 @@ The tester reads the gain in each band at one tone and converts the pad voltage 
 
 | Constant | Value | Unit |
 |---|---|---|
-| S, slope of the pad voltage against port power | 593.13 | V/W |
-| k, pedestal over vdd | 0.25157 | |
+| S, slope of the pad voltage against port power | 610.13 | V/W |
+| k, pedestal over vdd | 0.25151 | |
 
 The steps are:
 
@@ -205,18 +206,18 @@ The waits hold at every corner in run S:
 | pad within 1% after the tone starts, 10 pF | 0.7 us | 0.49 us (tt) | pad_settle, pad_settle |
 | pad within 1% after the tone starts, 100 pF | 3 us | 2.15 us (tt) | pad_settle, pad_settle_tester |
 
-The read benches follow the same steps. Test and band follow the supply from power-up, V_off is averaged over the last 50 ns before the tone starts 10 us after the ramp, and V_on over 0.65 to 0.7 us after the tone starts, with 10 pF on the pad.
+The read benches take the same readings from the state that the 10 us wait reaches: each starts from the operating point with test at 1, V_off is averaged over the 50 ns before the tone starts, and V_on over the 50 ns that end 0.7 us after it, with 10 pF on the pad. V_off from the operating point equals V_off 11 us after the supply ramp within 1 uV at all five corners (design notes, section Sign-off time and the read step).
 
-At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.3019 V. The expected pad voltage at -25 dBm is 0.3338 V in the low band and 0.3284 V in the high band (run S), which convert to 12.31 dB and 11.51 dB against S21 of 12.44 and 11.43 dB at the band centres.
+At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.3019 V. The expected pad voltage at -25 dBm is 0.3348 V in the low band and 0.3286 V in the high band (run S), which convert to 12.33 dB and 11.42 dB against S21 of 12.44 and 11.43 dB at the band centres.
 
 | Accuracy of the read gain against S21 | 0.95 GHz, one reading | 0.95 GHz, two readings | 2.0 GHz, one reading | 2.0 GHz, two readings | Run |
 |---|---|---|---|---|---|
-| tt, nominal devices | 0.13 dB (reads low) | 0.12 dB | 0.09 dB (reads high) | 0.09 dB | S |
-| ss_hot, nominal devices | 0.54 dB (low) | 0.71 dB | 0.48 dB (low) | 0.63 dB | S |
-| ss_cold, nominal devices | 0.95 dB (high) | 0.81 dB | 1.08 dB (high) | 0.94 dB | S |
-| ff_cold, nominal devices | 0.33 dB (high) | 0.39 dB | 0.66 dB (high) | 0.76 dB | S |
-| ff_hot, nominal devices | 0.96 dB (low) | 0.84 dB | 0.91 dB (low) | 0.80 dB | S |
-| tt, worst of 30 samples | 0.66 dB | 0.22 dB | 0.54 dB | 0.21 dB | S |
+| tt, nominal devices | 0.11 dB (reads low) | 0.11 dB | 0.01 dB (reads low) | 0.01 dB | S |
+| ss_hot, nominal devices | 0.52 dB (low) | 0.69 dB | 0.54 dB (low) | 0.70 dB | S |
+| ss_cold, nominal devices | 0.97 dB (high) | 0.82 dB | 1.01 dB (high) | 0.87 dB | S |
+| ff_cold, nominal devices | 0.35 dB (high) | 0.41 dB | 0.54 dB (high) | 0.63 dB | S |
+| ff_hot, nominal devices | 0.92 dB (low) | 0.83 dB | 0.94 dB (low) | 0.84 dB | S |
+| tt, worst of 30 samples | 0.62 dB | 0.21 dB | 0.63 dB | 0.12 dB | S |
 | ss_hot, worst of 30 samples | 1.34 dB | 0.80 dB | 1.22 dB | 0.73 dB | M |
 | ss_hot, signed mean and sigma of 30 samples | -0.59 and 0.38 dB | -0.71 and 0.05 dB | -0.52 and 0.36 dB | -0.63 and 0.05 dB | M |
 | ff_hot, worst of 30 samples | 1.82 dB | 0.93 dB | 1.79 dB | 0.89 dB | M |
@@ -224,16 +225,16 @@ At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.3019 V. The expected pad vo
 | ff, 1.08 V, 85 C, bcs, worst of 30 samples | 1.82 dB | 1.21 dB (over 1.0) | 1.90 dB | 1.01 dB (over 1.0) | M |
 | ff, 1.08 V, 85 C, bcs, signed mean and sigma of 30 samples | -1.24 and 0.28 dB | -1.13 and 0.05 dB | -1.09 and 0.40 dB | -0.92 and 0.05 dB | M |
 
-The limits are 1.5 dB at typical and 2.5 dB at every corner for one reading (the specification), and 1.0 dB for two readings (project rows). Run M's worst samples are taken from doc/read-mismatch.md, which also gives the mean magnitude plus 3 sigma. Mismatch was not run at ss_cold and ff_cold. The two-reading error spreads little over the samples, because the pad offset cancels between the readings, and what is left is the corner's own error, mostly the detector's temperature term.
+The limits are 1.5 dB at typical and 2.5 dB at every corner for one reading (the specification), and 1.0 dB for two readings (project rows). Run M's worst samples are taken from doc/read-mismatch.md, which also gives the mean magnitude plus 3 sigma. Run M was made with the read benches' former step control and the former published slope (S = 593.13 V/W, k = 0.25157) and was not rerun; with the present slope every reading is about 0.12 dB lower for the same pad voltages, and the numerical step moves each figure by a few hundredths of a dB more (design notes, section Sign-off time and the read step). Mismatch was not run at ss_cold and ff_cold. The two-reading error spreads little over the samples, because the pad offset cancels between the readings, and what is left is the corner's own error, mostly the detector's temperature term.
 
 The tester's own tolerances enter the reading as follows. R is the reading above the pedestal, V_on - k vdd.
 
 | Tolerance | One reading | Two readings | From |
 |---|---|---|---|
 | source level 0.5 dB off | 0.5 dB, one for one | 0.5 dB, one for one | the formula, gain is V / (S P_in) |
-| vdd reading 10 mV off | 10 log10(1 + 2.5 mV / R): 0.39 dB at tt, 0.54 dB at ff_hot in the high band | none, vdd is not used | the formula, with R from run S |
+| vdd reading 10 mV off | 10 log10(1 + 2.5 mV / R): 0.39 dB at tt, 0.53 dB at ff_hot in the high band | none, vdd is not used | the formula, with R from run S |
 | pad load up to 100 pF, with the 3 us wait | under 1% of the reading, 0.04 dB | the same | run S, pad_settle at 100 pF |
-| DC load on the pad of 200 kohm or more, to vss or vdd | at most 0.20 mV, 1.1% of the smallest reading (18.7 mV at ff_hot, 2.0 GHz), 0.05 dB | the same | run L, pad_load |
+| DC load on the pad of 200 kohm or more, to vss or vdd | at most 0.20 mV, 1.0% of the smallest reading (19.2 mV at ff_hot, 2.0 GHz), 0.05 dB | the same | run L, pad_load |
 | pad load over 100 pF, or a shorter wait at 100 pF | not characterised | not characterised | |
 
 The buffer takes its DC feedback at the pad, behind the 1.05 kohm isolation resistor, so a meter's DC load costs only the loop gain's share. With 1 Mohm the pad moves at most 0.040 mV to vdd and 0.014 mV to vss (ff_hot, run S). The shift scales as 1/R, and with 200 kohm it is at most 0.20 mV (ff_hot, to vdd), about 1% of the smallest reading, while with 390 kohm it is 0.103 mV (ff_hot, run L). The least DC load on the pad is therefore 200 kohm to either rail. A load to vdd moves the pad about three times as far as one to vss, because it draws that much more current at the pedestal near 0.3 V.
@@ -244,8 +245,8 @@ The detector's slope falls as 1/T (design notes, section The detector slope over
 
 - The core is extracted with capacitance only. Wire resistance, substrate coupling and the coils' own layout are not modelled, and the coils are lumped models with a Q of exactly 10 at 0.95 and 2.0 GHz.
 - The bias block and the buffer are schematics with estimated wire loads between blocks. The middle mode is characterised for its bias only (core current, settling, headroom and the regulator loop); its RF path is not built. Pads, ESD devices, bond wires and the package are not modelled, and the pad load is a plain capacitor.
-- The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, regulator loop, settling, pad and read benches (run X), one and two readings. Every row held there, the headroom rows among them (least 51.1 mV), except the two-reading read at six crossing cells (worst 1.129 dB at 0.95 GHz, ff, 1.08 V, 85 C, bcs, against the 1.0 dB project row) and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB, with 101 and 88 degrees of phase margin), which signoff/pending lists as open. At those two crossings the regulator holds the replica drain within 2 mV of its target with every headroom margin at 50 mV or more, but its rejection is smaller.
-- Mismatch was run, 30 samples each with fixed seeds, for the pad offset, the test read, the power and the core current at tt, for the bias and regulator headroom and the regulator loop at ff_hot and ss_cold in each mode, and for the test read at ss_hot, ff_hot and the crossing ff, 1.08 V, 85 C, bcs (run M). The test read was not run over mismatch at ss_cold or ff_cold.
+- The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, regulator loop, settling, pad and read benches (run X), one and two readings. Every row held there, the headroom rows among them (least 51.1 mV), except the two-reading read (in run Y, the read benches as they now stand at the 28 crossings: seven cells, worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs, against the 1.0 dB project row) and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB, with 101 and 88 degrees of phase margin), which signoff/pending lists as open. At those two crossings the regulator holds the replica drain within 2 mV of its target with every headroom margin at 50 mV or more, but its rejection is smaller.
+- Mismatch was run, 30 samples each with fixed seeds, for the pad offset, the test read, the power and the core current at tt, for the bias and regulator headroom and the regulator loop at ff_hot and ss_cold in each mode, and for the test read at ss_hot, ff_hot and the crossing ff, 1.08 V, 85 C, bcs (run M, with the read benches' former step control and slope). The test read was not run over mismatch at ss_cold or ff_cold.
 - The resistor corners move rppd and MIM together with the kit's corner files. The pad settling rows use a 200 MHz tone into the detector, not a tone at the band centre through the amplifier.
 - S-parameters and stability cover 0.5 to 3 GHz only. Supply rejection and blocking were not simulated. The 1 dB compression point and the linearity at the band edges come from the model only, from a parameter fit made before the present bias block and buffer (run R).
 - Noise comes from .noise at the operating point. The transistor input IP3 was run at tt in the high band only.

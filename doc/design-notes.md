@@ -394,3 +394,12 @@ The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs p
 - **What remains.** At ss, 1.08 V, 85 C with bcs passives in the low band, the mirror fingers' saturation voltage (221 mV) with its 50 mV margin and the cascode's Vgs (792 mV at 12.1 mA, with its body effect) leave the regulator 10 to 15 mV of the 1.08 V supply. The resistor pull-up gives the regulator loop gain in proportion to that room, so with every headroom row met there, the loop gain reads 10.3 dB at ss, 1.08 V, 85 C, bcs and 18.4 dB at sf, 1.08 V, 85 C, bcs in the low band (copies of the vcas_pm run deck, and the same figures in run X), against 20 dB at the locked corners; the phase margin there is 101 and 88 degrees. With 10 dB the replica drain sits 2 mV off its target there. A core current that does not rise as 1/R at the hot bcs end (a reference other than the loop resistor) would cure it; it is listed in signoff/pending with these figures, and crossings/crossings.toml now holds the regulator's loop gain and phase margin rows so that `make crossings` judges them.
 - **Result over the crossings.** `make crossings` (run X of the README, extracted core) on the committed design meets every headroom row at all 28 crossings: the least margins are 51.1 mV in the bias loop (ss, 1.08 V, 85 C, bcs, low band), 67.2 mV in the regulator (ff, 1.08 V, 85 C, bcs, low band), 78.9 mV on M1 and M2 (fs, 1.08 V, 85 C, bcs, low band), 81.0 mV on the detector tails (ss, 1.08 V, 85 C, bcs) and 51.1 mV in the buffer (sf, 1.08 V, 85 C, bcs). The regulator's phase margin is 79.3 degrees or more everywhere, its loop gain in the middle mode 27.1 dB or more, and in the low band it misses 20 dB at the two crossings named above. Settling, start-up, the pad, the buffer, the S-parameter and the one-reading rows are met; the two-reading rows miss at the same six cells as before (section Two readings at the hot bcs crossings).
 
+
+### Sign-off time and the read step
+
+The clean-clone CI of the bias block above took 48 min 37 s, past its 45-minute bound: the spec step of signoff/gailna.toml took 2470 s and the planted faults 401 s. From the file times of run S, its 728 runs took 15,739 s of CPU, of which read_hi 6,291 s (35 runs), read_lo 2,683 s, settle 1,266 s (20 runs), func 1,069 s, pad_settle 924 s, model 858 s and vcas_pm 784 s (200 runs); the spec step's wall time follows the sum, as the runs fill the cores to the end. The figures below for single runs are from copies of run S's run decks (outside the repository) run at tt, four at a time, with `rusage`; they are not a sign-off.
+
+- **The read benches lost a fifth of their time to rejected steps, and read the detector with a step-size error.** The tone window of read_hi took 20,800 points at about 1/15 of the period, set by the circuit's truncation error (without the pace sources the run took the same steps), and 8,085 steps were rejected on the way: 91,900 iterations and 231 s in all. The reading also moved with the step: with the pace sources the gain read at 2.0 GHz, tt, was 11.122, 11.513 and 11.557 dB at reltol 1e-3, 3e-4 and 1e-4. Fix: the read benches start from the operating point with test at vdd and run on a fixed step of 1/16.4 of the tone's period (30.5 and 64.3 ps), which is no whole fraction of it; the pad is read without the tone over 0.01 to 0.06 us and with it over the 50 ns that end 0.7 us after the tone starts. read_hi now takes 24,945 points, 7 rejected, 73,200 iterations and 189 s, and read_lo 93 s where it took 123 s. On a fixed step the gain read at 2.0 GHz, tt, is 11.541 dB at 1/17.6 of the period and 11.564 dB at 1/24.3, so the step's own error is now under 0.03 dB there. In the low band the tone gain at rfout is 12.298, 12.376 and 12.414 dB at 1/12, 1/16.4 and 1/32 of the period against 12.437 dB of S21 from the AC run: trapezoidal integration shifts each reactance as if the tone were 1.2% higher at 1/16.4, and the low band's slope turns that into 0.06 dB. The pad without the tone reads the same from the operating point as 11 us after the supply ramp, within 1 uV at all five corners (read benches of this run and of run S), and the settle rows hold 1% within 6.34 us of power-up and of every mode change, so the operating point is the state that the tester's 10 us wait reaches.
+- **The published slope came from a pedestal that had not settled.** The slope bench read the low band's pedestal 4 us into its run, 2.5 us after test rose, at 0.30172 V against 0.30183 V settled, and took its levels on the pace-source steps. On the read benches' fixed step from the operating point the refit at tt gives S = 610.13 V/W and k = 0.25151 with an rms fit error of 0.10 mV, against 593.13 V/W, 0.25157 and 0.31 mV before: 2.8% off the published S, past the 1% row. Fix: the slope bench takes the read benches' step and start, and `make slope` published the new S and k in benches/slope.inc. The read error at ss_cold, 2.0 GHz, the largest at the locked corners, went from 1.08 to 1.01 dB with one reading and from 0.94 to 0.87 dB with two (read benches at the five corners before the full run, evaluated with both slopes).
+- **Three benches bounded their step tighter than their figures need.** settle ran 141 us under a 10 ns bound: at 50 ns every settling time at tt (high band) moves by 11 ns or less and the run takes 29 s instead of 81 s. func used gear with trtol = 1, which held the step near 1/60 of a 2 GHz period in each burst (21,500 points): trapezoidal integration at the configuration's reltol keeps about 1/21 (8,640 points) and reads the burst gains within 0.01 dB (11.385 against 11.395 dB at tt). pad_settle bounds its step at 0.5 ns, a tenth of its 200 MHz tone, instead of 0.25 ns: 83 s instead of 128 s, the settling time within 1 ns (2.145 us at tt, 100 pF) and the step within 0.2%.
+- **Result.** Run S on these benches (`signoff run signoff/gailna.toml` with five jobs, beside run Y on three) meets every row: the one-reading error is at most 0.97 dB at 0.95 GHz and 1.01 dB at 2.0 GHz (ss_cold), the two-reading error at most 0.83 and 0.87 dB, over the 30 samples at tt the worst samples read 0.62 and 0.63 dB with one reading and 0.21 and 0.12 dB with two, func reads 10.81 dB or more, and the settle and pad settling figures move by 0.02 us or less. Run Y, the read benches alone at the 28 crossings, gives a one-reading error of at most 1.20 and 1.14 dB, and two-reading errors over 1.0 dB at seven cells, worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs; the 2.0 GHz miss of run X at ss, 1.32 V, -20 C, wcs (1.040 dB) now reads 0.953 dB, and fs, 1.08 V, 85 C, bcs at 2.0 GHz (1.008 dB) is new, because the higher published S lowers every reading by about 0.12 dB. crossings/results.md and run M keep the former read benches' figures; neither was rerun.

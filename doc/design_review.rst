@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - At ff, 1.08 V and 85 C with wcs passives the bias loop had -75 mV of headroom, the regulator 13 mV and the buffer -4 mV, and the high-band reading sat only 17 mV over the pedestal, so the worst of 30 samples read 2.67 dB against 2.5 dB.
      - serious
      - A fifth locked corner, ff_hot. Level-shifted diodes in the constant-gm loop and the M1 mirror, a resistor tail and resized devices in the regulator, a buffer load without level shift, a 10/1 um output device and a pedestal of vdd/4. The buffer's own offset was budgeted and larger pair and load areas were tried and not kept, because they slowed the pad (design notes, section Operating range). For the hot 1.08 V bcs crossings, where the loop current is highest: PMOS units at W/L 21, a 1.2/2 um follower, a target divider half rhigh, two low-band units in place of four and a 40 kohm mirror shift (design notes, section Headroom at the hot bcs crossings).
-     - Every row at ff_hot in run S. Headroom rows at the five corners at least 57.0 mV (bias loop), 70.7 mV (regulator), 70.2 mV (buffer) and 70.9 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: every headroom row is met, least 51.1 mV (bias loop, ss, 1.08 V, 85 C, bcs), after the bias block's change for the hot 1.08 V bcs crossings (design notes, section Headroom at the hot bcs crossings); there the regulator's loop gain in the low band is 10.3 dB (ss) and 18.4 dB (sf) against 20 dB, open in signoff/pending. ``make read-mismatch`` (run M): worst one-reading sample 1.34 dB at ss_hot, 1.82 dB at ff_hot and 1.90 dB at ff, 1.08 V, 85 C, bcs against 2.5 dB.
+     - Every row at ff_hot in run S. Headroom rows at the five corners at least 57.0 mV (bias loop), 70.7 mV (regulator), 70.2 mV (buffer) and 70.9 mV (buffer load), all at ff_hot. ``make crossings`` (run X), 28 crossings: every headroom row is met, least 51.1 mV (bias loop, ss, 1.08 V, 85 C, bcs), after the bias block's change for the hot 1.08 V bcs crossings (design notes, section Headroom at the hot bcs crossings); there the regulator's loop gain in the low band is 10.3 dB (ss) and 18.4 dB (sf) against 20 dB, open in signoff/pending. ``make read-mismatch``: worst one-reading sample 1.34 dB at ss_hot and 1.82 dB at ff_hot (run M, former read benches and slope) and 1.99 dB at ff, 1.08 V, 85 C, bcs (run N, present benches) against 2.5 dB.
    * - DR18
      - ``make crossings`` read the pad after the read benches had ended, so its read rows could not run, and the documents quoted the first buffer's figures.
      - moderate
@@ -116,7 +116,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The one-reading procedure rests on the tester's vdd reading (k vdd), on the buffer's systematic offset and on the source level, and the detector's slope falls as 1/T.
      - serious
      - A second reading with test on and the tone off, so the gain is (V_on - V_off) / (S P_in), printed beside the specification's one-reading figure, with project rows. A table of the tester's tolerances. The temperature term was analysed and one attempt made (rsil and rhigh in the buffer's gain network), which reached 0.51 dB but was backed out because it slowed the pad and rests on three resistor sheets tracking.
-     - Run S, rows read_lo_two and read_hi_two: 0.83 and 0.87 dB worst against 1.0 dB, and over 30 samples at tt 0.21 and 0.12 dB; 0.93 and 0.89 dB at ff_hot and 1.21 and 1.01 dB at ff, 1.08 V, 85 C, bcs in run M (former read benches and slope, DR26). The 0.5 dB aim is not met (design notes, section The detector slope over temperature).
+     - Run S, rows read_lo_two and read_hi_two: 0.83 and 0.87 dB worst against 1.0 dB, and over 30 samples at tt 0.21 and 0.12 dB; 0.93 and 0.89 dB at ff_hot in run M (former read benches and slope) and 1.21 and 1.12 dB at ff, 1.08 V, 85 C, bcs in run N (DR26). The 0.5 dB aim is not met (design notes, section The detector slope over temperature).
    * - DR20
      - The model is judged only at the band centres, where it is fitted. Across the bands its S21 phase is 22 to 44 degrees off, S11 and S22 miss by several dB at some edges, the high-band mode gives 6.6 dB too much gain at 0.95 GHz and its NF is flat.
      - serious
@@ -151,7 +151,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The two-reading row was not judged at the crossings, where it failed: 1.14 dB at 0.95 GHz at ff, 1.08 V, 85 C, bcs.
      - moderate
      - The crossings hold the two-reading rows. The bcs term was found in the detector slope's 1/T and the MIM and resistor corners, with the tail's 1/R worth only 0.01 dB, so it was not mended in the circuit; the crossings that miss are listed in signoff/pending with their figures. ``make read-mismatch`` adds ff, 1.08 V, 85 C, bcs.
-     - Run Y, the read benches of crossings/crossings.toml at the 28 crossings, rows read_lo_two and read_hi_two: worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs, against 1.0 dB, seven crossing cells over the row, open in signoff/pending. ``make read-mismatch`` (run M, made with the read benches' former step control and slope, not rerun) at that crossing: worst two-reading sample 1.21 dB at 0.95 GHz, all 30 samples over 1.0 dB, and 1.01 dB at 2.0 GHz, three samples over; one reading 1.82 and 1.90 dB against 2.5 dB.
+     - Run Y, the read benches of crossings/crossings.toml at the 28 crossings, rows read_lo_two and read_hi_two: worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs, against 1.0 dB, seven crossing cells over the row, open in signoff/pending. Run N, the crossing command of ``make read-mismatch`` on the present read benches, at that crossing: worst two-reading sample 1.21 dB at 0.95 GHz, all 30 samples over 1.0 dB, and 1.12 dB at 2.0 GHz, 23 samples over; one reading 1.79 and 1.99 dB against 2.5 dB.
    * - DR27
      - Benches that could not see their claim: headroom left out M1, M2 and the detector tails, settle watched only the core current, pad_settle stepped det_p after the detector's filter, vcas_pm copied the top cell with LD at 9.5 nH, and DR7 gave k = 1/5.
      - minor

@@ -588,17 +588,43 @@ proc meas::iip3_dbm {pin_dbm a_fund a_im3} {
 
 # TEST READ
 
-proc meas::read_slope {path} {
+# The whole text of a file, or an error that names what it should have been.
+proc meas::text_of {path what} {
     if {![file readable $path]} {
-        error "slope file $path is missing"
+        error "$what $path is missing"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+proc meas::read_slope {path} {
+    set text [text_of $path "slope file"]
     if {![regexp -line {^\.param\s+det_slope=(\S+)\s+det_k=(\S+)\s*$} $text -> slope k]} {
         error "$path holds no line .param det_slope=S det_k=k"
     }
     dict create S [number det_slope $slope] k [number det_k $k]
+}
+
+# The fixed step of a read bench: its one tran line, "tran TSTEP TSTOP 0 TMAX" with TMAX in ps, ns or
+# s and no uic, so that the slope bench can take the same step from the deck itself.
+proc meas::fixed_step {path} {
+    set text [text_of $path "bench deck"]
+    set lines [regexp -all -inline -line {^\s*\.?tran\s.*$} $text]
+    if {[llength $lines] != 1} {
+        error "$path holds [llength $lines] tran lines, not one"
+    }
+    set line [string trim [lindex $lines 0]]
+    if {![regexp -nocase {^\.?tran\s+\S+\s+\S+\s+0\s+([0-9.eE+-]+)(p|n)?\s*$} $line -> value unit]} {
+        error "$path: \"$line\" is not tran TSTEP TSTOP 0 TMAX without uic"
+    }
+    set scale [dict get {"" 1.0 p 1e-12 n 1e-9} [string tolower $unit]]
+    set step [expr {[number "the step of $path" $value] * $scale}]
+    if {$step <= 0.0} {
+        error "$path: the step $line is not positive"
+    }
+    return $step
 }
 
 proc meas::dbm_watts {dbm} {

@@ -370,6 +370,17 @@ proc detector_points {slope} {
     return $points
 }
 
+tcltest::test step-1 {the fixed step of a deck reads 30.5 ps and 0.5 ns} -body {
+    concat [miss ps [meas::fixed_step [case step_fixed_ps.sp]] 30.5e-12 1e-16] \
+        [miss ns [meas::fixed_step [case step_fixed_ns.sp]] 0.5e-9 1e-16]
+} -result {}
+
+tcltest::test step-2 {a deck without one fixed step, a garbled step or no deck fails} -body {
+    lmap name {step_uic.sp step_two.sp step_garbled.sp no_such_deck.sp} {
+        fails {meas::fixed_step [case $name]}
+    }
+} -result {failed failed failed failed}
+
 tcltest::test slope-1 {fit returns S 900 and k 0.17} -body {
     set fit [meas::slope_fit [detector_points 900.0]]
     concat [miss S [dict get $fit S] 900.0 1e-6] [miss k [dict get $fit k] 0.17 1e-9] \

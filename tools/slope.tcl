@@ -16,11 +16,17 @@ if {[catch {meas::number SIGNOFF_VDD $env(SIGNOFF_VDD)} vdd]} {
 # LEVELS AND TIMES
 # Two input levels put about 35 and 90 mV on rfout at tt, across the span of the -25 dBm reading over
 # the corners. The first level holds 0.6 us, by which the pad is within 1% of a step at tt (pad_settle,
-# 0.54 us). The second step is 60% of its reading, and 0.5 us brings it as close. Each band runs on the
-# fixed step of its read bench, 1/16.4 of the tone's period, so the slope and the reading are taken alike.
+# 0.49 us in run S). The second step is 60% of its reading, and 0.5 us brings it as close. Each band runs on the
+# fixed step of its read bench, read from the bench's deck, so the slope and the reading are taken alike.
 set bands {
-    lo {band_sel 1 ftone 0.95e9 tstep 64.3e-12}
-    hi {band_sel 0 ftone 2.0e9 tstep 30.5e-12}
+    lo {band_sel 1 ftone 0.95e9}
+    hi {band_sel 0 ftone 2.0e9}
+}
+foreach band [dict keys $bands] {
+    if {[catch {meas::fixed_step [file join $root benches read_$band.sp]} step]} {
+        fail $step
+    }
+    dict set bands $band tstep $step
 }
 set levels {pin1 -29 pin2 -25}
 set times {t1 0.12e-6 t2 0.72e-6 t3 1.22e-6}

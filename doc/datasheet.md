@@ -146,6 +146,7 @@ The power limit of the specification holds at typical only, and run S measures p
 | S | `make signoff`, which runs `signoff run signoff/gailna.toml` at the five corners with 30 mismatch samples at tt (and at ff_hot and ss_cold for the bias rows), the model bench at each corner and the slope bench at tt | extracted core, model | `signoff run signoff/gailna.toml -j 5` after `make slope` had built the layout and published the slope: 61 minutes of wall time for the rows (3088 s) and the planted faults (593 s) on five jobs of an eight-core machine, beside run Y on three |
 | M | `make read-mismatch`, read_lo and read_hi with 30 samples at ss_hot, at ff_hot and at the crossing ff, 1.08 V, 85 C, bcs (doc/read-mismatch.md), with the read benches' former step control and slope | extracted core | the recipe's commands without its layout step (the layout was in use by run X), two jobs for the first command and three for the second, about 125 minutes of wall time on a machine shared with run X |
 | X | `make crossings`, 28 crossings outside the five corners (crossings/results.md), with the read benches' former step control and slope | extracted core | six jobs for 80 minutes of wall time, on a machine shared with run M and the budget runs |
+| N | `signoff sim crossings/crossings.toml read_lo read_hi --corner ff_1v08_hot_bcs --samples 30 -j 8 --out build/signoff/read-mismatch-crossing`, the second command of `make read-mismatch`, on the present read benches; its figures are in this datasheet and the design notes, and doc/read-mismatch.md still holds run M | extracted core | eight jobs for 19 minutes of wall time |
 | Y | `signoff sim crossings/crossings.toml read_lo read_hi --corner` with the 28 crossings, `--samples 0 -j 3 --out build/signoff/crossings-read`: the read benches as they now stand | extracted core | three jobs for 46 minutes of wall time beside run S |
 | R | `make model-records`, model bench at tt, then two-tone, compression and 2^16-point spectra on the model (doc/model-records.md), from an earlier parameter fit with the second-pass bias block and buffer | model | 11 minutes |
 | P | the S-parameter runs and NF sweeps of `make plots` at the five corners (plots/plots.toml), run with two jobs beside run M, and tools/plots.py, with the detector and read plots drawn from run S and its slope points | extracted core | about 14 minutes of wall time on two jobs |
@@ -222,10 +223,10 @@ At typical (vdd 1.2 V, 27 C) the pedestal k vdd is 0.3019 V. The expected pad vo
 | ss_hot, signed mean and sigma of 30 samples | -0.59 and 0.38 dB | -0.71 and 0.05 dB | -0.52 and 0.36 dB | -0.63 and 0.05 dB | M |
 | ff_hot, worst of 30 samples | 1.82 dB | 0.93 dB | 1.79 dB | 0.89 dB | M |
 | ff_hot, signed mean and sigma of 30 samples | -1.00 and 0.42 dB | -0.84 and 0.05 dB | -0.96 and 0.43 dB | -0.80 and 0.05 dB | M |
-| ff, 1.08 V, 85 C, bcs, worst of 30 samples | 1.82 dB | 1.21 dB (over 1.0) | 1.90 dB | 1.01 dB (over 1.0) | M |
-| ff, 1.08 V, 85 C, bcs, signed mean and sigma of 30 samples | -1.24 and 0.28 dB | -1.13 and 0.05 dB | -1.09 and 0.40 dB | -0.92 and 0.05 dB | M |
+| ff, 1.08 V, 85 C, bcs, worst of 30 samples | 1.79 dB | 1.21 dB (over 1.0) | 1.99 dB | 1.12 dB (over 1.0) | N |
+| ff, 1.08 V, 85 C, bcs, signed mean and sigma of 30 samples | -1.23 and 0.27 dB | -1.13 and 0.05 dB | -1.18 and 0.40 dB | -1.03 and 0.05 dB | N |
 
-The limits are 1.5 dB at typical and 2.5 dB at every corner for one reading (the specification), and 1.0 dB for two readings (project rows). Run M's worst samples are taken from doc/read-mismatch.md, which also gives the mean magnitude plus 3 sigma. Run M was made with the read benches' former step control and the former published slope (S = 593.13 V/W, k = 0.25157) and was not rerun; with the present slope every reading is about 0.12 dB lower for the same pad voltages, and the numerical step moves each figure by a few hundredths of a dB more (design notes, section Sign-off time and the read step). Mismatch was not run at ss_cold and ff_cold. The two-reading error spreads little over the samples, because the pad offset cancels between the readings, and what is left is the corner's own error, mostly the detector's temperature term.
+The limits are 1.5 dB at typical and 2.5 dB at every corner for one reading (the specification), and 1.0 dB for two readings (project rows). Run M's worst samples are taken from doc/read-mismatch.md, which also gives the mean magnitude plus 3 sigma. Run M was made with the read benches' former step control and the former published slope (S = 593.13 V/W, k = 0.25157), and its ss_hot and ff_hot samples were not rerun; run N reran its crossing, where the read is tightest, on the present benches (all 30 samples over 1.0 dB with two readings at 0.95 GHz and 23 at 2.0 GHz, against 30 and 3 in run M); with the present slope every reading is about 0.12 dB lower for the same pad voltages, and the numerical step moves each figure by a few hundredths of a dB more (design notes, section Sign-off time and the read step). Mismatch was not run at ss_cold and ff_cold. The two-reading error spreads little over the samples, because the pad offset cancels between the readings, and what is left is the corner's own error, mostly the detector's temperature term.
 
 The tester's own tolerances enter the reading as follows. R is the reading above the pedestal, V_on - k vdd.
 
@@ -246,7 +247,7 @@ The detector's slope falls as 1/T (design notes, section The detector slope over
 - The core is extracted with capacitance only. Wire resistance, substrate coupling and the coils' own layout are not modelled, and the coils are lumped models with a Q of exactly 10 at 0.95 and 2.0 GHz.
 - The bias block and the buffer are schematics with estimated wire loads between blocks. The middle mode is characterised for its bias only (core current, settling, headroom and the regulator loop); its RF path is not built. Pads, ESD devices, bond wires and the package are not modelled, and the pad load is a plain capacitor.
 - The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, regulator loop, settling, pad and read benches (run X), one and two readings. Every row held there, the headroom rows among them (least 51.1 mV), except the two-reading read (in run Y, the read benches as they now stand at the 28 crossings: seven cells, worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs, against the 1.0 dB project row) and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB, with 101 and 88 degrees of phase margin), which signoff/pending lists as open. At those two crossings the regulator holds the replica drain within 2 mV of its target with every headroom margin at 50 mV or more, but its rejection is smaller.
-- Mismatch was run, 30 samples each with fixed seeds, for the pad offset, the test read, the power and the core current at tt, for the bias and regulator headroom and the regulator loop at ff_hot and ss_cold in each mode, and for the test read at ss_hot, ff_hot and the crossing ff, 1.08 V, 85 C, bcs (run M, with the read benches' former step control and slope). The test read was not run over mismatch at ss_cold or ff_cold.
+- Mismatch was run, 30 samples each with fixed seeds, for the pad offset, the test read, the power and the core current at tt, for the bias and regulator headroom and the regulator loop at ff_hot and ss_cold in each mode, and for the test read at ss_hot and ff_hot (run M, with the read benches' former step control and slope) and at the crossing ff, 1.08 V, 85 C, bcs, where the read is tightest (run N, present benches). The test read was not run over mismatch at ss_cold or ff_cold.
 - The resistor corners move rppd and MIM together with the kit's corner files. The pad settling rows use a 200 MHz tone into the detector, not a tone at the band centre through the amplifier.
 - S-parameters and stability cover 0.5 to 3 GHz only. Supply rejection and blocking were not simulated. The 1 dB compression point and the linearity at the band edges come from the model only, from a parameter fit made before the present bias block and buffer (run R).
 - Noise comes from .noise at the operating point. The transistor input IP3 was run at tt in the high band only.

@@ -375,7 +375,7 @@ The buffer took its feedback from the node ahead of the 5 kohm isolation resisto
 
 ### Two readings at the hot bcs crossings
 
-The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time (made on an earlier state of the bias block, before its mirror cascodes were cut near M2's finger width and before the change of the section Headroom at the hot bcs crossings, and not rerun since), gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: 1.129 dB at ff, 1.08 V, 85 C, bcs, 1.111 dB at fs, 1.08 V, 85 C, bcs, 1.049 dB at sf, 1.08 V, 85 C, bcs, 1.033 dB at ff, 1.32 V, 85 C, bcs and 1.017 dB at fs, 1.32 V, 85 C, bcs, all at 0.95 GHz, and 1.040 dB at 2.0 GHz at ss, 1.32 V, -20 C, wcs, the cold end of the same slope (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: the worst two-reading sample reads 1.21 dB at 0.95 GHz, with all 30 samples over the 1.0 dB row and a sigma of 0.05 dB, and 1.01 dB at 2.0 GHz, three samples over, and the worst one-reading samples 1.82 and 1.90 dB against 2.5 dB (run M, doc/read-mismatch.md, rerun on the present bias block).
+The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs passives the two-reading error read 1.14 dB at 0.95 GHz with nominal devices, past the 1.0 dB project row. crossings/crossings.toml now holds read_lo_two and read_hi_two. The review suspected the detector tail, whose current follows 1/R of the bias loop. Splitting the error at that crossing term by term, on copies of the read bench outside the repository with one corner term set back to typical at a time (made on an earlier state of the bias block, before its mirror cascodes were cut near M2's finger width and before the change of the section Headroom at the hot bcs crossings, and not rerun since), gave about +0.76 dB from the detector slope's 1/T between 27 and 85 C (the section The detector slope over temperature), +0.12 dB from the MIM bcs corner, which moves the detector's coupling and the output match, +0.06 dB from the resistor corner in the buffer and detector, and only 0.012 dB from the tail current's 1/R, since the weak-inversion slope does not depend on the tail current. The tail is therefore not the term to mend, and the temperature term is the one the previous attempt (a gain tilted with temperature) could not hold without slowing the pad. The design keeps the all-rppd gain, and the crossings that miss the row are listed in signoff/pending with their figures: 1.129 dB at ff, 1.08 V, 85 C, bcs, 1.111 dB at fs, 1.08 V, 85 C, bcs, 1.049 dB at sf, 1.08 V, 85 C, bcs, 1.033 dB at ff, 1.32 V, 85 C, bcs and 1.017 dB at fs, 1.32 V, 85 C, bcs, all at 0.95 GHz, and 1.040 dB at 2.0 GHz at ss, 1.32 V, -20 C, wcs, the cold end of the same slope (`make crossings`, run X of the README, extracted core). `make read-mismatch` now adds that crossing over the 30-sample set: the worst two-reading sample reads 1.21 dB at 0.95 GHz, with all 30 samples over the 1.0 dB row and a sigma of 0.05 dB, and 1.01 dB at 2.0 GHz, three samples over, and the worst one-reading samples 1.82 and 1.90 dB against 2.5 dB (run M, doc/read-mismatch.md, rerun on the present bias block; run N gives the same crossing on the present read benches, section Sign-off time and the read step).
 
 ### Headroom at the hot bcs crossings
 
@@ -397,9 +397,9 @@ The crossings held only the one-reading rows, and at ff, 1.08 V, 85 C with bcs p
 
 ### Sign-off time and the read step
 
-The clean-clone CI of the bias block above took 48 min 37 s, past its 45-minute bound: the spec step of signoff/gailna.toml took 2470 s and the planted faults 401 s. From the file times of run S, its 728 runs took 15,739 s of CPU, of which read_hi 6,291 s (35 runs), read_lo 2,683 s, settle 1,266 s (20 runs), func 1,069 s, pad_settle 924 s, model 858 s and vcas_pm 784 s (200 runs); the spec step's wall time follows the sum, as the runs fill the cores to the end. The figures below for single runs are from copies of run S's run decks (outside the repository) run at tt, four at a time, with `rusage`; they are not a sign-off.
+The clean-clone CI of the bias block above took 48 min 37 s, past its 45-minute bound: the spec step of signoff/gailna.toml took 2470 s and the planted faults 401 s. From the file times of run S, its 728 runs took 15,739 s of CPU, of which read_hi 6,291 s (35 runs), read_lo 2,683 s, settle 1,266 s (20 runs), func 1,069 s, pad_settle 924 s, model 858 s and vcas_pm 784 s (200 runs); the spec step's wall time follows the sum, as the runs fill the cores to the end. The figures below for single runs are from copies of run S's run decks (outside the repository, extracted core with the schematic bias block, buffer and coils) run at tt, four at a time, with `rusage`; they are not a sign-off.
 
 - **The read benches lost a fifth of their time to rejected steps, and read the detector with a step-size error.** The tone window of read_hi took 20,800 points at about 1/15 of the period, set by the circuit's truncation error (without the pace sources the run took the same steps), and 8,085 steps were rejected on the way: 91,900 iterations and 231 s in all. The reading also moved with the step: with the pace sources the gain read at 2.0 GHz, tt, was 11.122, 11.513 and 11.557 dB at reltol 1e-3, 3e-4 and 1e-4. Fix: the read benches start from the operating point with test at vdd and run on a fixed step of 1/16.4 of the tone's period (30.5 and 64.3 ps), which is no whole fraction of it; the pad is read without the tone over 0.01 to 0.06 us and with it over the 50 ns that end 0.7 us after the tone starts. read_hi now takes 24,945 points, 7 rejected, 73,200 iterations and 189 s, and read_lo 93 s where it took 123 s. On a fixed step the gain read at 2.0 GHz, tt, is 11.541 dB at 1/17.6 of the period and 11.564 dB at 1/24.3, so the step's own error is now under 0.03 dB there. In the low band the tone gain at rfout is 12.298, 12.376 and 12.414 dB at 1/12, 1/16.4 and 1/32 of the period against 12.437 dB of S21 from the AC run: trapezoidal integration shifts each reactance as if the tone were 1.2% higher at 1/16.4, and the low band's slope turns that into 0.06 dB. The pad without the tone reads the same from the operating point as 11 us after the supply ramp, within 1 uV at all five corners (read benches of this run and of run S), and the settle rows hold 1% within 6.34 us of power-up and of every mode change, so the operating point is the state that the tester's 10 us wait reaches.
-- **The published slope came from a pedestal that had not settled.** The slope bench read the low band's pedestal 4 us into its run, 2.5 us after test rose, at 0.30172 V against 0.30183 V settled, and took its levels on the pace-source steps. On the read benches' fixed step from the operating point the refit at tt gives S = 610.13 V/W and k = 0.25151 with an rms fit error of 0.10 mV, against 593.13 V/W, 0.25157 and 0.31 mV before: 2.8% off the published S, past the 1% row. Fix: the slope bench takes the read benches' step and start, and `make slope` published the new S and k in benches/slope.inc. The read error at ss_cold, 2.0 GHz, the largest at the locked corners, went from 1.08 to 1.01 dB with one reading and from 0.94 to 0.87 dB with two (read benches at the five corners before the full run, evaluated with both slopes).
+- **The published slope came from a pedestal that had not settled.** The slope bench read the low band's pedestal 4 us into its run, 2.5 us after test rose, at 0.30172 V against 0.30183 V settled, and took its levels on the pace-source steps. On the read benches' fixed step from the operating point the refit at tt gives S = 610.13 V/W and k = 0.25151 with an rms fit error of 0.10 mV, against 593.13 V/W, 0.25157 and 0.31 mV before: 2.8% off the published S, past the 1% row. Fix: the slope bench takes the read benches' step and start, and `make slope` published the new S and k in benches/slope.inc. The slope bench first carried the two steps as numbers of its own, which could drift from the read decks as the read windows once did (section Crossings); tools/slope.tcl now reads each band's step from the tran line of its read bench (meas::fixed_step, with tests), and fails on a deck without one fixed step. The read error at ss_cold, 2.0 GHz, the largest at the locked corners, went from 1.08 to 1.01 dB with one reading and from 0.94 to 0.87 dB with two (read benches at the five corners before the full run, evaluated with both slopes).
 - **Three benches bounded their step tighter than their figures need.** settle ran 141 us under a 10 ns bound: at 50 ns every settling time at tt (high band) moves by 11 ns or less and the run takes 29 s instead of 81 s. func used gear with trtol = 1, which held the step near 1/60 of a 2 GHz period in each burst (21,500 points): trapezoidal integration at the configuration's reltol keeps about 1/21 (8,640 points) and reads the burst gains within 0.01 dB (11.385 against 11.395 dB at tt). pad_settle bounds its step at 0.5 ns, a tenth of its 200 MHz tone, instead of 0.25 ns: 83 s instead of 128 s, the settling time within 1 ns (2.145 us at tt, 100 pF) and the step within 0.2%.
-- **Result.** Run S on these benches (`signoff run signoff/gailna.toml` with five jobs, beside run Y on three) meets every row: the one-reading error is at most 0.97 dB at 0.95 GHz and 1.01 dB at 2.0 GHz (ss_cold), the two-reading error at most 0.83 and 0.87 dB, over the 30 samples at tt the worst samples read 0.62 and 0.63 dB with one reading and 0.21 and 0.12 dB with two, func reads 10.81 dB or more, and the settle and pad settling figures move by 0.02 us or less. Run Y, the read benches alone at the 28 crossings, gives a one-reading error of at most 1.20 and 1.14 dB, and two-reading errors over 1.0 dB at seven cells, worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs; the 2.0 GHz miss of run X at ss, 1.32 V, -20 C, wcs (1.040 dB) now reads 0.953 dB, and fs, 1.08 V, 85 C, bcs at 2.0 GHz (1.008 dB) is new, because the higher published S lowers every reading by about 0.12 dB. crossings/results.md and run M keep the former read benches' figures; neither was rerun.
+- **Result.** Run S on these benches (`signoff run signoff/gailna.toml` with five jobs, beside run Y on three) meets every row: the one-reading error is at most 0.97 dB at 0.95 GHz and 1.01 dB at 2.0 GHz (ss_cold), the two-reading error at most 0.83 and 0.87 dB, over the 30 samples at tt the worst samples read 0.62 and 0.63 dB with one reading and 0.21 and 0.12 dB with two, func reads 10.81 dB or more, and the settle and pad settling figures move by 0.02 us or less. Run Y, the read benches alone at the 28 crossings, gives a one-reading error of at most 1.20 and 1.14 dB, and two-reading errors over 1.0 dB at seven cells, worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs; the 2.0 GHz miss of run X at ss, 1.32 V, -20 C, wcs (1.040 dB) now reads 0.953 dB, and fs, 1.08 V, 85 C, bcs at 2.0 GHz (1.008 dB) is new, because the higher published S lowers every reading by about 0.12 dB. Over the 30-sample set at that crossing, where the read is tightest, the present benches (run N, the crossing command of `make read-mismatch`) read a worst two-reading sample of 1.21 dB at 0.95 GHz (all 30 over 1.0 dB, signed mean -1.13 dB, sigma 0.05 dB) and 1.12 dB at 2.0 GHz (23 over, mean -1.03 dB, sigma 0.05 dB), and a worst one-reading sample of 1.79 and 1.99 dB against 2.5 dB. crossings/results.md and run M's ss_hot and ff_hot samples (doc/read-mismatch.md) keep the former read benches' figures; they were not rerun.

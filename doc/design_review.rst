@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). A review of the first cut as built added DR12 to DR16, a review of the finished two-band design added DR17 to DR22, and a review of the operating range over mismatch, on a tester and for the third mode added DR23 to DR28. Each row gives the failing case, its severity, the fix and the run that covers it. Results are figures from ``signoff run signoff/gailna.toml`` (``make signoff``, run S of the README) with the extracted core unless a row names another run, and the README's table gives the full set.
+The plan was reviewed before design work by reviewers who had no part in it, and a second review of the plan and the specification added two cases (R1 and R2). A review of the first cut as built added DR12 to DR16, a review of the finished two-band design added DR17 to DR22, a review of the operating range over mismatch, on a tester and for the third mode added DR23 to DR28, and a later review added DR29. Each row gives the failing case, its severity, the fix and the run that covers it. Results are figures from ``signoff run signoff/gailna.toml`` (``make signoff``, run S of the README) with the extracted core unless a row names another run, and the README's table gives the full set.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious for the third band
      - The top cell has the pin mid. The decoder gives sel_lo, sel_hi, sel_mid and a lift rail lift_lo of its own, the mirror a group of fingers and one more unit for the middle mode, and the regulator a third target. The middle band's RF path is not built yet, and the core keeps the high band's banks in that mode.
      - Run S in the middle mode: startup_mid 2.58 mA or more, settle after power-up and to and from each other mode at most 4.95 us, headroom_bias_mid 57.0 mV, headroom_regulator_mid 90.9 mV, vcas_loop_gain_mid 28.1 dB and vcas_pm_mid 80.2 degrees or more.
+   * - DR29
+     - The datasheet gave the model's input P1dB as the part's; the circuit compresses first at its drain, which the model cannot show.
+     - moderate
+     - Both Input P1dB rows are withdrawn; the part's compression is not characterised.
+     - None; documents only.

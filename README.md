@@ -72,7 +72,7 @@ Every sample of the headroom and vcas_pm runs regulates and prints its figures.
 
 Every row of signoff/gailna.toml is met in run S, and the three planted faults are caught. signoff/gailna_core.toml passes DRC, LVS and extraction on the drawn core and holds its drain-node capacitance at 2.0 GHz to 800 fF. The 28 crossings of run X meet every row they hold, the headroom rows among them (least 51.1 mV, bias loop, ss, 1.08 V, 85 C, bcs), except the two-reading read and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB). Run X read the pad with the read benches' former step control and the former published slope (S = 593.13 V/W, k = 0.25157), so its read cells are superseded by run Y, which is the read benches alone at the 28 crossings as they now stand, on the extracted core (`signoff sim crossings/crossings.toml read_lo read_hi` over every crossing, no samples): the one-reading error is at most 1.20 dB at 0.95 GHz and 1.14 dB at 2.0 GHz (ff, 1.08 V, 85 C, bcs) against 2.5 dB, and the two-reading error misses 1.0 dB at seven cells, worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs. signoff/pending lists these with what is not built yet and the one aim not met. Run M, too, was made with the former read benches and slope: in it the worst one-reading sample reads 1.34 and 1.22 dB at ss_hot and 1.82 and 1.79 dB at ff_hot (0.95 and 2.0 GHz) against 2.5 dB, and the worst two-reading sample 0.80 and 0.73 and 0.93 and 0.89 dB against 1.0 dB; those two corners were not rerun. Run N reran its crossing ff, 1.08 V, 85 C, bcs, where the read is tightest, on the present benches (`signoff sim crossings/crossings.toml read_lo read_hi --corner ff_1v08_hot_bcs --samples 30`, extracted core): the worst one-reading sample reads 1.79 and 1.99 dB against 2.5 dB, and the worst two-reading sample 1.21 and 1.12 dB, outside the row as with nominal devices there (all 30 samples at 0.95 GHz and 23 at 2.0 GHz).
 
-The model's own project rows hold at every corner in run S: S21 10.96 to 13.63 dB at 0.95 GHz and 10.91 to 11.43 dB at 2.0 GHz (at least 8 dB), NF 1.44 to 2.97 and 1.80 to 2.54 dB (at most 4.5 dB), and IIP3 at 2.0 GHz -3.67 to +0.33 dBm (at least -10 dBm). Run R (`make model-records`, doc/model-records.md) holds the model's two-tone, compression and spectrum records from the earlier parameter fit at tt, and was not rerun with the present bias block and buffer.
+The model's own project rows hold at every corner in run S: S21 10.96 to 13.63 dB at 0.95 GHz and 10.91 to 11.43 dB at 2.0 GHz (at least 8 dB), NF 1.44 to 2.97 and 1.80 to 2.54 dB (at most 4.5 dB), and IIP3 at 2.0 GHz -3.67 to +0.33 dBm (at least -10 dBm). Run R (`make model-records`, doc/model-records.md) holds the model's two-tone, compression and spectrum records from the earlier parameter fit at tt, and was not rerun with the present bias block and buffer. Its compression column is the model's alone and lies above the circuit's, which compresses at its drain first.
 
 The tester powers the part with test at 1, waits 10 us, reads the pad without the tone (V_off), applies -25 dBm at 0.95 GHz with band at 1 (and at 2.0 GHz with band at 0), waits 0.7 us with up to 10 pF on the pad (3 us with up to 100 pF), and reads the pad again (V_on). The specification's procedure takes the gain as (V_on - k vdd) / (S P_in), and the project's two-reading form as (V_on - V_off) / (S P_in), with S = 610.13 V/W and k = 0.25151 (benches/slope.inc, published by `make slope` from the slope bench on the extracted core at tt). doc/datasheet.md gives the procedure, its waits, its accuracy and the tester's tolerances.
 

@@ -99,8 +99,6 @@ Typ is the tt corner, and min and max are taken over the five corners. "Extracte
 | Input IP3 | -30 dBm tones at 1.99 and 2.01 GHz, band 0 |  | -2.09 | | dBm | at least -10 at tt | extracted | S |
 | Input IP3 | -30 dBm tones 50 MHz apart at 2.0 GHz, band 0 | -3.67 | -2.03 | 0.33 | dBm | | model | S |
 | Input IP3 | -30 dBm tones 50 MHz apart at 0.95 GHz, band 1 | 2.58 | 3.62 | 4.27 | dBm | | model | S |
-| Input P1dB | 0.85 to 1.05 GHz, band 1 | -6.72 | -5.84 | -4.93 | dBm | | model, tt, earlier fit | R |
-| Input P1dB | 1.85 to 2.15 GHz, band 0 | -11.71 | -10.89 | -9.97 | dBm | | model, tt, earlier fit | R |
 | Supply power | band 1, test 0 |  | 11.90 | | mW | at most 14 at tt | extracted | S |
 | Supply power over 30 mismatch samples | band 1, test 0, tt | 11.25 | 11.81 (mean) | 12.27 | mW | at most 14 every sample (project row) | extracted | S |
 | Core current | band 1, 20 us after power-up | 7.13 | 9.36 | 10.10 | mA | at least 1 | extracted | S |
@@ -249,6 +247,6 @@ The detector's slope falls as 1/T (design notes, section The detector slope over
 - The five corners above carry the figures. The 28 crossings outside them (every other combination of ss, ff, sf and fs with each supply end, temperature end and passive side) were run once with each block's shortest bench and the headroom, regulator loop, settling, pad and read benches (run X), one and two readings. Every row held there, the headroom rows among them (least 51.1 mV), except the two-reading read (in run Y, the read benches as they now stand at the 28 crossings: seven cells, worst 1.130 dB at 0.95 GHz and 1.030 dB at 2.0 GHz, both at ff, 1.08 V, 85 C, bcs, against the 1.0 dB project row) and the regulator's loop gain in the low band at ss and sf, 1.08 V, 85 C, bcs (10.3 and 18.4 dB against 20 dB, with 101 and 88 degrees of phase margin), which signoff/pending lists as open. At those two crossings the regulator holds the replica drain within 2 mV of its target with every headroom margin at 50 mV or more, but its rejection is smaller.
 - Mismatch was run, 30 samples each with fixed seeds, for the pad offset, the test read, the power and the core current at tt, for the bias and regulator headroom and the regulator loop at ff_hot and ss_cold in each mode, and for the test read at ss_hot and ff_hot (run M, with the read benches' former step control and slope) and at the crossing ff, 1.08 V, 85 C, bcs, where the read is tightest (run N, present benches). The test read was not run over mismatch at ss_cold or ff_cold.
 - The resistor corners move rppd and MIM together with the kit's corner files. The pad settling rows use a 200 MHz tone into the detector, not a tone at the band centre through the amplifier.
-- S-parameters and stability cover 0.5 to 3 GHz only. Supply rejection and blocking were not simulated. The 1 dB compression point and the linearity at the band edges come from the model only, from a parameter fit made before the present bias block and buffer (run R).
+- S-parameters and stability cover 0.5 to 3 GHz only. Supply rejection and blocking were not simulated. The model's 1 dB compression point is not the part's. On transistors the circuit compresses at its drain at a lower input than the model, whose only large-signal term is its third-order input term, and the part's compression point is not characterised. The linearity at the band edges comes from the model only, from a parameter fit made before the present bias block and buffer (run R).
 - Noise comes from .noise at the operating point. The transistor input IP3 was run at tt in the high band only.
 - The model's detector runs only at 0.95 GHz in the model bench, and its slope is fitted at each corner. It does not carry the published slope's read error. The model is judged at the band centres only.
